@@ -1,0 +1,18 @@
+* hf_ladder_seg: one tile's half-LSB resistors and tap decoupling
+.subckt hf_ladder_seg TAPL TAPM TAPH VSS
+
+* half-LSB resistors
+* w = 10 um holds the head to a third of the 105 Ohm and the pair mismatch near 0.7 %
+XR1 TAPL TAPM VSS sky130_fd_pr__res_high_po w=10 l=1.94
+XR2 TAPM TAPH VSS sky130_fd_pr__res_high_po w=10 l=1.94
+
+* tap decoupling
+* 34 x 34 um keeps 2.05 pF at cap low
+XC1 TAPM VSS sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+XC2 TAPH VSS sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+
+* tap wires to the slices, 50 um of met2 each
+CW1 TAPL VSS 5f
+CW2 TAPM VSS 5f
+CW3 TAPH VSS 5f
+.ends hf_ladder_seg

@@ -1,0 +1,22 @@
+* StrongARM latch, lvt input pair
+.subckt hf_strongarm VDD VSS CLK INP INN OUTP OUTN
+
+* input pair: W*L = 1.7 um^2 gives a pair sigma near 5.9 mV (5.456 mV um per device)
+XM1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XM2 DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
+
+* tail: wide enough to keep TAIL near ground while the pair integrates
+XM0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cross-coupled pair; L = 0.2 trims the latch's share of the offset
+XM3 OUTN OUTP DP VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 OUTP OUTN DN VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset of all four inner nodes while CLK is low
+XM7 OUTN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM8 OUTP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM9 DP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM10 DN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+.ends hf_strongarm

@@ -1,0 +1,30 @@
+export DESIGN_NAME     = hf_ctrl
+export DESIGN_NICKNAME = hf_ctrl
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(HF_ROOT)/rtl/hf_pins_pkg.sv \
+                       $(HF_ROOT)/rtl/hf_ctrl_clock_gate.sv \
+                       $(HF_ROOT)/rtl/hf_ctrl.sv
+export SDC_FILE      = $(HF_ROOT)/flow/constraint.sdc
+export HF_SDC_FILE   = $(HF_ROOT)/flow/constraint.sdc
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES    = -D OPENROAD_CLKGATE
+# the SDC is in ns; ABC takes ps
+export ABC_CLOCK_PERIOD_IN_PS = 10000
+export ABC_AREA = 1
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(HF_ROOT)/flow/post_cts.tcl
+
+# The floorplan's setup repair meets the unbuffered reset tree and cannot buffer it; placement's
+# repair_design builds that tree, so the floorplan only removes ABC's buffers.
+export REMOVE_ABC_BUFFERS = 1

@@ -1,0 +1,37 @@
+# hf_ctrl at 100 MHz; every register works on the falling edge of CLK
+current_design hf_ctrl
+
+set period 10.0
+create_clock -name clk -period $period -waveform {0 5} [get_ports CLK]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# on-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# drivers and loads
+set inputs [all_inputs -no_clocks]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports CLK]
+set_load 0.02 [all_outputs]
+set_max_transition 1.5 [current_design]
+
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+
+# Q settles 3.5 ns after the rise (ss_1v7_m40) plus about 0.3 ns of wire from the slices,
+# and is captured by the fall 1.5 ns later. Q holds until the next rise.
+set_input_delay {*}$outside -max 3.8 [get_ports {Q[*]}]
+set_input_delay {*}$outside -min 1.0 [get_ports {Q[*]}]
+
+# control inputs from the host, settled during the high phase; synchronised inside
+set control [get_ports {RST_N CAL_EN CAL_HOLD CAL_LEVEL[*]}]
+set_input_delay {*}$outside -max 2.0 $control
+set_input_delay {*}$outside -min 0.0 $control
+
+# Outputs launch on the fall and must reach the slices' clock-gate latches (EN), the sampling
+# switches (SEL), the charge switch and the host before the next rise: 1 ns of buffer, wire
+# and latch setup is left for outside.
+set_output_delay {*}$outside -max 1.0 [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]

@@ -1,0 +1,1 @@
+"""hurdleflash: pins, logic reference and measurements of the flash quantizer."""

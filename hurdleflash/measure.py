@@ -1,0 +1,327 @@
+"""Measurements that the bench post scripts make on ngspice waveforms."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from hurdleflash.params import BITS, LEVELS
+from hurdleflash.wrdata import WrdataError, read_wrdata
+
+__all__ = [
+    "WrdataError",
+    "read_wrdata",
+    "edge_times",
+    "sample",
+    "digital",
+    "codes_from_thermometer",
+    "codes_from_binary",
+    "missing_codes",
+    "out_of_order",
+    "thresholds_from_ramp",
+    "fit_tau",
+    "worst",
+    "supply_power",
+    "disturbance",
+]
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"time and value shapes differ: {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise ValueError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform has values that are not finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time is not monotonic")
+    return t, v
+
+
+def _bits(bits):
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise ValueError("no bits")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be 0 or 1")
+    return bits.astype(int)
+
+
+def _window(t, v, window):
+    """Samples inside window, with interpolated end points."""
+    start, stop = window
+    if not start < stop:
+        raise ValueError(f"empty window {window}")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {window} outside the waveform {t[0]:g} to {t[-1]:g}")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return times, values
+
+
+def _trapezoid_weights(times):
+    """Weights w with sum(w * y) the trapezoidal integral of y over times."""
+    spacing = np.diff(times)
+    weights = np.zeros_like(times)
+    weights[:-1] += spacing / 2
+    weights[1:] += spacing / 2
+    return weights
+
+
+def edge_times(t, v, level, edge="rise"):
+    """Linearly interpolated times at which v crosses level on the given edge."""
+    t, v = _waveform(t, v)
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+
+    high = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(t, v, times, delay=0.0):
+    """Values of v at times + delay, linearly interpolated."""
+    t, v = _waveform(t, v)
+    instants = np.asarray(times, dtype=float) + delay
+
+    # np.interp would hold the end value silently
+    if np.any(instants < t[0]) or np.any(instants > t[-1]):
+        raise ValueError(f"sampling instant outside the waveform {t[0]:g} to {t[-1]:g}")
+    return np.interp(instants, t, v)
+
+
+def digital(v, vdd, strict=True, margin=0.2):
+    """0 or 1 by the half-supply threshold.
+
+    Strict, a value within margin * vdd of the threshold (0.3 to 0.7 vdd by
+    default) raises, because an unsettled decision is a failure and not a bit.
+    """
+    v = np.asarray(v, dtype=float)
+    if not vdd > 0:
+        raise ValueError(f"vdd must be positive, not {vdd}")
+    if not np.all(np.isfinite(v)):
+        raise ValueError("logic levels that are not finite")
+
+    threshold = vdd / 2
+    if strict:
+        unsettled = np.abs(v - threshold) < margin * vdd
+        if np.any(unsettled):
+            first = int(np.flatnonzero(unsettled.ravel())[0])
+            raise ValueError(
+                f"{int(unsettled.sum())} logic levels in the forbidden band, "
+                f"first {v.ravel()[first]:.4g} V at index {first}")
+    return (v > threshold).astype(int)
+
+
+def codes_from_thermometer(bits):
+    """Ones count of LEVELS thermometer bits, along the last axis."""
+    bits = _bits(bits)
+    if bits.shape[-1] != LEVELS:
+        raise ValueError(f"{bits.shape[-1]} thermometer bits, {LEVELS} expected")
+    return bits.sum(axis=-1)
+
+
+def codes_from_binary(d3, d2, d1, d0):
+    """Code from the binary output bits, D3 the most significant."""
+    d3, d2, d1, d0 = (_bits(d) for d in (d3, d2, d1, d0))
+    if not d3.shape == d2.shape == d1.shape == d0.shape:
+        raise ValueError("binary bits of different lengths")
+    return 8 * d3 + 4 * d2 + 2 * d1 + d0
+
+
+def missing_codes(codes, expected=None):
+    """Sorted codes of expected (all codes by default) that never occur."""
+    codes = np.asarray(codes)
+    if codes.size == 0:
+        raise ValueError("no codes")
+    if expected is None:
+        expected = range(2**BITS)
+    present = set(int(code) for code in codes.ravel())
+    return sorted(int(code) for code in expected if int(code) not in present)
+
+
+def out_of_order(codes, rising=True):
+    """Number of steps against the ramp direction (decreases on a rising ramp)."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.ndim != 1 or codes.size < 2:
+        raise ValueError("out_of_order needs a sequence of at least two codes")
+    steps = np.diff(codes)
+    return int(np.sum(steps < 0) if rising else np.sum(steps > 0))
+
+
+def thresholds_from_ramp(vin, bits, rising=True):
+    """Input voltage at each bit's first transition on a ramp.
+
+    The threshold is the midpoint of the last sample before and the first
+    sample after the transition, which is 0 to 1 on a rising ramp and 1 to 0
+    on a falling one. bits has one row per sample and one column per bit (a
+    single bit may be a flat array, which gives a float).
+    """
+    vin = np.asarray(vin, dtype=float)
+    bits = _bits(bits)
+    single = bits.ndim == 1
+    if single:
+        bits = bits[:, None]
+    if vin.ndim != 1 or bits.ndim != 2 or bits.shape[0] != vin.size:
+        raise ValueError(f"{vin.size} input samples for bits of shape {bits.shape}")
+    if vin.size < 2 or not np.all(np.isfinite(vin)):
+        raise ValueError("the ramp needs at least two finite samples")
+
+    # the sampled input may step back by a dump residual, so only the overall sense is checked
+    sense = vin[-1] - vin[0]
+    if (rising and not sense > 0) or (not rising and not sense < 0):
+        direction = "rising" if rising else "falling"
+        raise ValueError(f"ramp from {vin[0]:.4g} V to {vin[-1]:.4g} V read as {direction}")
+
+    before, after = (0, 1) if rising else (1, 0)
+    thresholds = np.empty(bits.shape[1])
+    for column in range(bits.shape[1]):
+        bit = bits[:, column]
+        index = np.flatnonzero((bit[:-1] == before) & (bit[1:] == after))
+        if index.size == 0:
+            raise ValueError(f"bit {column} never goes from {before} to {after}")
+        i = index[0]
+        thresholds[column] = (vin[i] + vin[i + 1]) / 2
+    return float(thresholds[0]) if single else thresholds
+
+
+def fit_tau(t, v, vstim, t0, window, fit_t0=False, max_residual=5e-3, iterations=50):
+    """Least-squares tau of v = vstim (1 - exp(-(t - t0) / tau)) over window.
+
+    Returns tau, or (tau, t0) with fit_t0, where t0 is then the first guess.
+    Each sample is weighted by its share of the window, so that the simulator's
+    uneven time steps do not weigh the fast edges more. A fit whose rms
+    residual exceeds max_residual (volts) raises, because a wrong shape or a
+    wrong vstim still gives a tau.
+    """
+    t, v = _waveform(t, v)
+    times, values = _window(t, v, window)
+    if times.size < 4:
+        raise ValueError(f"{times.size} points in the fit window, at least 4 needed")
+    weight = _trapezoid_weights(times)
+    if not fit_t0 and window[0] < t0:
+        raise ValueError(f"fit window starts at {window[0]:g}, before t0 = {t0:g}")
+
+    # first guess from the log-linear form
+    usable = values < vstim * (1 - 1e-9)
+    if usable.sum() < 2:
+        raise ValueError("the waveform reaches vstim throughout the fit window")
+    depth = -np.log1p(-values[usable] / vstim)
+    if fit_t0:
+        slope, intercept = np.polyfit(times[usable], depth, 1, w=np.sqrt(weight[usable]))
+        if not slope > 0:
+            raise ValueError("the waveform does not rise toward vstim")
+        tau, t0 = 1 / slope, -intercept / slope
+    else:
+        elapsed = times[usable] - t0
+        tau = np.sum(weight[usable] * elapsed**2) / np.sum(weight[usable] * elapsed * depth)
+    if not (np.isfinite(tau) and tau > 0):
+        raise ValueError(f"no rising exponential in the fit window (first guess tau = {tau:g})")
+
+    # Gauss-Newton on the voltage
+    root = np.sqrt(weight)
+    for _ in range(iterations):
+        decay = np.exp(-(times - t0) / tau)
+        residual = values - vstim * (1 - decay)
+        slope_tau = -vstim * decay * (times - t0) / tau**2
+        if fit_t0:
+            slope_t0 = -vstim * decay / tau
+            jacobian = np.column_stack((slope_tau, slope_t0))
+        else:
+            jacobian = slope_tau[:, None]
+        step = np.linalg.lstsq(jacobian * root[:, None], residual * root, rcond=None)[0]
+        tau += step[0]
+        if fit_t0:
+            t0 += step[1]
+        if not tau > 0:
+            raise ValueError("tau fit diverged")
+        if np.all(np.abs(step) < 1e-9 * tau):
+            break
+    else:
+        raise ValueError(f"tau fit did not converge in {iterations} iterations")
+
+    residual = values - vstim * (1 - np.exp(-(times - t0) / tau))
+    rms = math.sqrt(np.sum(weight * residual**2) / np.sum(weight))
+    if rms > max_residual:
+        raise ValueError(f"tau fit residual {rms * 1e3:.3g} mV rms, over {max_residual * 1e3:.3g} mV")
+
+    return (float(tau), float(t0)) if fit_t0 else float(tau)
+
+
+def worst(values_by_name):
+    """(name, value) of the largest magnitude, whatever its sign."""
+    if not values_by_name:
+        raise ValueError("no values")
+    name_worst, value_worst = None, None
+    for name, value in values_by_name.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} = {value} is not finite")
+        if value_worst is None or abs(value) > abs(value_worst):
+            name_worst, value_worst = name, value
+    return name_worst, value_worst
+
+
+def supply_power(t, current, voltage, window):
+    """Mean power drawn from a supply source over window, positive when drawn.
+
+    current is the source's own ngspice current, i(VDD), which is negative
+    while the source delivers power. voltage is a number or a waveform on t.
+    """
+    t, current = _waveform(t, current)
+    if np.ndim(voltage) == 0:
+        power = -float(voltage) * current
+    else:
+        t, voltage = _waveform(t, voltage)
+        power = -voltage * current
+    times, power = _window(t, power, window)
+    return float(np.sum(_trapezoid_weights(times) * power) / (times[-1] - times[0]))
+
+
+def disturbance(a, b):
+    """Largest |a - b| of two waveforms sampled at the same instants."""
+    a = np.asarray(a, dtype=float)
+    b = np.asarray(b, dtype=float)
+    if a.shape != b.shape:
+        raise ValueError(f"waveforms of shapes {a.shape} and {b.shape}")
+    if a.size == 0:
+        raise ValueError("no samples")
+    difference = np.abs(a - b)
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("samples that are not finite")
+    return float(difference.max())
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m hurdleflash.measure",
+        description="Print the size and range of each vector of a wrdata file.")
+    parser.add_argument("path")
+    parser.add_argument("names", nargs="*", help="vectors to read (every one if a header is there)")
+    options = parser.parse_args(arguments)
+
+    try:
+        columns = read_wrdata(options.path, options.names or None)
+    except (OSError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, values in columns.items():
+        values = np.abs(values) if np.iscomplexobj(values) else values
+        print(f"{name}_points = {values.size}")
+        print(f"{name}_min = {values.min():.6g}")
+        print(f"{name}_max = {values.max():.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+"""Converter constants shared by the pins, the logic reference, the benches and the model."""
+
+# full scale and ladder
+VREFN = 0.7
+VREFP = 1.1
+BITS = 4
+LEVELS = 2**BITS - 1
+LSB = (VREFP - VREFN) / 2**BITS
+TAPS = 2 * 2**BITS
+HALF_LSB = LSB / 2
+
+# slices of a level, in index order
+CANDIDATES = ("L", "A", "B", "H")
+TAP_OFFSET = {"L": -1, "A": 0, "B": 0, "H": 1}
+
+# clock and calibration stimulus
+T_CLK = 10e-9
+VSTIM = 1.5
+TAU = 4.000e-6
+DIS_CYCLES = 100
+
+
+def tap_voltage(p):
+    """Voltage of ladder tap p (0 = VREFN, TAPS = VREFP)."""
+    return VREFN + p * HALF_LSB
+
+
+def level_voltage(k):
+    """Ideal threshold of level k = 1..LEVELS, on tap 2k."""
+    return tap_voltage(2 * k)
+
+
+def slice_index(k, candidate):
+    """Slice index s = 4(k-1) + {L 0, A 1, B 2, H 3}."""
+    return 4 * (k - 1) + CANDIDATES.index(candidate)
+
+
+def slice_tap(s):
+    """Ladder tap of slice s."""
+    k = s // 4 + 1
+    return 2 * k + TAP_OFFSET[CANDIDATES[s % 4]]

@@ -1,0 +1,97 @@
+"""Calibration pins: ideal flip counts, 2-LSB windows and their inverse."""
+
+import math
+
+from hurdleflash import params
+
+# Pipeline offset of hf_ctrl, in counts. CHG and the counter start at falling edge F0 (count 0).
+# The slices sample at the rises, half a period after each fall, and a flip sampled at the
+# rise after F(j-1) is captured at Fj, where the counter reads j. The first count is therefore
+# N = floor(x + t_chg/T - 1/2) + 2, whose mean over the crossing's phase is x + t_chg/T + 1.
+PIPELINE_COUNTS = 1
+
+# errors and ideal counts are kept in eighths of a count
+EIGHTHS = 8
+
+COUNTER_BITS = 10
+
+
+def _check_level(k):
+    if isinstance(k, bool) or not isinstance(k, int) or not 1 <= k <= params.LEVELS:
+        raise ValueError(f"level must be an integer 1..{params.LEVELS}, got {k!r}")
+
+
+def _check_positive(name, value):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0 or math.isinf(value):
+        raise ValueError(f"{name} must be a positive number, got {value!r}")
+
+
+def crossing_periods(v, tau=params.TAU):
+    """Time for V_C to reach v from 0, in clock periods: tau/T ln(VSTIM/(VSTIM - v))."""
+    _check_positive("tau", tau)
+    if not isinstance(v, (int, float)) or isinstance(v, bool) or not 0 <= v < params.VSTIM:
+        raise ValueError(f"voltage must lie in [0, {params.VSTIM}), got {v!r}")
+    return tau / params.T_CLK * math.log(params.VSTIM / (params.VSTIM - v))
+
+
+def n_ideal(k, t_chg=0.0, tau=params.TAU):
+    """Ideal flip count of level k, in counts (not rounded)."""
+    _check_level(k)
+    if not isinstance(t_chg, (int, float)) or isinstance(t_chg, bool) or not 0 <= t_chg < params.T_CLK * 100:
+        raise ValueError(f"t_chg must be a delay in seconds, got {t_chg!r}")
+    return crossing_periods(params.level_voltage(k), tau) + PIPELINE_COUNTS + t_chg / params.T_CLK
+
+
+def n_ideal8(k, t_chg=0.0, tau=params.TAU):
+    """Ideal flip count of level k in eighths of a count, as the logic keeps it."""
+    return round(EIGHTHS * n_ideal(k, t_chg, tau))
+
+
+def n_2lsb(k, tau=params.TAU):
+    """Counts that 2 LSB of threshold move the flip of level k: 2 LSB tau / (T (VSTIM - V_2k))."""
+    _check_level(k)
+    _check_positive("tau", tau)
+    return 2 * params.LSB * tau / (params.T_CLK * (params.VSTIM - params.level_voltage(k)))
+
+
+def n_2lsb8(k, tau=params.TAU):
+    """Saturation bound of level k in eighths of a count."""
+    return round(EIGHTHS * n_2lsb(k, tau))
+
+
+def count_to_voltage(n, t_chg=0.0, tau=params.TAU):
+    """Threshold voltage that flips at (mean) count n: the inverse of n_ideal."""
+    _check_positive("tau", tau)
+    if not isinstance(n, (int, float)) or isinstance(n, bool) or math.isnan(n) or math.isinf(n):
+        raise ValueError(f"count must be a number, got {n!r}")
+    x = n - PIPELINE_COUNTS - t_chg / params.T_CLK
+    if x < 0:
+        raise ValueError(f"count {n} lies before the charge starts")
+    return params.VSTIM * (1 - math.exp(-x * params.T_CLK / tau))
+
+
+def flip_count(v, t_chg=0.0, tau=params.TAU):
+    """Count that hf_ctrl reads for a slice of threshold v when CHG rises on a falling edge."""
+    x = crossing_periods(v, tau) + t_chg / params.T_CLK
+    return max(1, math.floor(x - 0.5) + 2)
+
+
+def sweep_tau(c_vcal, c_hold, tau=params.TAU):
+    """tau of the start-up sweep, whose VCAL carries 59 more hold capacitors than the loop's."""
+    _check_positive("c_vcal", c_vcal)
+    _check_positive("c_hold", c_hold)
+    return tau * (c_vcal + 59 * c_hold) / c_vcal
+
+
+def n_ideal_sweep(k, c_vcal, c_hold, t_chg=0.0, tau=params.TAU):
+    """Ideal flip count of level k in the start-up sweep (all 60 slices on VCAL)."""
+    return n_ideal(k, t_chg, sweep_tau(c_vcal, c_hold, tau))
+
+
+def n_ideal_sweep8(k, c_vcal, c_hold, t_chg=0.0, tau=params.TAU):
+    return round(EIGHTHS * n_ideal_sweep(k, c_vcal, c_hold, t_chg, tau))
+
+
+def table(t_chg=0.0, tau=params.TAU):
+    """Rows (k, n_ideal8, n_2lsb8) for every level."""
+    return [(k, n_ideal8(k, t_chg, tau), n_2lsb8(k, tau)) for k in range(1, params.LEVELS + 1)]

@@ -1,0 +1,335 @@
+// hf_ctrl keeps the best of each level's four slices converting and measures one slice at a
+// time. A measurement discharges VCAL, charges it from VSTIM and counts falling edges until the
+// slice flips; the error against the level's ideal count ranks the slice, and the level's pick
+// follows the best rank, always make-before-break. Conversion selects each level's picked
+// decision and counts ones to D, two falling edges after the slices' rise.
+module hf_ctrl (
+  input  logic              CLK,
+  input  logic              RST_N,
+  input  logic              CAL_EN,
+  input  logic              CAL_HOLD,
+  input  logic [3:0]        CAL_LEVEL,
+  input  logic [59:0]       Q,
+  output logic [59:0]       EN,
+  output logic [59:0]       SEL,
+  output logic              CHG,
+  output logic              DIS,
+  output logic [3:0]        D,
+  output logic [5:0]        st_slice,
+  output logic [9:0]        st_count,
+  output logic signed [9:0] st_error,
+  output logic [29:0]       st_pick,
+  output logic              st_valid,
+  output logic              st_saturated
+);
+
+  import hf_pins_pkg::*;
+
+  localparam logic [1:0] CAND_L = 2'd0;
+  localparam logic [1:0] CAND_A = 2'd1;
+  localparam logic [1:0] CAND_B = 2'd2;
+  localparam logic [1:0] CAND_H = 2'd3;
+
+  typedef enum logic [3:0] {
+    IDLE, START, SUB_WAIT, SELECT, DISCHARGE, CHARGE, RANKED, RESTORE_WAIT, CLEAR
+  } state_t;
+
+  // reset release
+  logic [1:0] reset_sync;
+  logic       rst_n;
+
+  always_ff @(negedge CLK or negedge RST_N)
+    if (!RST_N) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  assign rst_n = reset_sync[1];
+
+  // control input synchronisers
+  logic [1:0] cal_en_sync, cal_hold_sync;
+  logic [3:0] level_meta, level_sync;
+
+  always_ff @(negedge CLK or negedge rst_n)
+    if (!rst_n) begin
+      cal_en_sync   <= 2'b00;
+      cal_hold_sync <= 2'b00;
+      level_meta    <= 4'd0;
+      level_sync    <= 4'd0;
+    end else begin
+      cal_en_sync   <= {cal_en_sync[0], CAL_EN};
+      cal_hold_sync <= {cal_hold_sync[0], CAL_HOLD};
+      level_meta    <= CAL_LEVEL;
+      level_sync    <= level_meta;
+    end
+
+  logic cal_enabled, cal_run;
+  assign cal_enabled = cal_en_sync[1];
+  assign cal_run     = cal_en_sync[1] & ~cal_hold_sync[1];
+
+  // registers
+  state_t           state;
+  logic [9:0]       count;
+  logic [3:0]       level_index;
+  logic [1:0]       cur_order;
+  logic [1:0]       aux;
+  logic [59:0]      q_cap;
+  logic [14:0][1:0] pick;
+  logic [59:0]      measured, saturated;
+  logic [59:0][8:0] magnitude;
+
+  // current slice
+  logic [1:0] cur_cand;
+  logic [5:0] base, cur_slice;
+  logic [1:0] level_pick;
+
+  always_comb begin
+    case (cur_order)
+      2'd0:    cur_cand = CAND_A;
+      2'd1:    cur_cand = CAND_B;
+      2'd2:    cur_cand = CAND_L;
+      default: cur_cand = CAND_H;
+    endcase
+    base        = {level_index, 2'b00};
+    cur_slice   = base | {4'd0, cur_cand};
+    level_pick  = pick[level_index];
+  end
+
+  // ranking of the current level
+  function automatic logic [11:0] rank_key(input logic [1:0] cand, input logic is_measured,
+                                           input logic is_saturated, input logic [8:0] mag);
+    logic       tap;
+    logic [2:0] rank_class;
+    tap = (cand == CAND_A) || (cand == CAND_B);
+    if (!is_measured)       rank_class = tap ? 3'd1 : 3'd4;
+    else if (!is_saturated) rank_class = 3'd0;
+    else                    rank_class = tap ? 3'd2 : 3'd3;
+    return {rank_class, is_measured ? mag : 9'd0};
+  endfunction
+
+  // A beats B and L beats H on a tie, then the tap pair beats the side pair: the order A B L H
+  function automatic logic [1:0] best_of(input logic [3:0][11:0] keys);
+    logic [1:0]  tap, side;
+    logic [11:0] tap_key, side_key;
+    tap      = (keys[CAND_B] < keys[CAND_A]) ? CAND_B : CAND_A;
+    tap_key  = (keys[CAND_B] < keys[CAND_A]) ? keys[CAND_B] : keys[CAND_A];
+    side     = (keys[CAND_H] < keys[CAND_L]) ? CAND_H : CAND_L;
+    side_key = (keys[CAND_H] < keys[CAND_L]) ? keys[CAND_H] : keys[CAND_L];
+    return (side_key < tap_key) ? side : tap;
+  endfunction
+
+  // The level's keys and bests are registered: a decision reads them two edges after the
+  // level or a rank changes, which keeps the 60-slice select and the compares in separate cycles.
+  logic [3:0][11:0] level_keys, keys_q, keys_other;
+  logic [1:0]       best_any, best_other;
+  logic             pipe_clk;
+
+  always_comb
+    for (int c = 0; c < 4; c++)
+      level_keys[c] = rank_key(c[1:0], measured[base + c], saturated[base + c], magnitude[base + c]);
+
+  always_comb begin
+    keys_other = keys_q;
+    keys_other[cur_cand] = 12'hfff;
+  end
+
+  // measurement
+  logic        [IDEAL_BITS-1:0] ideal8;
+  logic        [BOUND_BITS-1:0] bound8;
+  logic signed [14:0]           raw8;
+  logic signed [9:0]            error8;
+  logic                         flipped, late, result, clipped;
+
+  hf_ctrl_clock_gate pipe_gate (.CLK(CLK), .ENABLE(state == START || state == RANKED), .GCLK_FALL(pipe_clk));
+
+  always_ff @(posedge pipe_clk or negedge rst_n)
+    if (!rst_n) begin
+      keys_q     <= '0;
+      best_any   <= CAND_A;
+      best_other <= CAND_B;
+      ideal8     <= '0;
+      bound8     <= '0;
+    end else begin
+      keys_q     <= level_keys;
+      best_any   <= best_of(keys_q);
+      best_other <= best_of(keys_other);
+      ideal8     <= N_IDEAL8[level_index * IDEAL_BITS +: IDEAL_BITS];
+      bound8     <= N_2LSB8[level_index * BOUND_BITS +: BOUND_BITS];
+    end
+
+
+  always_comb begin
+    raw8    = $signed({2'b00, count, 3'b000}) - $signed({2'b00, ideal8});
+    flipped = q_cap[cur_slice];
+    late    = raw8 >= $signed({5'd0, bound8});
+    result  = (state == CHARGE) && (count != 10'd0) && (flipped || late);
+    clipped = 1'b1;
+    if (late)                                 error8 = $signed(bound8);
+    else if (raw8 <= -$signed({5'd0, bound8})) error8 = -$signed(bound8);
+    else begin
+      error8  = raw8[9:0];
+      clipped = 1'b0;
+    end
+  end
+
+  // sequence
+  always_ff @(negedge CLK or negedge rst_n)
+    if (!rst_n) begin
+      state     <= IDLE;
+      count     <= 10'd0;
+      level_index <= 4'd0;
+      cur_order <= 2'd0;
+      aux       <= CAND_A;
+      CHG       <= 1'b0;
+      DIS       <= 1'b1;
+      st_valid  <= 1'b0;
+    end else begin
+      st_valid <= 1'b0;
+      case (state)
+        IDLE:
+          if (!cal_enabled) begin
+            level_index <= 4'd0;
+            cur_order <= 2'd0;
+          end else if (cal_run) begin
+            count <= 10'd0;
+            if (level_sync != 4'd0 && level_index != level_sync - 4'd1) begin
+              level_index <= level_sync - 4'd1;
+              cur_order <= 2'd0;
+            end
+            state <= START;
+          end
+        START:
+          if (count != 10'd2)
+            count <= count + 10'd1;
+          else if (level_pick == cur_cand) begin
+            aux   <= best_other;
+            count <= 10'd0;
+            state <= SUB_WAIT;
+          end else
+            state <= SELECT;
+        SUB_WAIT:
+          if (count == 10'd1) state <= SELECT;
+          else                count <= count + 10'd1;
+        SELECT: begin
+          count <= 10'd0;
+          state <= DISCHARGE;
+        end
+        DISCHARGE:
+          if (count == 10'(DIS_CYCLES - 1)) begin
+            CHG   <= 1'b1;
+            DIS   <= 1'b0;
+            count <= 10'd0;
+            state <= CHARGE;
+          end else
+            count <= count + 10'd1;
+        CHARGE:
+          if (result) begin
+            CHG      <= 1'b0;
+            DIS      <= 1'b1;
+            st_valid <= 1'b1;
+            count    <= 10'd0;
+            state    <= RANKED;
+          end else
+            count <= count + 10'd1;
+        RANKED:
+          if (count != 10'd2)
+            count <= count + 10'd1;
+          else if (best_any != level_pick) begin
+            aux   <= best_any;
+            count <= 10'd0;
+            state <= RESTORE_WAIT;
+          end else
+            state <= CLEAR;
+        RESTORE_WAIT:
+          if (count == 10'd1) state <= CLEAR;
+          else                count <= count + 10'd1;
+        CLEAR: begin
+          if (cur_order == 2'd3) begin
+            cur_order <= 2'd0;
+            if (level_sync != 4'd0)       level_index <= level_sync - 4'd1;
+            else if (level_index == 4'd14) level_index <= 4'd0;
+            else                          level_index <= level_index + 4'd1;
+          end else
+            cur_order <= cur_order + 2'd1;
+          state <= IDLE;
+        end
+        default: state <= IDLE;
+      endcase
+    end
+
+  // slice enables, selects and picks (clock gated)
+  logic ctrl_update, ctrl_clk;
+  assign ctrl_update = (state == START) || (state == SUB_WAIT) || (state == SELECT) || result ||
+                       (state == RANKED) || (state == RESTORE_WAIT) || (state == CLEAR);
+
+  hf_ctrl_clock_gate ctrl_gate (.CLK(CLK), .ENABLE(ctrl_update), .GCLK_FALL(ctrl_clk));
+
+  always_ff @(posedge ctrl_clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int k = 0; k < LEVELS; k++) pick[k] <= CAND_A;
+      EN  <= {LEVELS{4'b0010}};
+      SEL <= 60'd0;
+    end else
+      case (state)
+        START:
+          if (count == 10'd2 && level_pick == cur_cand) EN[base + best_other] <= 1'b1;
+        SUB_WAIT, RESTORE_WAIT:
+          if (count == 10'd1) pick[level_index] <= aux;
+        SELECT: begin
+          SEL[cur_slice] <= 1'b1;
+          EN[cur_slice]  <= 1'b1;
+        end
+        CHARGE:
+          if (result) SEL[cur_slice] <= 1'b0;
+        RANKED:
+          if (count == 10'd2 && best_any != level_pick) EN[base + best_any] <= 1'b1;
+        CLEAR:
+          for (int c = 0; c < 4; c++) EN[base + c] <= (c[1:0] == level_pick);
+        default: ;
+      endcase
+
+  // ranks and status (clock gated, written once a measurement)
+  logic rank_clk;
+
+  hf_ctrl_clock_gate rank_gate (.CLK(CLK), .ENABLE(result), .GCLK_FALL(rank_clk));
+
+  always_ff @(posedge rank_clk or negedge rst_n)
+    if (!rst_n) begin
+      measured     <= 60'd0;
+      saturated    <= 60'd0;
+      magnitude    <= '0;
+      st_slice     <= 6'd0;
+      st_count     <= 10'd0;
+      st_error     <= 10'sd0;
+      st_saturated <= 1'b0;
+    end else begin
+      measured[cur_slice]  <= 1'b1;
+      saturated[cur_slice] <= clipped;
+      magnitude[cur_slice] <= error8[9] ? 9'(-error8) : error8[8:0];
+      st_slice             <= cur_slice;
+      st_count             <= count;
+      st_error             <= error8;
+      st_saturated         <= clipped;
+    end
+
+  // conversion
+  logic [14:0] therm;
+  logic [3:0]  ones;
+
+  always_comb begin
+    ones = 4'd0;
+    for (int k = 0; k < LEVELS; k++) begin
+      therm[k] = q_cap[4 * k + pick[k]];
+      ones     = ones + {3'd0, therm[k]};
+    end
+  end
+
+  always_ff @(negedge CLK or negedge rst_n)
+    if (!rst_n) begin
+      q_cap <= 60'd0;
+      D     <= 4'd0;
+    end else begin
+      q_cap <= Q;
+      D     <= ones;
+    end
+
+  assign st_pick = pick;
+
+endmodule

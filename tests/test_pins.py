@@ -1,0 +1,74 @@
+import math
+
+import pytest
+
+from hurdleflash import params, pins
+
+
+def test_level_1_known_answer():
+    # x = 400 ln(1.5 / 0.775) = 264.143 periods, plus the one-count pipeline
+    assert pins.n_ideal(1) == pytest.approx(265.143, abs=1e-3)
+    assert pins.n_ideal8(1) == 2121
+    assert pins.n_2lsb(1) == pytest.approx(25.806, abs=1e-3)
+    assert pins.n_2lsb(15) == pytest.approx(47.059, abs=1e-3)
+
+
+def test_charge_delay_adds_counts():
+    assert pins.n_ideal(15, t_chg=5e-9) - pins.n_ideal(15) == pytest.approx(0.5)
+
+
+def test_levels_rise_in_order():
+    ideal = [pins.n_ideal8(k) for k in range(1, params.LEVELS + 1)]
+    bound = [pins.n_2lsb8(k) for k in range(1, params.LEVELS + 1)]
+    assert ideal == sorted(ideal) and len(set(ideal)) == len(ideal)
+    assert bound == sorted(bound)
+    assert (ideal[-1] + bound[-1]) // pins.EIGHTHS < 2**pins.COUNTER_BITS
+
+
+def test_count_to_voltage_inverts_n_ideal():
+    for k in (1, 8, 15):
+        assert pins.count_to_voltage(pins.n_ideal(k)) == pytest.approx(params.level_voltage(k), abs=1e-12)
+    # one count later is a higher threshold
+    assert pins.count_to_voltage(pins.n_ideal(1) + 1) > params.level_voltage(1)
+
+
+def test_flip_count_pipeline():
+    # crossing 10.3 periods after CHG: sampled at the rise 10.5, captured at count 11
+    v = 1.5 * (1 - math.exp(-10.3 * params.T_CLK / params.TAU))
+    assert pins.flip_count(v) == 11
+    v = 1.5 * (1 - math.exp(-10.6 * params.T_CLK / params.TAU))
+    assert pins.flip_count(v) == 12
+
+
+def test_flip_count_mean_over_phases_is_n_ideal():
+    x0 = pins.crossing_periods(params.level_voltage(1))
+    counts = [pins.flip_count(1.5 * (1 - math.exp(-(x0 + (i + 0.5) / 64 - 0.5) * params.T_CLK / params.TAU)))
+              for i in range(64)]
+    assert sum(counts) / len(counts) == pytest.approx(pins.n_ideal(1), abs=0.02)
+
+
+def test_sweep_tau_and_count():
+    assert pins.sweep_tau(200e-12, 100e-15) == pytest.approx(4e-6 * 205.9 / 200)
+    assert pins.n_ideal_sweep(1, 200e-12, 100e-15) > pins.n_ideal(1)
+    assert pins.n_ideal_sweep8(15, 200e-12, 100e-15) > pins.n_ideal8(15)
+
+
+@pytest.mark.parametrize("level", [0, 16, "3", None, 2.0, True])
+def test_bad_level_raises(level):
+    with pytest.raises(ValueError):
+        pins.n_ideal(level)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: pins.crossing_periods(1.5),
+    lambda: pins.crossing_periods(-0.1),
+    lambda: pins.crossing_periods("0.8"),
+    lambda: pins.n_2lsb(3, tau=-1e-6),
+    lambda: pins.count_to_voltage(float("nan")),
+    lambda: pins.count_to_voltage(0.5),
+    lambda: pins.sweep_tau(0, 100e-15),
+    lambda: pins.sweep_tau(200e-12, None),
+])
+def test_garbled_input_raises(call):
+    with pytest.raises(ValueError):
+        call()
