@@ -10,7 +10,7 @@ XCN3 gate_chg chg2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd
 XCP3 gate_chg chg2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * charge switch, VSTIM to the RCHG pad
-* 200 um gives 21 Ohm, so its corner spread stays near 0.02 % of tau.
+* 200 um gives 18 to 24 Ohm over the corners, under 0.02 % of tau (calsw bench, schematic).
 * The well sits on VSTIM, not VDD, to keep the supply out of its threshold.
 * The gate high at VDD is above VSTIM, which holds the switch off.
 XSW_CHG RCHG gate_chg VSTIM VSTIM sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -22,11 +22,12 @@ XDN2 gate_dis dis1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XDP2 gate_dis dis1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * discharge switch, VCAL to VSS
-* 4 um: about 200 Ohm in triode, and saturation caps the first current near 2 mA
+* 4 um gives about 210 Ohm, and saturation holds the first current under 2.2 mA
+* (calsw bench, schematic, all three corners).
 XSW_DIS VCAL gate_dis VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VCAL snubber
-* The MIM is kept at 1.5 pF because its cap-corner swing adds straight to tau.
+* The MIM is held to 1.5 pF because its cap-corner swing of 12 % adds straight to tau.
 * 45 Ohm damps the pad's 1 nH against the 1.3 pF of pad and bus.
 XR_DAMP VCAL snubber VSS sky130_fd_pr__res_high_po w=16 l=0.92
 XC_SNUB snubber VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2

@@ -12,7 +12,7 @@ XN3 clk3 clk2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=
 XP3 clk3 clk2 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 m=3 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * output stage
-* Sized for 100 ps edges at ss into 300 fF at the far end of the line.
+* Sized for 92 ps edges at the far slice at ss_1v7_m40 (clkbuf bench, schematic).
 XN4 CLKB clk3 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=7 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XP4 CLKB clk3 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 m=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
 

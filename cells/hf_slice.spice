@@ -5,7 +5,7 @@ XG VDD VSS CLK EN CLKS hf_clkgate
 
 * signal side and an equal tap side, so kick and injection match
 XMS VDD VSS VIN VCAL SEL CLKS HP hf_tgmux
-XMT VDD VSS TAP TAP VSS CLKS HN hf_tgmux
+XMT VDD VSS TAP CLKS HN hf_tgtap
 
 * tail clock four gates behind CLKS: the mux opens before the pair integrates
 XMP1 C1 CLKS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

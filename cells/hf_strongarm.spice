@@ -1,9 +1,11 @@
 * StrongARM latch, lvt input pair
 .subckt hf_strongarm VDD VSS CLK INP INN OUTP OUTN
 
-* input pair: W*L = 1.7 um^2 gives a pair sigma near 5.9 mV (5.456 mV um per device)
-XM1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XM2 DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
+* input pair: W*L = 1.05 um^2 for a slice sigma near 7 mV
+* At 1.7 um^2 the slice offset bench gave 5.75 mV over 30 slices (seeds 1 to 3, tt,
+* schematic), so the pair was shrunk, which also cuts the kick on the hold capacitors.
+XM1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XM2 DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * tail: wide enough to keep TAIL near ground while the pair integrates
 XM0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -12,7 +12,9 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_DEFINES    = -D OPENROAD_CLKGATE
 # the SDC is in ns; ABC takes ps
 export ABC_CLOCK_PERIOD_IN_PS = 10000
-export ABC_AREA = 1
+# The code's ones count mapped to a chain of full-adder cells took 9 ns at the slow corner;
+# ABC maps the adders itself
+export ADDER_MAP_FILE :=
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

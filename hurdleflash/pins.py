@@ -59,6 +59,11 @@ def n_2lsb8(k, tau=params.TAU):
     return round(EIGHTHS * n_2lsb(k, tau))
 
 
+def late_count(k, t_chg=0.0, tau=params.TAU):
+    """Time-out of level k: the first count whose error reaches the saturation bound."""
+    return -(-(n_ideal8(k, t_chg, tau) + n_2lsb8(k, tau)) // EIGHTHS)
+
+
 def count_to_voltage(n, t_chg=0.0, tau=params.TAU):
     """Threshold voltage that flips at (mean) count n: the inverse of n_ideal."""
     _check_positive("tau", tau)
@@ -93,5 +98,6 @@ def n_ideal_sweep8(k, c_vcal, c_hold, t_chg=0.0, tau=params.TAU):
 
 
 def table(t_chg=0.0, tau=params.TAU):
-    """Rows (k, n_ideal8, n_2lsb8) for every level."""
-    return [(k, n_ideal8(k, t_chg, tau), n_2lsb8(k, tau)) for k in range(1, params.LEVELS + 1)]
+    """Rows (k, n_ideal8, n_2lsb8, late_count) for every level."""
+    return [(k, n_ideal8(k, t_chg, tau), n_2lsb8(k, tau), late_count(k, t_chg, tau))
+            for k in range(1, params.LEVELS + 1)]

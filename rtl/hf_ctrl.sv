@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // hf_ctrl keeps the best of each level's four slices converting and measures one slice at a
 // time. A measurement discharges VCAL, charges it from VSTIM and counts falling edges until the
 // slice flips; the error against the level's ideal count ranks the slice, and the level's pick
@@ -73,7 +74,8 @@ module hf_ctrl (
   logic [59:0]      q_cap;
   logic [14:0][1:0] pick;
   logic [59:0]      measured, saturated;
-  logic [59:0][8:0] magnitude;
+  logic [59:0][9:0] rank_error;
+  logic signed [14:0] err8;
 
   // current slice
   logic [1:0] cur_cand;
@@ -94,10 +96,12 @@ module hf_ctrl (
 
   // ranking of the current level
   function automatic logic [11:0] rank_key(input logic [1:0] cand, input logic is_measured,
-                                           input logic is_saturated, input logic [8:0] mag);
+                                           input logic is_saturated, input logic [9:0] error);
     logic       tap;
     logic [2:0] rank_class;
+    logic [8:0] mag;
     tap = (cand == CAND_A) || (cand == CAND_B);
+    mag = error[9] ? 9'(-error) : error[8:0];
     if (!is_measured)       rank_class = tap ? 3'd1 : 3'd4;
     else if (!is_saturated) rank_class = 3'd0;
     else                    rank_class = tap ? 3'd2 : 3'd3;
@@ -123,7 +127,7 @@ module hf_ctrl (
 
   always_comb
     for (int c = 0; c < 4; c++)
-      level_keys[c] = rank_key(c[1:0], measured[base + c], saturated[base + c], magnitude[base + c]);
+      level_keys[c] = rank_key(c[1:0], measured[base + c], saturated[base + c], rank_error[base + c]);
 
   always_comb begin
     keys_other = keys_q;
@@ -133,9 +137,10 @@ module hf_ctrl (
   // measurement
   logic        [IDEAL_BITS-1:0] ideal8;
   logic        [BOUND_BITS-1:0] bound8;
-  logic signed [14:0]           raw8;
+  logic signed [14:0]           neg_bound8;
+  logic        [9:0]            late_count;
   logic signed [9:0]            error8;
-  logic                         flipped, late, result, clipped;
+  logic                         flipped, late, early, result, clipped;
 
   hf_ctrl_clock_gate pipe_gate (.CLK(CLK), .ENABLE(state == START || state == RANKED), .GCLK_FALL(pipe_clk));
 
@@ -146,27 +151,29 @@ module hf_ctrl (
       best_other <= CAND_B;
       ideal8     <= '0;
       bound8     <= '0;
+      neg_bound8 <= '0;
+      late_count <= '0;
     end else begin
       keys_q     <= level_keys;
       best_any   <= best_of(keys_q);
       best_other <= best_of(keys_other);
       ideal8     <= N_IDEAL8[level_index * IDEAL_BITS +: IDEAL_BITS];
       bound8     <= N_2LSB8[level_index * BOUND_BITS +: BOUND_BITS];
+      neg_bound8 <= -$signed({5'd0, N_2LSB8[level_index * BOUND_BITS +: BOUND_BITS]});
+      late_count <= N_LATE[level_index * COUNTER_BITS +: COUNTER_BITS];
     end
 
 
+  // err8 runs with the count (8 count - ideal8), so no subtractor sits in the result's path
   always_comb begin
-    raw8    = $signed({2'b00, count, 3'b000}) - $signed({2'b00, ideal8});
     flipped = q_cap[cur_slice];
-    late    = raw8 >= $signed({5'd0, bound8});
+    late    = count >= late_count;
+    early   = err8 <= neg_bound8;
     result  = (state == CHARGE) && (count != 10'd0) && (flipped || late);
-    clipped = 1'b1;
-    if (late)                                 error8 = $signed(bound8);
-    else if (raw8 <= -$signed({5'd0, bound8})) error8 = -$signed(bound8);
-    else begin
-      error8  = raw8[9:0];
-      clipped = 1'b0;
-    end
+    clipped = late || early;
+    if (late)       error8 = $signed(bound8);
+    else if (early) error8 = -$signed(bound8);
+    else            error8 = err8[9:0];
   end
 
   // sequence
@@ -174,6 +181,7 @@ module hf_ctrl (
     if (!rst_n) begin
       state     <= IDLE;
       count     <= 10'd0;
+      err8      <= '0;
       level_index <= 4'd0;
       cur_order <= 2'd0;
       aux       <= CAND_A;
@@ -216,6 +224,7 @@ module hf_ctrl (
             CHG   <= 1'b1;
             DIS   <= 1'b0;
             count <= 10'd0;
+            err8  <= -$signed({2'b00, ideal8});
             state <= CHARGE;
           end else
             count <= count + 10'd1;
@@ -226,8 +235,10 @@ module hf_ctrl (
             st_valid <= 1'b1;
             count    <= 10'd0;
             state    <= RANKED;
-          end else
+          end else begin
             count <= count + 10'd1;
+            err8  <= err8 + 15'sd8;
+          end
         RANKED:
           if (count != 10'd2)
             count <= count + 10'd1;
@@ -294,7 +305,7 @@ module hf_ctrl (
     if (!rst_n) begin
       measured     <= 60'd0;
       saturated    <= 60'd0;
-      magnitude    <= '0;
+      rank_error   <= '0;
       st_slice     <= 6'd0;
       st_count     <= 10'd0;
       st_error     <= 10'sd0;
@@ -302,23 +313,27 @@ module hf_ctrl (
     end else begin
       measured[cur_slice]  <= 1'b1;
       saturated[cur_slice] <= clipped;
-      magnitude[cur_slice] <= error8[9] ? 9'(-error8) : error8[8:0];
+      rank_error[cur_slice] <= error8;
       st_slice             <= cur_slice;
       st_count             <= count;
       st_error             <= error8;
       st_saturated         <= clipped;
     end
 
-  // conversion
+  // conversion: the ones of the 15 picked decisions, counted as a tree to keep the path short
+  function automatic logic [1:0] ones3(input logic [2:0] bits);
+    return {1'b0, bits[0]} + {1'b0, bits[1]} + {1'b0, bits[2]};
+  endfunction
+
   logic [14:0] therm;
+  logic [2:0]  ones_low, ones_mid;
   logic [3:0]  ones;
 
   always_comb begin
-    ones = 4'd0;
-    for (int k = 0; k < LEVELS; k++) begin
-      therm[k] = q_cap[4 * k + pick[k]];
-      ones     = ones + {3'd0, therm[k]};
-    end
+    for (int k = 0; k < LEVELS; k++) therm[k] = q_cap[4 * k + pick[k]];
+    ones_low = {1'b0, ones3(therm[2:0])} + {1'b0, ones3(therm[5:3])};
+    ones_mid = {1'b0, ones3(therm[8:6])} + {1'b0, ones3(therm[11:9])};
+    ones     = ({1'b0, ones_low} + {1'b0, ones_mid}) + {2'b00, ones3(therm[14:12])};
   end
 
   always_ff @(negedge CLK or negedge rst_n)

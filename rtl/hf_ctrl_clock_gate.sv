@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // Clock gate for registers that work on the falling edge of CLK
 module hf_ctrl_clock_gate (
   input  logic CLK,

@@ -12,5 +12,7 @@ package hf_pins_pkg;
   localparam logic [15*13-1:0] N_IDEAL8 = {13'd4044, 13'd3861, 13'd3688, 13'd3524, 13'd3367, 13'd3219, 13'd3076, 13'd2940, 13'd2809, 13'd2684, 13'd2563, 13'd2447, 13'd2335, 13'd2226, 13'd2121};
   // saturation bound (2 LSB), eighths of a count
   localparam logic [15*10-1:0] N_2LSB8 = {10'd376, 10'd356, 10'd337, 10'd320, 10'd305, 10'd291, 10'd278, 10'd267, 10'd256, 10'd246, 10'd237, 10'd229, 10'd221, 10'd213, 10'd206};
+  // time-out: first count at the saturation bound
+  localparam logic [15*10-1:0] N_LATE = {10'd553, 10'd528, 10'd504, 10'd481, 10'd459, 10'd439, 10'd420, 10'd401, 10'd384, 10'd367, 10'd350, 10'd335, 10'd320, 10'd305, 10'd291};
 
 endpackage

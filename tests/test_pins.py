@@ -13,6 +13,14 @@ def test_level_1_known_answer():
     assert pins.n_2lsb(15) == pytest.approx(47.059, abs=1e-3)
 
 
+def test_late_count_is_the_first_saturated_count():
+    for k in (1, 15):
+        late = pins.late_count(k)
+        assert late * 8 - pins.n_ideal8(k) >= pins.n_2lsb8(k)
+        assert (late - 1) * 8 - pins.n_ideal8(k) < pins.n_2lsb8(k)
+    assert pins.late_count(1) == 291
+
+
 def test_charge_delay_adds_counts():
     assert pins.n_ideal(15, t_chg=5e-9) - pins.n_ideal(15) == pytest.approx(0.5)
 

@@ -9,9 +9,6 @@
 * gear: trapezoidal integration rings the 1 nH pads at the 1 ns steps of the exponential
 .options method=gear
 
-* calibration network: R_ext set once at tt for tau = 4.000 us
-.param rext=19.704k cext=200p
-
 .include cells/hf_calsw.spice
 .include benches/include/calnet.spice
 
@@ -33,7 +30,7 @@ RDIS_DRIVE dis_source dis 500
 
 * device under test
 XDUT vdd vss vstim rchg vcal chg dis hf_calsw
-XNET vcal rchg vcal_ext 0 hf_calnet rext={rext} cext={cext}
+XNET vcal rchg vcal_ext 0 hf_calnet
 
 * VCAL loads: 60 off mux inputs, the measured slice's hold capacitor, 600 um of bus
 CMUX vcal 0 60f

@@ -135,7 +135,6 @@ XENS20 en20 ep20 0 ladder_string
 
 .control
 set num_threads=1
-set wr_singlescale
 
 * operating point
 op
@@ -196,8 +195,13 @@ while p < 32
 end
 let sigma_worst_mv = sigma_worst*1e3
 let sigma_mid_mv = sigma_mid*1e3
-echo "ladder.tap_sigma_mv = $&sigma_worst_mv"
-echo "ladder.tap_sigma_mid_mv = $&sigma_mid_mv"
+* Without mismatch models the ensemble is identical: leave the figure out so that the row fails.
+if sigma_worst > 1e-7
+  echo "ladder.tap_sigma_mv = $&sigma_worst_mv"
+  echo "ladder.tap_sigma_mid_mv = $&sigma_mid_mv"
+else
+  echo "ladder: no mismatch in the models, tap sigma not measured"
+end
 
 * Thevenin resistance at every tap, 1 uA injected
 setplot const

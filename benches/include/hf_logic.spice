@@ -1,6 +1,6 @@
-* hf_logic: hf_ctrl in d_cosim, bridged to analog ports, outputs driven by sky130_fd_sc_hd__buf_1
+* hf_logic: hf_ctrl in d_cosim, bridged to analog ports, outputs driven by sky130_fd_sc_hd__inv_1
 *
-* The bench supplies the d_cosim model and the kit's buffer, built by tests/logic/build_harness.py:
+* The bench supplies the d_cosim model and the kit's inverter, built by tests/logic/build_harness.py:
 *   .include $ROOT/build/logic/sky130_fd_sc_hd_cells.spice
 *   .model hf_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/hf_ctrl_cosim.vvp"] delay=300p
 * delay stands for the registers' clock-to-output. Vectors run bit 0 first (rtl/hf_ctrl_cosim.sv).
@@ -106,163 +106,163 @@ Ainputs [CLK RST_N CAL_EN CAL_HOLD CAL_LEVEL0 CAL_LEVEL1 CAL_LEVEL2 CAL_LEVEL3 Q
 Acore [d_clk d_rst_n d_cal_en d_cal_hold d_cal_level0 d_cal_level1 d_cal_level2 d_cal_level3 d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15 d_q16 d_q17 d_q18 d_q19 d_q20 d_q21 d_q22 d_q23 d_q24 d_q25 d_q26 d_q27 d_q28 d_q29 d_q30 d_q31 d_q32 d_q33 d_q34 d_q35 d_q36 d_q37 d_q38 d_q39 d_q40 d_q41 d_q42 d_q43 d_q44 d_q45 d_q46 d_q47 d_q48 d_q49 d_q50 d_q51 d_q52 d_q53 d_q54 d_q55 d_q56 d_q57 d_q58 d_q59]
 + [o_en0 o_en1 o_en2 o_en3 o_en4 o_en5 o_en6 o_en7 o_en8 o_en9 o_en10 o_en11 o_en12 o_en13 o_en14 o_en15 o_en16 o_en17 o_en18 o_en19 o_en20 o_en21 o_en22 o_en23 o_en24 o_en25 o_en26 o_en27 o_en28 o_en29 o_en30 o_en31 o_en32 o_en33 o_en34 o_en35 o_en36 o_en37 o_en38 o_en39 o_en40 o_en41 o_en42 o_en43 o_en44 o_en45 o_en46 o_en47 o_en48 o_en49 o_en50 o_en51 o_en52 o_en53 o_en54 o_en55 o_en56 o_en57 o_en58 o_en59 o_sel0 o_sel1 o_sel2 o_sel3 o_sel4 o_sel5 o_sel6 o_sel7 o_sel8 o_sel9 o_sel10 o_sel11 o_sel12 o_sel13 o_sel14 o_sel15 o_sel16 o_sel17 o_sel18 o_sel19 o_sel20 o_sel21 o_sel22 o_sel23 o_sel24 o_sel25 o_sel26 o_sel27 o_sel28 o_sel29 o_sel30 o_sel31 o_sel32 o_sel33 o_sel34 o_sel35 o_sel36 o_sel37 o_sel38 o_sel39 o_sel40 o_sel41 o_sel42 o_sel43 o_sel44 o_sel45 o_sel46 o_sel47 o_sel48 o_sel49 o_sel50 o_sel51 o_sel52 o_sel53 o_sel54 o_sel55 o_sel56 o_sel57 o_sel58 o_sel59 o_chg o_dis o_d0 o_d1 o_d2 o_d3 o_st_valid o_st_saturated o_st_slice0 o_st_slice1 o_st_slice2 o_st_slice3 o_st_slice4 o_st_slice5 o_st_count0 o_st_count1 o_st_count2 o_st_count3 o_st_count4 o_st_count5 o_st_count6 o_st_count7 o_st_count8 o_st_count9 o_st_error0 o_st_error1 o_st_error2 o_st_error3 o_st_error4 o_st_error5 o_st_error6 o_st_error7 o_st_error8 o_st_error9] hf_ctrl_cosim
 
-* outputs: 100 ps bridge edges into the kit's buffer
+* outputs: the model's complements, 100 ps bridge edges, restored by the kit's inv_1
 Aoutputs [o_en0 o_en1 o_en2 o_en3 o_en4 o_en5 o_en6 o_en7 o_en8 o_en9 o_en10 o_en11 o_en12 o_en13 o_en14 o_en15 o_en16 o_en17 o_en18 o_en19 o_en20 o_en21 o_en22 o_en23 o_en24 o_en25 o_en26 o_en27 o_en28 o_en29 o_en30 o_en31 o_en32 o_en33 o_en34 o_en35 o_en36 o_en37 o_en38 o_en39 o_en40 o_en41 o_en42 o_en43 o_en44 o_en45 o_en46 o_en47 o_en48 o_en49 o_en50 o_en51 o_en52 o_en53 o_en54 o_en55 o_en56 o_en57 o_en58 o_en59 o_sel0 o_sel1 o_sel2 o_sel3 o_sel4 o_sel5 o_sel6 o_sel7 o_sel8 o_sel9 o_sel10 o_sel11 o_sel12 o_sel13 o_sel14 o_sel15 o_sel16 o_sel17 o_sel18 o_sel19 o_sel20 o_sel21 o_sel22 o_sel23 o_sel24 o_sel25 o_sel26 o_sel27 o_sel28 o_sel29 o_sel30 o_sel31 o_sel32 o_sel33 o_sel34 o_sel35 o_sel36 o_sel37 o_sel38 o_sel39 o_sel40 o_sel41 o_sel42 o_sel43 o_sel44 o_sel45 o_sel46 o_sel47 o_sel48 o_sel49 o_sel50 o_sel51 o_sel52 o_sel53 o_sel54 o_sel55 o_sel56 o_sel57 o_sel58 o_sel59 o_chg o_dis o_d0 o_d1 o_d2 o_d3 o_st_valid o_st_saturated o_st_slice0 o_st_slice1 o_st_slice2 o_st_slice3 o_st_slice4 o_st_slice5 o_st_count0 o_st_count1 o_st_count2 o_st_count3 o_st_count4 o_st_count5 o_st_count6 o_st_count7 o_st_count8 o_st_count9 o_st_error0 o_st_error1 o_st_error2 o_st_error3 o_st_error4 o_st_error5 o_st_error6 o_st_error7 o_st_error8 o_st_error9]
 + [a_en0 a_en1 a_en2 a_en3 a_en4 a_en5 a_en6 a_en7 a_en8 a_en9 a_en10 a_en11 a_en12 a_en13 a_en14 a_en15 a_en16 a_en17 a_en18 a_en19 a_en20 a_en21 a_en22 a_en23 a_en24 a_en25 a_en26 a_en27 a_en28 a_en29 a_en30 a_en31 a_en32 a_en33 a_en34 a_en35 a_en36 a_en37 a_en38 a_en39 a_en40 a_en41 a_en42 a_en43 a_en44 a_en45 a_en46 a_en47 a_en48 a_en49 a_en50 a_en51 a_en52 a_en53 a_en54 a_en55 a_en56 a_en57 a_en58 a_en59 a_sel0 a_sel1 a_sel2 a_sel3 a_sel4 a_sel5 a_sel6 a_sel7 a_sel8 a_sel9 a_sel10 a_sel11 a_sel12 a_sel13 a_sel14 a_sel15 a_sel16 a_sel17 a_sel18 a_sel19 a_sel20 a_sel21 a_sel22 a_sel23 a_sel24 a_sel25 a_sel26 a_sel27 a_sel28 a_sel29 a_sel30 a_sel31 a_sel32 a_sel33 a_sel34 a_sel35 a_sel36 a_sel37 a_sel38 a_sel39 a_sel40 a_sel41 a_sel42 a_sel43 a_sel44 a_sel45 a_sel46 a_sel47 a_sel48 a_sel49 a_sel50 a_sel51 a_sel52 a_sel53 a_sel54 a_sel55 a_sel56 a_sel57 a_sel58 a_sel59 a_chg a_dis a_d0 a_d1 a_d2 a_d3 a_st_valid a_st_saturated a_st_slice0 a_st_slice1 a_st_slice2 a_st_slice3 a_st_slice4 a_st_slice5 a_st_count0 a_st_count1 a_st_count2 a_st_count3 a_st_count4 a_st_count5 a_st_count6 a_st_count7 a_st_count8 a_st_count9 a_st_error0 a_st_error1 a_st_error2 a_st_error3 a_st_error4 a_st_error5 a_st_error6 a_st_error7 a_st_error8 a_st_error9] hf_logic_out
 .model hf_logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=100p t_fall=100p)
-Xben0 a_en0 VSS VSS VDD VDD EN0 sky130_fd_sc_hd__buf_1
-Xben1 a_en1 VSS VSS VDD VDD EN1 sky130_fd_sc_hd__buf_1
-Xben2 a_en2 VSS VSS VDD VDD EN2 sky130_fd_sc_hd__buf_1
-Xben3 a_en3 VSS VSS VDD VDD EN3 sky130_fd_sc_hd__buf_1
-Xben4 a_en4 VSS VSS VDD VDD EN4 sky130_fd_sc_hd__buf_1
-Xben5 a_en5 VSS VSS VDD VDD EN5 sky130_fd_sc_hd__buf_1
-Xben6 a_en6 VSS VSS VDD VDD EN6 sky130_fd_sc_hd__buf_1
-Xben7 a_en7 VSS VSS VDD VDD EN7 sky130_fd_sc_hd__buf_1
-Xben8 a_en8 VSS VSS VDD VDD EN8 sky130_fd_sc_hd__buf_1
-Xben9 a_en9 VSS VSS VDD VDD EN9 sky130_fd_sc_hd__buf_1
-Xben10 a_en10 VSS VSS VDD VDD EN10 sky130_fd_sc_hd__buf_1
-Xben11 a_en11 VSS VSS VDD VDD EN11 sky130_fd_sc_hd__buf_1
-Xben12 a_en12 VSS VSS VDD VDD EN12 sky130_fd_sc_hd__buf_1
-Xben13 a_en13 VSS VSS VDD VDD EN13 sky130_fd_sc_hd__buf_1
-Xben14 a_en14 VSS VSS VDD VDD EN14 sky130_fd_sc_hd__buf_1
-Xben15 a_en15 VSS VSS VDD VDD EN15 sky130_fd_sc_hd__buf_1
-Xben16 a_en16 VSS VSS VDD VDD EN16 sky130_fd_sc_hd__buf_1
-Xben17 a_en17 VSS VSS VDD VDD EN17 sky130_fd_sc_hd__buf_1
-Xben18 a_en18 VSS VSS VDD VDD EN18 sky130_fd_sc_hd__buf_1
-Xben19 a_en19 VSS VSS VDD VDD EN19 sky130_fd_sc_hd__buf_1
-Xben20 a_en20 VSS VSS VDD VDD EN20 sky130_fd_sc_hd__buf_1
-Xben21 a_en21 VSS VSS VDD VDD EN21 sky130_fd_sc_hd__buf_1
-Xben22 a_en22 VSS VSS VDD VDD EN22 sky130_fd_sc_hd__buf_1
-Xben23 a_en23 VSS VSS VDD VDD EN23 sky130_fd_sc_hd__buf_1
-Xben24 a_en24 VSS VSS VDD VDD EN24 sky130_fd_sc_hd__buf_1
-Xben25 a_en25 VSS VSS VDD VDD EN25 sky130_fd_sc_hd__buf_1
-Xben26 a_en26 VSS VSS VDD VDD EN26 sky130_fd_sc_hd__buf_1
-Xben27 a_en27 VSS VSS VDD VDD EN27 sky130_fd_sc_hd__buf_1
-Xben28 a_en28 VSS VSS VDD VDD EN28 sky130_fd_sc_hd__buf_1
-Xben29 a_en29 VSS VSS VDD VDD EN29 sky130_fd_sc_hd__buf_1
-Xben30 a_en30 VSS VSS VDD VDD EN30 sky130_fd_sc_hd__buf_1
-Xben31 a_en31 VSS VSS VDD VDD EN31 sky130_fd_sc_hd__buf_1
-Xben32 a_en32 VSS VSS VDD VDD EN32 sky130_fd_sc_hd__buf_1
-Xben33 a_en33 VSS VSS VDD VDD EN33 sky130_fd_sc_hd__buf_1
-Xben34 a_en34 VSS VSS VDD VDD EN34 sky130_fd_sc_hd__buf_1
-Xben35 a_en35 VSS VSS VDD VDD EN35 sky130_fd_sc_hd__buf_1
-Xben36 a_en36 VSS VSS VDD VDD EN36 sky130_fd_sc_hd__buf_1
-Xben37 a_en37 VSS VSS VDD VDD EN37 sky130_fd_sc_hd__buf_1
-Xben38 a_en38 VSS VSS VDD VDD EN38 sky130_fd_sc_hd__buf_1
-Xben39 a_en39 VSS VSS VDD VDD EN39 sky130_fd_sc_hd__buf_1
-Xben40 a_en40 VSS VSS VDD VDD EN40 sky130_fd_sc_hd__buf_1
-Xben41 a_en41 VSS VSS VDD VDD EN41 sky130_fd_sc_hd__buf_1
-Xben42 a_en42 VSS VSS VDD VDD EN42 sky130_fd_sc_hd__buf_1
-Xben43 a_en43 VSS VSS VDD VDD EN43 sky130_fd_sc_hd__buf_1
-Xben44 a_en44 VSS VSS VDD VDD EN44 sky130_fd_sc_hd__buf_1
-Xben45 a_en45 VSS VSS VDD VDD EN45 sky130_fd_sc_hd__buf_1
-Xben46 a_en46 VSS VSS VDD VDD EN46 sky130_fd_sc_hd__buf_1
-Xben47 a_en47 VSS VSS VDD VDD EN47 sky130_fd_sc_hd__buf_1
-Xben48 a_en48 VSS VSS VDD VDD EN48 sky130_fd_sc_hd__buf_1
-Xben49 a_en49 VSS VSS VDD VDD EN49 sky130_fd_sc_hd__buf_1
-Xben50 a_en50 VSS VSS VDD VDD EN50 sky130_fd_sc_hd__buf_1
-Xben51 a_en51 VSS VSS VDD VDD EN51 sky130_fd_sc_hd__buf_1
-Xben52 a_en52 VSS VSS VDD VDD EN52 sky130_fd_sc_hd__buf_1
-Xben53 a_en53 VSS VSS VDD VDD EN53 sky130_fd_sc_hd__buf_1
-Xben54 a_en54 VSS VSS VDD VDD EN54 sky130_fd_sc_hd__buf_1
-Xben55 a_en55 VSS VSS VDD VDD EN55 sky130_fd_sc_hd__buf_1
-Xben56 a_en56 VSS VSS VDD VDD EN56 sky130_fd_sc_hd__buf_1
-Xben57 a_en57 VSS VSS VDD VDD EN57 sky130_fd_sc_hd__buf_1
-Xben58 a_en58 VSS VSS VDD VDD EN58 sky130_fd_sc_hd__buf_1
-Xben59 a_en59 VSS VSS VDD VDD EN59 sky130_fd_sc_hd__buf_1
-Xbsel0 a_sel0 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__buf_1
-Xbsel1 a_sel1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__buf_1
-Xbsel2 a_sel2 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__buf_1
-Xbsel3 a_sel3 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__buf_1
-Xbsel4 a_sel4 VSS VSS VDD VDD SEL4 sky130_fd_sc_hd__buf_1
-Xbsel5 a_sel5 VSS VSS VDD VDD SEL5 sky130_fd_sc_hd__buf_1
-Xbsel6 a_sel6 VSS VSS VDD VDD SEL6 sky130_fd_sc_hd__buf_1
-Xbsel7 a_sel7 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__buf_1
-Xbsel8 a_sel8 VSS VSS VDD VDD SEL8 sky130_fd_sc_hd__buf_1
-Xbsel9 a_sel9 VSS VSS VDD VDD SEL9 sky130_fd_sc_hd__buf_1
-Xbsel10 a_sel10 VSS VSS VDD VDD SEL10 sky130_fd_sc_hd__buf_1
-Xbsel11 a_sel11 VSS VSS VDD VDD SEL11 sky130_fd_sc_hd__buf_1
-Xbsel12 a_sel12 VSS VSS VDD VDD SEL12 sky130_fd_sc_hd__buf_1
-Xbsel13 a_sel13 VSS VSS VDD VDD SEL13 sky130_fd_sc_hd__buf_1
-Xbsel14 a_sel14 VSS VSS VDD VDD SEL14 sky130_fd_sc_hd__buf_1
-Xbsel15 a_sel15 VSS VSS VDD VDD SEL15 sky130_fd_sc_hd__buf_1
-Xbsel16 a_sel16 VSS VSS VDD VDD SEL16 sky130_fd_sc_hd__buf_1
-Xbsel17 a_sel17 VSS VSS VDD VDD SEL17 sky130_fd_sc_hd__buf_1
-Xbsel18 a_sel18 VSS VSS VDD VDD SEL18 sky130_fd_sc_hd__buf_1
-Xbsel19 a_sel19 VSS VSS VDD VDD SEL19 sky130_fd_sc_hd__buf_1
-Xbsel20 a_sel20 VSS VSS VDD VDD SEL20 sky130_fd_sc_hd__buf_1
-Xbsel21 a_sel21 VSS VSS VDD VDD SEL21 sky130_fd_sc_hd__buf_1
-Xbsel22 a_sel22 VSS VSS VDD VDD SEL22 sky130_fd_sc_hd__buf_1
-Xbsel23 a_sel23 VSS VSS VDD VDD SEL23 sky130_fd_sc_hd__buf_1
-Xbsel24 a_sel24 VSS VSS VDD VDD SEL24 sky130_fd_sc_hd__buf_1
-Xbsel25 a_sel25 VSS VSS VDD VDD SEL25 sky130_fd_sc_hd__buf_1
-Xbsel26 a_sel26 VSS VSS VDD VDD SEL26 sky130_fd_sc_hd__buf_1
-Xbsel27 a_sel27 VSS VSS VDD VDD SEL27 sky130_fd_sc_hd__buf_1
-Xbsel28 a_sel28 VSS VSS VDD VDD SEL28 sky130_fd_sc_hd__buf_1
-Xbsel29 a_sel29 VSS VSS VDD VDD SEL29 sky130_fd_sc_hd__buf_1
-Xbsel30 a_sel30 VSS VSS VDD VDD SEL30 sky130_fd_sc_hd__buf_1
-Xbsel31 a_sel31 VSS VSS VDD VDD SEL31 sky130_fd_sc_hd__buf_1
-Xbsel32 a_sel32 VSS VSS VDD VDD SEL32 sky130_fd_sc_hd__buf_1
-Xbsel33 a_sel33 VSS VSS VDD VDD SEL33 sky130_fd_sc_hd__buf_1
-Xbsel34 a_sel34 VSS VSS VDD VDD SEL34 sky130_fd_sc_hd__buf_1
-Xbsel35 a_sel35 VSS VSS VDD VDD SEL35 sky130_fd_sc_hd__buf_1
-Xbsel36 a_sel36 VSS VSS VDD VDD SEL36 sky130_fd_sc_hd__buf_1
-Xbsel37 a_sel37 VSS VSS VDD VDD SEL37 sky130_fd_sc_hd__buf_1
-Xbsel38 a_sel38 VSS VSS VDD VDD SEL38 sky130_fd_sc_hd__buf_1
-Xbsel39 a_sel39 VSS VSS VDD VDD SEL39 sky130_fd_sc_hd__buf_1
-Xbsel40 a_sel40 VSS VSS VDD VDD SEL40 sky130_fd_sc_hd__buf_1
-Xbsel41 a_sel41 VSS VSS VDD VDD SEL41 sky130_fd_sc_hd__buf_1
-Xbsel42 a_sel42 VSS VSS VDD VDD SEL42 sky130_fd_sc_hd__buf_1
-Xbsel43 a_sel43 VSS VSS VDD VDD SEL43 sky130_fd_sc_hd__buf_1
-Xbsel44 a_sel44 VSS VSS VDD VDD SEL44 sky130_fd_sc_hd__buf_1
-Xbsel45 a_sel45 VSS VSS VDD VDD SEL45 sky130_fd_sc_hd__buf_1
-Xbsel46 a_sel46 VSS VSS VDD VDD SEL46 sky130_fd_sc_hd__buf_1
-Xbsel47 a_sel47 VSS VSS VDD VDD SEL47 sky130_fd_sc_hd__buf_1
-Xbsel48 a_sel48 VSS VSS VDD VDD SEL48 sky130_fd_sc_hd__buf_1
-Xbsel49 a_sel49 VSS VSS VDD VDD SEL49 sky130_fd_sc_hd__buf_1
-Xbsel50 a_sel50 VSS VSS VDD VDD SEL50 sky130_fd_sc_hd__buf_1
-Xbsel51 a_sel51 VSS VSS VDD VDD SEL51 sky130_fd_sc_hd__buf_1
-Xbsel52 a_sel52 VSS VSS VDD VDD SEL52 sky130_fd_sc_hd__buf_1
-Xbsel53 a_sel53 VSS VSS VDD VDD SEL53 sky130_fd_sc_hd__buf_1
-Xbsel54 a_sel54 VSS VSS VDD VDD SEL54 sky130_fd_sc_hd__buf_1
-Xbsel55 a_sel55 VSS VSS VDD VDD SEL55 sky130_fd_sc_hd__buf_1
-Xbsel56 a_sel56 VSS VSS VDD VDD SEL56 sky130_fd_sc_hd__buf_1
-Xbsel57 a_sel57 VSS VSS VDD VDD SEL57 sky130_fd_sc_hd__buf_1
-Xbsel58 a_sel58 VSS VSS VDD VDD SEL58 sky130_fd_sc_hd__buf_1
-Xbsel59 a_sel59 VSS VSS VDD VDD SEL59 sky130_fd_sc_hd__buf_1
-Xbchg a_chg VSS VSS VDD VDD CHG sky130_fd_sc_hd__buf_1
-Xbdis a_dis VSS VSS VDD VDD DIS sky130_fd_sc_hd__buf_1
-Xbd0 a_d0 VSS VSS VDD VDD D0 sky130_fd_sc_hd__buf_1
-Xbd1 a_d1 VSS VSS VDD VDD D1 sky130_fd_sc_hd__buf_1
-Xbd2 a_d2 VSS VSS VDD VDD D2 sky130_fd_sc_hd__buf_1
-Xbd3 a_d3 VSS VSS VDD VDD D3 sky130_fd_sc_hd__buf_1
-Xbst_valid a_st_valid VSS VSS VDD VDD ST_VALID sky130_fd_sc_hd__buf_1
-Xbst_saturated a_st_saturated VSS VSS VDD VDD ST_SATURATED sky130_fd_sc_hd__buf_1
-Xbst_slice0 a_st_slice0 VSS VSS VDD VDD ST_SLICE0 sky130_fd_sc_hd__buf_1
-Xbst_slice1 a_st_slice1 VSS VSS VDD VDD ST_SLICE1 sky130_fd_sc_hd__buf_1
-Xbst_slice2 a_st_slice2 VSS VSS VDD VDD ST_SLICE2 sky130_fd_sc_hd__buf_1
-Xbst_slice3 a_st_slice3 VSS VSS VDD VDD ST_SLICE3 sky130_fd_sc_hd__buf_1
-Xbst_slice4 a_st_slice4 VSS VSS VDD VDD ST_SLICE4 sky130_fd_sc_hd__buf_1
-Xbst_slice5 a_st_slice5 VSS VSS VDD VDD ST_SLICE5 sky130_fd_sc_hd__buf_1
-Xbst_count0 a_st_count0 VSS VSS VDD VDD ST_COUNT0 sky130_fd_sc_hd__buf_1
-Xbst_count1 a_st_count1 VSS VSS VDD VDD ST_COUNT1 sky130_fd_sc_hd__buf_1
-Xbst_count2 a_st_count2 VSS VSS VDD VDD ST_COUNT2 sky130_fd_sc_hd__buf_1
-Xbst_count3 a_st_count3 VSS VSS VDD VDD ST_COUNT3 sky130_fd_sc_hd__buf_1
-Xbst_count4 a_st_count4 VSS VSS VDD VDD ST_COUNT4 sky130_fd_sc_hd__buf_1
-Xbst_count5 a_st_count5 VSS VSS VDD VDD ST_COUNT5 sky130_fd_sc_hd__buf_1
-Xbst_count6 a_st_count6 VSS VSS VDD VDD ST_COUNT6 sky130_fd_sc_hd__buf_1
-Xbst_count7 a_st_count7 VSS VSS VDD VDD ST_COUNT7 sky130_fd_sc_hd__buf_1
-Xbst_count8 a_st_count8 VSS VSS VDD VDD ST_COUNT8 sky130_fd_sc_hd__buf_1
-Xbst_count9 a_st_count9 VSS VSS VDD VDD ST_COUNT9 sky130_fd_sc_hd__buf_1
-Xbst_error0 a_st_error0 VSS VSS VDD VDD ST_ERROR0 sky130_fd_sc_hd__buf_1
-Xbst_error1 a_st_error1 VSS VSS VDD VDD ST_ERROR1 sky130_fd_sc_hd__buf_1
-Xbst_error2 a_st_error2 VSS VSS VDD VDD ST_ERROR2 sky130_fd_sc_hd__buf_1
-Xbst_error3 a_st_error3 VSS VSS VDD VDD ST_ERROR3 sky130_fd_sc_hd__buf_1
-Xbst_error4 a_st_error4 VSS VSS VDD VDD ST_ERROR4 sky130_fd_sc_hd__buf_1
-Xbst_error5 a_st_error5 VSS VSS VDD VDD ST_ERROR5 sky130_fd_sc_hd__buf_1
-Xbst_error6 a_st_error6 VSS VSS VDD VDD ST_ERROR6 sky130_fd_sc_hd__buf_1
-Xbst_error7 a_st_error7 VSS VSS VDD VDD ST_ERROR7 sky130_fd_sc_hd__buf_1
-Xbst_error8 a_st_error8 VSS VSS VDD VDD ST_ERROR8 sky130_fd_sc_hd__buf_1
-Xbst_error9 a_st_error9 VSS VSS VDD VDD ST_ERROR9 sky130_fd_sc_hd__buf_1
+Xien0 a_en0 VSS VSS VDD VDD EN0 sky130_fd_sc_hd__inv_1
+Xien1 a_en1 VSS VSS VDD VDD EN1 sky130_fd_sc_hd__inv_1
+Xien2 a_en2 VSS VSS VDD VDD EN2 sky130_fd_sc_hd__inv_1
+Xien3 a_en3 VSS VSS VDD VDD EN3 sky130_fd_sc_hd__inv_1
+Xien4 a_en4 VSS VSS VDD VDD EN4 sky130_fd_sc_hd__inv_1
+Xien5 a_en5 VSS VSS VDD VDD EN5 sky130_fd_sc_hd__inv_1
+Xien6 a_en6 VSS VSS VDD VDD EN6 sky130_fd_sc_hd__inv_1
+Xien7 a_en7 VSS VSS VDD VDD EN7 sky130_fd_sc_hd__inv_1
+Xien8 a_en8 VSS VSS VDD VDD EN8 sky130_fd_sc_hd__inv_1
+Xien9 a_en9 VSS VSS VDD VDD EN9 sky130_fd_sc_hd__inv_1
+Xien10 a_en10 VSS VSS VDD VDD EN10 sky130_fd_sc_hd__inv_1
+Xien11 a_en11 VSS VSS VDD VDD EN11 sky130_fd_sc_hd__inv_1
+Xien12 a_en12 VSS VSS VDD VDD EN12 sky130_fd_sc_hd__inv_1
+Xien13 a_en13 VSS VSS VDD VDD EN13 sky130_fd_sc_hd__inv_1
+Xien14 a_en14 VSS VSS VDD VDD EN14 sky130_fd_sc_hd__inv_1
+Xien15 a_en15 VSS VSS VDD VDD EN15 sky130_fd_sc_hd__inv_1
+Xien16 a_en16 VSS VSS VDD VDD EN16 sky130_fd_sc_hd__inv_1
+Xien17 a_en17 VSS VSS VDD VDD EN17 sky130_fd_sc_hd__inv_1
+Xien18 a_en18 VSS VSS VDD VDD EN18 sky130_fd_sc_hd__inv_1
+Xien19 a_en19 VSS VSS VDD VDD EN19 sky130_fd_sc_hd__inv_1
+Xien20 a_en20 VSS VSS VDD VDD EN20 sky130_fd_sc_hd__inv_1
+Xien21 a_en21 VSS VSS VDD VDD EN21 sky130_fd_sc_hd__inv_1
+Xien22 a_en22 VSS VSS VDD VDD EN22 sky130_fd_sc_hd__inv_1
+Xien23 a_en23 VSS VSS VDD VDD EN23 sky130_fd_sc_hd__inv_1
+Xien24 a_en24 VSS VSS VDD VDD EN24 sky130_fd_sc_hd__inv_1
+Xien25 a_en25 VSS VSS VDD VDD EN25 sky130_fd_sc_hd__inv_1
+Xien26 a_en26 VSS VSS VDD VDD EN26 sky130_fd_sc_hd__inv_1
+Xien27 a_en27 VSS VSS VDD VDD EN27 sky130_fd_sc_hd__inv_1
+Xien28 a_en28 VSS VSS VDD VDD EN28 sky130_fd_sc_hd__inv_1
+Xien29 a_en29 VSS VSS VDD VDD EN29 sky130_fd_sc_hd__inv_1
+Xien30 a_en30 VSS VSS VDD VDD EN30 sky130_fd_sc_hd__inv_1
+Xien31 a_en31 VSS VSS VDD VDD EN31 sky130_fd_sc_hd__inv_1
+Xien32 a_en32 VSS VSS VDD VDD EN32 sky130_fd_sc_hd__inv_1
+Xien33 a_en33 VSS VSS VDD VDD EN33 sky130_fd_sc_hd__inv_1
+Xien34 a_en34 VSS VSS VDD VDD EN34 sky130_fd_sc_hd__inv_1
+Xien35 a_en35 VSS VSS VDD VDD EN35 sky130_fd_sc_hd__inv_1
+Xien36 a_en36 VSS VSS VDD VDD EN36 sky130_fd_sc_hd__inv_1
+Xien37 a_en37 VSS VSS VDD VDD EN37 sky130_fd_sc_hd__inv_1
+Xien38 a_en38 VSS VSS VDD VDD EN38 sky130_fd_sc_hd__inv_1
+Xien39 a_en39 VSS VSS VDD VDD EN39 sky130_fd_sc_hd__inv_1
+Xien40 a_en40 VSS VSS VDD VDD EN40 sky130_fd_sc_hd__inv_1
+Xien41 a_en41 VSS VSS VDD VDD EN41 sky130_fd_sc_hd__inv_1
+Xien42 a_en42 VSS VSS VDD VDD EN42 sky130_fd_sc_hd__inv_1
+Xien43 a_en43 VSS VSS VDD VDD EN43 sky130_fd_sc_hd__inv_1
+Xien44 a_en44 VSS VSS VDD VDD EN44 sky130_fd_sc_hd__inv_1
+Xien45 a_en45 VSS VSS VDD VDD EN45 sky130_fd_sc_hd__inv_1
+Xien46 a_en46 VSS VSS VDD VDD EN46 sky130_fd_sc_hd__inv_1
+Xien47 a_en47 VSS VSS VDD VDD EN47 sky130_fd_sc_hd__inv_1
+Xien48 a_en48 VSS VSS VDD VDD EN48 sky130_fd_sc_hd__inv_1
+Xien49 a_en49 VSS VSS VDD VDD EN49 sky130_fd_sc_hd__inv_1
+Xien50 a_en50 VSS VSS VDD VDD EN50 sky130_fd_sc_hd__inv_1
+Xien51 a_en51 VSS VSS VDD VDD EN51 sky130_fd_sc_hd__inv_1
+Xien52 a_en52 VSS VSS VDD VDD EN52 sky130_fd_sc_hd__inv_1
+Xien53 a_en53 VSS VSS VDD VDD EN53 sky130_fd_sc_hd__inv_1
+Xien54 a_en54 VSS VSS VDD VDD EN54 sky130_fd_sc_hd__inv_1
+Xien55 a_en55 VSS VSS VDD VDD EN55 sky130_fd_sc_hd__inv_1
+Xien56 a_en56 VSS VSS VDD VDD EN56 sky130_fd_sc_hd__inv_1
+Xien57 a_en57 VSS VSS VDD VDD EN57 sky130_fd_sc_hd__inv_1
+Xien58 a_en58 VSS VSS VDD VDD EN58 sky130_fd_sc_hd__inv_1
+Xien59 a_en59 VSS VSS VDD VDD EN59 sky130_fd_sc_hd__inv_1
+Xisel0 a_sel0 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__inv_1
+Xisel1 a_sel1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__inv_1
+Xisel2 a_sel2 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__inv_1
+Xisel3 a_sel3 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__inv_1
+Xisel4 a_sel4 VSS VSS VDD VDD SEL4 sky130_fd_sc_hd__inv_1
+Xisel5 a_sel5 VSS VSS VDD VDD SEL5 sky130_fd_sc_hd__inv_1
+Xisel6 a_sel6 VSS VSS VDD VDD SEL6 sky130_fd_sc_hd__inv_1
+Xisel7 a_sel7 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__inv_1
+Xisel8 a_sel8 VSS VSS VDD VDD SEL8 sky130_fd_sc_hd__inv_1
+Xisel9 a_sel9 VSS VSS VDD VDD SEL9 sky130_fd_sc_hd__inv_1
+Xisel10 a_sel10 VSS VSS VDD VDD SEL10 sky130_fd_sc_hd__inv_1
+Xisel11 a_sel11 VSS VSS VDD VDD SEL11 sky130_fd_sc_hd__inv_1
+Xisel12 a_sel12 VSS VSS VDD VDD SEL12 sky130_fd_sc_hd__inv_1
+Xisel13 a_sel13 VSS VSS VDD VDD SEL13 sky130_fd_sc_hd__inv_1
+Xisel14 a_sel14 VSS VSS VDD VDD SEL14 sky130_fd_sc_hd__inv_1
+Xisel15 a_sel15 VSS VSS VDD VDD SEL15 sky130_fd_sc_hd__inv_1
+Xisel16 a_sel16 VSS VSS VDD VDD SEL16 sky130_fd_sc_hd__inv_1
+Xisel17 a_sel17 VSS VSS VDD VDD SEL17 sky130_fd_sc_hd__inv_1
+Xisel18 a_sel18 VSS VSS VDD VDD SEL18 sky130_fd_sc_hd__inv_1
+Xisel19 a_sel19 VSS VSS VDD VDD SEL19 sky130_fd_sc_hd__inv_1
+Xisel20 a_sel20 VSS VSS VDD VDD SEL20 sky130_fd_sc_hd__inv_1
+Xisel21 a_sel21 VSS VSS VDD VDD SEL21 sky130_fd_sc_hd__inv_1
+Xisel22 a_sel22 VSS VSS VDD VDD SEL22 sky130_fd_sc_hd__inv_1
+Xisel23 a_sel23 VSS VSS VDD VDD SEL23 sky130_fd_sc_hd__inv_1
+Xisel24 a_sel24 VSS VSS VDD VDD SEL24 sky130_fd_sc_hd__inv_1
+Xisel25 a_sel25 VSS VSS VDD VDD SEL25 sky130_fd_sc_hd__inv_1
+Xisel26 a_sel26 VSS VSS VDD VDD SEL26 sky130_fd_sc_hd__inv_1
+Xisel27 a_sel27 VSS VSS VDD VDD SEL27 sky130_fd_sc_hd__inv_1
+Xisel28 a_sel28 VSS VSS VDD VDD SEL28 sky130_fd_sc_hd__inv_1
+Xisel29 a_sel29 VSS VSS VDD VDD SEL29 sky130_fd_sc_hd__inv_1
+Xisel30 a_sel30 VSS VSS VDD VDD SEL30 sky130_fd_sc_hd__inv_1
+Xisel31 a_sel31 VSS VSS VDD VDD SEL31 sky130_fd_sc_hd__inv_1
+Xisel32 a_sel32 VSS VSS VDD VDD SEL32 sky130_fd_sc_hd__inv_1
+Xisel33 a_sel33 VSS VSS VDD VDD SEL33 sky130_fd_sc_hd__inv_1
+Xisel34 a_sel34 VSS VSS VDD VDD SEL34 sky130_fd_sc_hd__inv_1
+Xisel35 a_sel35 VSS VSS VDD VDD SEL35 sky130_fd_sc_hd__inv_1
+Xisel36 a_sel36 VSS VSS VDD VDD SEL36 sky130_fd_sc_hd__inv_1
+Xisel37 a_sel37 VSS VSS VDD VDD SEL37 sky130_fd_sc_hd__inv_1
+Xisel38 a_sel38 VSS VSS VDD VDD SEL38 sky130_fd_sc_hd__inv_1
+Xisel39 a_sel39 VSS VSS VDD VDD SEL39 sky130_fd_sc_hd__inv_1
+Xisel40 a_sel40 VSS VSS VDD VDD SEL40 sky130_fd_sc_hd__inv_1
+Xisel41 a_sel41 VSS VSS VDD VDD SEL41 sky130_fd_sc_hd__inv_1
+Xisel42 a_sel42 VSS VSS VDD VDD SEL42 sky130_fd_sc_hd__inv_1
+Xisel43 a_sel43 VSS VSS VDD VDD SEL43 sky130_fd_sc_hd__inv_1
+Xisel44 a_sel44 VSS VSS VDD VDD SEL44 sky130_fd_sc_hd__inv_1
+Xisel45 a_sel45 VSS VSS VDD VDD SEL45 sky130_fd_sc_hd__inv_1
+Xisel46 a_sel46 VSS VSS VDD VDD SEL46 sky130_fd_sc_hd__inv_1
+Xisel47 a_sel47 VSS VSS VDD VDD SEL47 sky130_fd_sc_hd__inv_1
+Xisel48 a_sel48 VSS VSS VDD VDD SEL48 sky130_fd_sc_hd__inv_1
+Xisel49 a_sel49 VSS VSS VDD VDD SEL49 sky130_fd_sc_hd__inv_1
+Xisel50 a_sel50 VSS VSS VDD VDD SEL50 sky130_fd_sc_hd__inv_1
+Xisel51 a_sel51 VSS VSS VDD VDD SEL51 sky130_fd_sc_hd__inv_1
+Xisel52 a_sel52 VSS VSS VDD VDD SEL52 sky130_fd_sc_hd__inv_1
+Xisel53 a_sel53 VSS VSS VDD VDD SEL53 sky130_fd_sc_hd__inv_1
+Xisel54 a_sel54 VSS VSS VDD VDD SEL54 sky130_fd_sc_hd__inv_1
+Xisel55 a_sel55 VSS VSS VDD VDD SEL55 sky130_fd_sc_hd__inv_1
+Xisel56 a_sel56 VSS VSS VDD VDD SEL56 sky130_fd_sc_hd__inv_1
+Xisel57 a_sel57 VSS VSS VDD VDD SEL57 sky130_fd_sc_hd__inv_1
+Xisel58 a_sel58 VSS VSS VDD VDD SEL58 sky130_fd_sc_hd__inv_1
+Xisel59 a_sel59 VSS VSS VDD VDD SEL59 sky130_fd_sc_hd__inv_1
+Xichg a_chg VSS VSS VDD VDD CHG sky130_fd_sc_hd__inv_1
+Xidis a_dis VSS VSS VDD VDD DIS sky130_fd_sc_hd__inv_1
+Xid0 a_d0 VSS VSS VDD VDD D0 sky130_fd_sc_hd__inv_1
+Xid1 a_d1 VSS VSS VDD VDD D1 sky130_fd_sc_hd__inv_1
+Xid2 a_d2 VSS VSS VDD VDD D2 sky130_fd_sc_hd__inv_1
+Xid3 a_d3 VSS VSS VDD VDD D3 sky130_fd_sc_hd__inv_1
+Xist_valid a_st_valid VSS VSS VDD VDD ST_VALID sky130_fd_sc_hd__inv_1
+Xist_saturated a_st_saturated VSS VSS VDD VDD ST_SATURATED sky130_fd_sc_hd__inv_1
+Xist_slice0 a_st_slice0 VSS VSS VDD VDD ST_SLICE0 sky130_fd_sc_hd__inv_1
+Xist_slice1 a_st_slice1 VSS VSS VDD VDD ST_SLICE1 sky130_fd_sc_hd__inv_1
+Xist_slice2 a_st_slice2 VSS VSS VDD VDD ST_SLICE2 sky130_fd_sc_hd__inv_1
+Xist_slice3 a_st_slice3 VSS VSS VDD VDD ST_SLICE3 sky130_fd_sc_hd__inv_1
+Xist_slice4 a_st_slice4 VSS VSS VDD VDD ST_SLICE4 sky130_fd_sc_hd__inv_1
+Xist_slice5 a_st_slice5 VSS VSS VDD VDD ST_SLICE5 sky130_fd_sc_hd__inv_1
+Xist_count0 a_st_count0 VSS VSS VDD VDD ST_COUNT0 sky130_fd_sc_hd__inv_1
+Xist_count1 a_st_count1 VSS VSS VDD VDD ST_COUNT1 sky130_fd_sc_hd__inv_1
+Xist_count2 a_st_count2 VSS VSS VDD VDD ST_COUNT2 sky130_fd_sc_hd__inv_1
+Xist_count3 a_st_count3 VSS VSS VDD VDD ST_COUNT3 sky130_fd_sc_hd__inv_1
+Xist_count4 a_st_count4 VSS VSS VDD VDD ST_COUNT4 sky130_fd_sc_hd__inv_1
+Xist_count5 a_st_count5 VSS VSS VDD VDD ST_COUNT5 sky130_fd_sc_hd__inv_1
+Xist_count6 a_st_count6 VSS VSS VDD VDD ST_COUNT6 sky130_fd_sc_hd__inv_1
+Xist_count7 a_st_count7 VSS VSS VDD VDD ST_COUNT7 sky130_fd_sc_hd__inv_1
+Xist_count8 a_st_count8 VSS VSS VDD VDD ST_COUNT8 sky130_fd_sc_hd__inv_1
+Xist_count9 a_st_count9 VSS VSS VDD VDD ST_COUNT9 sky130_fd_sc_hd__inv_1
+Xist_error0 a_st_error0 VSS VSS VDD VDD ST_ERROR0 sky130_fd_sc_hd__inv_1
+Xist_error1 a_st_error1 VSS VSS VDD VDD ST_ERROR1 sky130_fd_sc_hd__inv_1
+Xist_error2 a_st_error2 VSS VSS VDD VDD ST_ERROR2 sky130_fd_sc_hd__inv_1
+Xist_error3 a_st_error3 VSS VSS VDD VDD ST_ERROR3 sky130_fd_sc_hd__inv_1
+Xist_error4 a_st_error4 VSS VSS VDD VDD ST_ERROR4 sky130_fd_sc_hd__inv_1
+Xist_error5 a_st_error5 VSS VSS VDD VDD ST_ERROR5 sky130_fd_sc_hd__inv_1
+Xist_error6 a_st_error6 VSS VSS VDD VDD ST_ERROR6 sky130_fd_sc_hd__inv_1
+Xist_error7 a_st_error7 VSS VSS VDD VDD ST_ERROR7 sky130_fd_sc_hd__inv_1
+Xist_error8 a_st_error8 VSS VSS VDD VDD ST_ERROR8 sky130_fd_sc_hd__inv_1
+Xist_error9 a_st_error9 VSS VSS VDD VDD ST_ERROR9 sky130_fd_sc_hd__inv_1
 .ends hf_logic

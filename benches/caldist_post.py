@@ -1,0 +1,55 @@
+"""Calibration-node disturbance: the held input of the slice under calibration, converting against gated."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from hurdleflash import measure  # noqa: E402
+
+HELD = "xcore.xt8.xa.hp"
+# the sampling gate opens within 0.3 ns of the CLK pin's rise, the tail about 0.3 ns later
+AFTER_RISE = 0.3e-9
+# the first cycles settle the hold capacitors from the operating point
+FIRST_SAMPLE = 30e-9
+
+
+def held_at_samples(path, vdd):
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    rises = measure.edge_times(t, wave["clk"], vdd / 2, "rise")
+    rises = rises[rises > FIRST_SAMPLE]
+    if rises.size < 5:
+        raise ValueError(f"{path}: only {rises.size} sampling instants")
+    return rises, measure.sample(t, wave[HELD], rises, AFTER_RISE), measure.sample(t, wave["vin"], rises, AFTER_RISE)
+
+
+def caldist_figures(folder, vdd, vin_levels):
+    figures = {}
+    worst_mv = 0.0
+    for extreme, vin_level in vin_levels.items():
+        rises, converting, vin = held_at_samples(folder / f"caldist_conv_{extreme}.txt", vdd)
+        rises_gated, gated, _ = held_at_samples(folder / f"caldist_gated_{extreme}.txt", vdd)
+        if rises.size != rises_gated.size or np.max(np.abs(rises - rises_gated)) > 1e-12:
+            raise ValueError(f"{extreme}: the two runs sample at different instants")
+        disturbance_mv = measure.disturbance(converting, gated) * 1e3
+        figures[f"disturbance_{extreme}_mv"] = disturbance_mv
+        figures[f"vin_residual_{extreme}_mv"] = float(np.max(np.abs(vin - vin_level))) * 1e3
+        worst_mv = max(worst_mv, disturbance_mv)
+    figures["disturbance_mv"] = worst_mv
+    return figures
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    figures = caldist_figures(folder, vdd, {"low": 0.7, "high": 1.1})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

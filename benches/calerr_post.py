@@ -1,0 +1,86 @@
+"""Calibration error: the threshold read from the flip count against the slow-ramp threshold."""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from hurdleflash import measure, params  # noqa: E402
+from tools.gen_calerr import MEASURED, T_CHG  # noqa: E402
+
+T = params.T_CLK
+# the sampling gate opens about 0.3 ns after the CLK pin rises; Q holds through the low phase
+GATE_OPENS = 0.3e-9
+Q_READ = 4.5e-9
+NODE = {"l1": "q0", "a1": "q1", "a15": "q57", "h15": "q59"}
+
+
+def count_threshold(count, tau=params.TAU):
+    """Threshold the logic reads from a first flip at count N (N counts rising edges after CHG).
+
+    Rising edge N lies (N - 0.5) T after the CHG edge, so the crossing lies between edges N - 1
+    and N, and the midpoint (N - 1) T stands for it.
+    """
+    if count < 1:
+        raise ValueError(f"flip count {count} is before the first sample")
+    return params.VSTIM * (1 - math.exp(-(count - 1) * T / tau))
+
+
+def ramp_thresholds(path, vdd):
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    rises = measure.edge_times(t, wave["clk"], vdd / 2, "rise")
+    rises = rises[(rises > 30e-9) & (rises + Q_READ < t[-1])]
+    vin = measure.sample(t, wave["vin_src"], rises, GATE_OPENS)
+    result = {}
+    for name, level, _ in MEASURED:
+        part = vin < 0.9 if level == 1 else vin > 0.9
+        bits = measure.digital(measure.sample(t, wave[NODE[name]], rises[part], Q_READ), vdd)
+        result[name] = float(measure.thresholds_from_ramp(vin[part], bits, rising=True))
+    return result
+
+
+def flip_count(path, name, vdd):
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    rises = measure.edge_times(t, wave["clk"], vdd / 2, "rise")
+    rises = rises[rises + Q_READ < t[-1]]
+    bits = measure.digital(measure.sample(t, wave[NODE[name]], rises, Q_READ), vdd)
+    if bits.size == 0 or bits[0] == 1:
+        raise ValueError(f"{name}: the slice had flipped before its clocked window")
+    if not bits.any():
+        raise ValueError(f"{name}: no flip inside the clocked window")
+    edge = rises[int(np.argmax(bits))]
+    return int(round((edge - T_CHG) / T + 0.5)), wave
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    ramp = ramp_thresholds(folder / "calerr_ramp.txt", vdd)
+    errors = {}
+    for name, _, _ in MEASURED:
+        count, wave = flip_count(folder / f"calerr_{name}.txt", name, vdd)
+        errors[name] = (count_threshold(count) - ramp[name]) * 1e3
+        print(f"{name}_count = {count}")
+        print(f"{name}_ramp_mv = {ramp[name] * 1e3:.4f}")
+        print(f"{name}_error_mv = {errors[name]:.4f}")
+
+    # the network's own tau, from the longest exponential before its clock starts
+    t = wave["time"]
+    first_rise = measure.edge_times(t, wave["clk"], vdd / 2, "rise")[0]
+    tau = measure.fit_tau(t, wave["vcal"], params.VSTIM, T_CHG, (T_CHG + 100e-9, first_rise - 10e-9), fit_t0=True)[0]
+    print(f"tau_us = {tau * 1e6:.5f}")
+
+    name, worst_mv = measure.worst(errors)
+    print(f"worst_slice = {MEASURED.index(next(m for m in MEASURED if m[0] == name))}")
+    print(f"error_lsb = {abs(worst_mv) / (params.LSB * 1e3):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,18 @@
+* convert: whole converter with its logic on a full-scale ramp, background calibration running
+.include benches/include/converter.spice
+
+* 0.69 to 1.11 V over 0.8 us after reset; level 1's A is the first slice measured, so its
+* substitute B takes over inside the ramp
+VIN vin_src 0 pwl(0 0.69 40n 0.69 0.84u 1.11 1u 1.11)
+
+.options klu xtrtol=7
+.tran 1n 0.86u
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save clk d0 d1 d2 d3 st_valid chg dis sel1 sel2 en1 en2 vcal vdd#branch vrefp#branch vrefn#branch vstim#branch
+run
+wrdata convert.txt clk d0 d1 d2 d3 st_valid chg dis sel1 sel2 en1 en2 vcal vdd#branch vrefp#branch vrefn#branch vstim#branch
+.endc
+.end

@@ -1,0 +1,16 @@
+* typ: whole converter with its logic on a 1 MHz sine, background calibration running
+.include benches/include/converter.spice
+
+VIN vin_src 0 sin(0.9 0.21 1Meg 25n)
+
+.options klu xtrtol=7
+.tran 1n 1.05u
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save clk d0 d1 d2 d3 st_valid chg dis sel1 sel2 en1 en2 vcal vdd#branch vrefp#branch vrefn#branch vstim#branch
+run
+wrdata typ.txt clk d0 d1 d2 d3 st_valid chg dis sel1 sel2 en1 en2 vcal vdd#branch vrefp#branch vrefn#branch vstim#branch
+.endc
+.end
