@@ -27,6 +27,6 @@ XMPI OUT GINB VIN VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.
 XMNC OUT GCAL VCAL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPC OUT GCALB VCAL VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hold capacitor, 7 x 7 um MIM (about 100 fF): kick and kT/C land here
-XCH OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* hold capacitor, 7.4 x 7.4 um: >= 100 fF at cap low; the kick and kT/C land here
+XCH OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
 .ends hf_tgmux

@@ -17,5 +17,5 @@ XMPI OUT GB TAP VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMNC OUT VSS TAP VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPC OUT VDD TAP VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XCH OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCH OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
 .ends hf_tgtap

@@ -13,7 +13,7 @@ export TERM=${TERM:-dumb}
 
 flow() {
   make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
-    WORK_HOME="$root/$work" NUM_CORES="${NUM_CORES:-2}" "$@"
+    WORK_HOME="$root/$work" NUM_CORES="${NUM_CORES:-4}" "$@"
 }
 
 start=$(date +%s)

@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements
+and the plan, working concrete cases by reading and arithmetic. A second review of the plan
+added cases C1 to C5. The table keeps each finding that held, its fix, and the test or run that
+covers it now. "Open" means the run exists and the finding is not closed yet; such items are
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Fifteen slices kick about 45 fC into VIN through 200 ohm while the slice under calibration
+       sees VCAL, so the calibrated and converting thresholds differ by 2 to 19 mV.
+     - serious
+     - Each slice samples: a transmission gate tracks while its clock is low and opens before the
+       tail, onto a 7.4 x 7.4 um MIM hold capacitor; the tap side has an equal gate and capacitor
+       (hf_tgtap). VCAL carries an on-chip snubber (see C3).
+     - calerr (every corner, VIN ramp against the VCAL exponential on the same slice); caldist
+       prints the VIN residual.
+   * - R2
+     - tau left out the pads and the on-chip capacitance, giving about +3.3 mV at level 1.
+     - serious
+     - tau is the whole network's; R_ext = 19.704 kOhm sets 3.99997 us at tt in the calsw bench.
+     - calsw block bench; calerr fits and prints tau.
+   * - R3
+     - N_ideal used x - 0.5, not the pipeline's offset: up to 2.9 mV of bias at level 1.
+     - serious
+     - N_ideal = x + c + t_chg/T with c = 1 from the RTL's own pipeline, kept to 1/8 count, from
+       one Python module (hurdleflash/pins.py) that writes the SV package.
+     - logic bench: known crossings swept over 16 sub-count phases give mean e = 0.0000 count at
+       levels 1, 8 and 15; calerr at level 1.
+   * - R4
+     - The pick was not restored after a measurement, and a level could convert from VCAL.
+     - serious
+     - The substitute is the best-ranked slice other than the one measured; A and B stand for
+       each other until measured; ranks reset to unmeasured; the pick is restored make-before-break
+       after every measurement; a saturated result never displaces a measured tap slice.
+     - logic bench (a level measured twice, all results saturated, the slice under calibration
+       never drives its bit); planted fault tests/faults/logic_substitute_self.patch.
+   * - R5
+     - No CI run took the logic through a flip on the transistors.
+     - serious
+     - Open. The whole core with its logic costs about 11 s a clock cycle, so the flip at about
+       370 cycles would take about 70 minutes. typ runs 1 us of the sine with the first
+       substitution and prints the status port; its own row typ_flip needs one valid
+       measurement and is listed as unmet.
+     - typ (row typ_flip, pending).
+   * - R6
+     - The selection statistics ignored three samples and calibration bias.
+     - serious
+     - The fixed part of the calibration error is budgeted at 1 mV or less; offset sigma 7.22 mV.
+       The residual risk stays on record. A test of the pick statistics with the measured bias is
+       not written yet.
+     - select, three fixed-seed samples.
+   * - R7
+     - The select bench put all 60 slices on VCAL, unlike the chip's background loop.
+     - serious
+     - With R1 the kick stays on the hold capacitors and VCAL takes only settled dumps. The
+       all-slice exponential belongs to the start-up sweep, which the logic does not have yet, so
+       select drives VCAL from the bench with a 5 mV-a-cycle ramp.
+     - select prints the VCAL residual at the sampling instants.
+   * - R8
+     - CPU time was underestimated: 3 to 8 s a cycle would put one select sample past the time-out.
+     - serious
+     - The cost was measured first (README) and every window set from it; no run is planned over
+       25 minutes.
+     - README cost table.
+   * - m1
+     - An enable launched on the falling edge reaches an AND gate while the buffered clock is high:
+       a runt pulse.
+     - minor
+     - Latch-based clock gate (hf_clkgate).
+     - benches/blocks/clkgate.sp: EN moved over 35 phases, shortest CLKS pulse 4.91 ns (ff).
+   * - m2
+     - make cal LEVEL=7 needs four full measurements, about 19 us.
+     - minor
+     - Its length comes from the pins. Not built yet.
+     - pending (make_cal).
+   * - m3
+     - CAL_HOLD mid-measurement froze the counter while VCAL charged.
+     - minor
+     - CAL_EN and CAL_HOLD act only between measurements.
+     - logic bench.
+   * - m4
+     - Ladder at 50 uA: 2.28 kOhm mid-tap Thevenin; a narrow res_high_po's head exceeds a segment.
+     - minor
+     - 118 uA at tt (106.7 uA at ss), w = 10 um, 2.05 pF a tap at cap low.
+     - benches/blocks/ladder.sp.
+   * - m5
+     - The power row cannot see the logic, which draws no current in d_cosim.
+     - minor
+     - The datasheet puts the flow's logic power beside the row (5.9 mW reported, over its
+       0.6 mW budget: open).
+     - flow bench prints power_mw.
+   * - m6
+     - C_ext does not hold VCAL at nanoseconds through 1 nH.
+     - minor
+     - On-chip snubber on VCAL (see C3).
+     - calsw block bench: a 3 fC dump settles to 0.016 mV in 1 ns at tt.
+   * - m7
+     - calerr ran its level-15 exponential short of the time-out with four slices on VCAL.
+     - minor
+     - One slice at a time on VCAL, with every other slice's mux on VIN and VCAL; the clock runs
+       over +-20 mV around the expected crossing.
+     - calerr.
+   * - m8
+     - Both devices of the sampling gate near threshold at ss, 1.7 V, -40 C.
+     - risk
+     - Shown: 188 kOhm worst Ron at ss_1v7_m40, 12.3 kOhm at tt. Open; a bootstrapped gate needs
+       review.
+     - benches/blocks/tgmux.sp; pending.
+   * - C1
+     - The start-up sweep loads VCAL with 60 hold capacitors, so its tau is longer than the
+       background loop's.
+     - serious
+     - The sweep gets its own pins computed with its own tau (pins.n_ideal_sweep) and the same
+       R_ext. The sweep itself is not built yet.
+     - pending (startup_sweep).
+   * - C2
+     - Timing sign-off left out the 1.5 ns between decision and capture.
+     - serious
+     - Q is constrained as arriving 3.8 ns after the rise, captured at the fall; outputs are due
+       before the next rise. Open: at the slow corner the registers' clock arrives about 4 ns
+       after the CLK pin, so EN and SEL reach the slices late against a pin-clocked slice.
+     - flow bench; pending (logic_output_timing).
+   * - C3
+     - The corner spread of a 10 pF on-chip MIM alone exceeds the tau budget.
+     - serious
+     - The VCAL snubber is 1.5 pF behind 45 ohm; C_ext stays 200 pF. tau moves +0.115 % and
+       -0.105 % from tt.
+     - calsw block bench, three corners.
+   * - C4
+     - A measured slice that is not picked is never gated again.
+     - serious
+     - After each measurement and any pick move, EN is cleared on every slice of the level but the
+       pick.
+     - logic bench: at most 16 slices enabled outside swaps.
+   * - C5
+     - The corner conversion run saw only the discharge phase and would not notice a wrong code.
+     - serious
+     - The loop measures A and B first, so level 1's substitution happens inside the ramp, and a
+       code that steps back fails the project's row convert_order. Open: the flip and the pick
+       move lie 360 cycles later, outside the ramp.
+     - convert (rows convert_corners and convert_order).

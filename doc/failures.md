@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry is a circuit, logic or bench that missed its budget when first simulated, with the cause and the fix. Figures are from schematic simulations unless marked otherwise; the run named is the block bench or deck that showed it.
+
+## Circuits
+
+**VCAL on-chip MIM of 10 pF** (benches/blocks/calsw.sp, three corners). tau moved by +0.58 % at ss_1v7_m40 and -0.55 % at ff_1v9_85 with R_ext set at tt, about 2.7 mV at level 1 against 0.8 mV. The kit's MIM moves about 11.5 % between the cap corners, and 10 pF is 5 % of the VCAL capacitance. Fix: the snubber is now 1.5 pF behind 45 ohm, critical damping for the 1 nH pad; tau now moves +0.115 % and -0.105 %, and a 3 fC dump settles to 0.016 mV within 1 ns at tt.
+
+**Clock buffer edge of 112 ps at ss_1v7_m40** (benches/blocks/clkbuf.sp). The last stage was too small for about 300 fF at the far end of the distribution wire. Fix: a wider last stage and third stage, giving 92 ps.
+
+**Ladder resistor width** (arithmetic). At w = 5.73 um the kit's head mismatch gave a tap sigma near 0.49 mV against 0.5 mV. Fix: w = 10 um, 0.31 mV simulated (benches/blocks/ladder.sp, mismatch ensemble of 20).
+
+**SR latch memory offset of 3.1 mV** (benches/blocks/slice_offset.sp, nominal). SN and RN drove the top of the NAND stacks, so their gate capacitance depended on the held state and the StrongARM's outputs saw unequal loads. Fix: the inputs drive the bottom devices; the systematic offset is now 0.09 mV, within the bench's 0.19 mV step.
+
+**Raw offset sigma of 5.75 mV** (slice_offset.sp, 30 slices, tt). The input pair (1.7 um^2) was sized from an estimate that ran high. Fix: the pair is 2.1 um x 0.5 um, giving 7.22 mV, inside the 7 to 8 mV target, with less kickback.
+
+**Sampling gate on-resistance at ss_1v7_m40** (benches/blocks/tgmux.sp). The worst Ron over 0.7 to 1.1 V is 188 kOhm (8 Ron C = 185 ns against 5 ns), and 12.3 kOhm at tt. At 1.7 V and -40 C both devices of the gate are near or below threshold between 0.8 and 1.0 V, the risk noted as m8 in the design review. Tying the bodies to the source still leaves 26 kOhm. Not fixed: a bootstrapped switch changes the architecture and needs the same review. Open, listed in signoff/pending.
+
+## Logic
+
+**Level select and compare in one cycle** (flow, slow corner): about 15 ns. Fix: the level's rank keys and best pick are registered through a short gated pipeline, compared as a tournament.
+
+**Error subtraction in the result path** (flow): -3 ns on the clock-gate enable. Fix: an error register that steps by eight each count and a generated time-out count.
+
+**Ones count as a chain of full adders** (flow): -1.8 ns. Fix: an adder tree that ABC maps itself.
+
+**Floorplan repair at -51 ns on the reset net** (flow): the unbuffered reset tree. Fix: REMOVE_ABC_BUFFERS, so placement buffers it.
+
+**Logic power of 5.9 mW against 0.6 mW** (flow/run.sh, the flow's default activity). The report assumes the gated banks toggle, and the clock tree balances the gated branches with chains of delay buffers. Open: a power report annotated with the logic bench's activity, and a shallower tree.
+
+## Benches and tools
+
+**Whole-core decks took over ten minutes before the first time step.** ngspice's default netlist handling expands the kit's device subcircuits in a time that grows faster than the device count (4 tiles 52 s, 8 tiles 168 s of expansion). Fix: `set ngbehavior=hs`, which expands 4 tiles in 4.4 s with the same iterations and results.
+
+**Every core run with the logic ran at trtol = 1.** ngspice lowers trtol to 1 whenever XSPICE devices are present, which multiplied the time points. Fix: `.options xtrtol=7` in the decks with d_cosim.
+
+**0.1 ns output step set the largest time step.** ngspice caps the step at the print step, 124 points a cycle on one slice. Fix: a 1 ns print step; the truncation error still controls the edges, about 61 points a cycle.
+
+**d_cosim hangs with a port over 32 bits.** Fix: the harness splits hf_ctrl's ports into vectors of at most 32 bits.
+
+**Harness output drivers at 3.55 s a cycle** with buf_1 on every output. Fix: inv_1 on complemented outputs, 1.36 s a cycle.
+
+**Calibration switch bench rang its pads.** Trapezoidal integration rang the 1 nH pads at 1 ns steps and read a charge Ron of 63 ohm at ss. Fix: `.options method=gear`, 24.1 ohm.
+
+**The first noise estimate read 5.2 mV.** Linearising the StrongARM at the latch's balance point puts the pair in triode. Fix: the pair is held at its integration bias (DP and DN at VDD - 0.4 V) and its current noise is integrated to 1/(2 T_int).
+
+**tau fit without a quality check** (tests/test_measure.py). A decaying waveform still returned a tau. Fix: the fit raises when its rms residual is over 5 mV.
+
+**Hold capacitor of 94.2 fF at ff_1v9_85** (benches/blocks/tgmux.sp, cap low) against 100 fF. Fix: the 7 um MIM of hf_tgmux and hf_tgtap is now 7.4 um a side.
