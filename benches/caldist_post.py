@@ -11,8 +11,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from hurdleflash import measure  # noqa: E402
 
 HELD = "xcore.xt8.xa.hp"
-# the sampling gate opens within 0.3 ns of the CLK pin's rise, the tail about 0.3 ns later
+# The sampling gates open about 0.3 ns after the CLK pin's rise, the tail about 0.3 ns later.
+# VIN is read both just before the gates open (what the dumps of the last cycle left) and as
+# they open (the injection of the 15 opening gates).
 AFTER_RISE = 0.3e-9
+BEFORE_OPENING = 0.15e-9
 # the first cycles settle the hold capacitors from the operating point
 FIRST_SAMPLE = 30e-9
 
@@ -24,7 +27,10 @@ def held_at_samples(path, vdd):
     rises = rises[rises > FIRST_SAMPLE]
     if rises.size < 5:
         raise ValueError(f"{path}: only {rises.size} sampling instants")
-    return rises, measure.sample(t, wave[HELD], rises, AFTER_RISE), measure.sample(t, wave["vin"], rises, AFTER_RISE)
+    held = measure.sample(t, wave[HELD], rises, AFTER_RISE)
+    vin = {"settled": measure.sample(t, wave["vin"], rises, BEFORE_OPENING),
+           "opening": measure.sample(t, wave["vin"], rises, AFTER_RISE)}
+    return rises, held, vin
 
 
 def caldist_figures(folder, vdd, vin_levels):
@@ -37,7 +43,8 @@ def caldist_figures(folder, vdd, vin_levels):
             raise ValueError(f"{extreme}: the two runs sample at different instants")
         disturbance_mv = measure.disturbance(converting, gated) * 1e3
         figures[f"disturbance_{extreme}_mv"] = disturbance_mv
-        figures[f"vin_residual_{extreme}_mv"] = float(np.max(np.abs(vin - vin_level))) * 1e3
+        figures[f"vin_residual_{extreme}_mv"] = float(np.max(np.abs(vin["settled"] - vin_level))) * 1e3
+        figures[f"vin_injection_{extreme}_mv"] = float(np.max(np.abs(vin["opening"] - vin_level))) * 1e3
         worst_mv = max(worst_mv, disturbance_mv)
     figures["disturbance_mv"] = worst_mv
     return figures

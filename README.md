@@ -56,4 +56,32 @@ built yet.
 
 ## Simulation cost
 
-COST_TABLE
+The benches' windows follow from the cost of a clock cycle, measured first on this machine
+(one ngspice thread, tt, `set ngbehavior=hs`, 1 ns print step; scratch decks, schematic):
+
+| what was timed | cost |
+|---|---|
+| loading the kit's models (`.lib` of libs.tech/combined, plain ngspice) | 11.9 s |
+| subcircuit expansion of hf_core, `ngbehavior=hs` | 25 s (over 10 minutes without it) |
+| hf_tile with its ladder segment and the clock buffer, 50 cycles | 0.83 s a cycle |
+| hf_core with bench-driven inputs, 5 cycles | 8.6 s a cycle |
+| hf_core with hf_ctrl in d_cosim and its output drivers, 12 cycles | about 11 s a cycle |
+| the d_cosim harness alone (inv_1 drivers), 40 cycles | 1.36 s a cycle |
+
+A level-1 flip of the background loop lies about 370 cycles after reset (100 cycles of
+discharge and 258 of charge), about 70 minutes of the whole core with its logic. No sign-off
+run may take over 25 minutes, so the benches are windowed as follows:
+
+| bench | circuit | window | runs |
+|---|---|---|---|
+| typ | hf_core and hf_ctrl | 105 cycles: one period of the 1 MHz sine, the first substitution | tt |
+| convert | hf_core and hf_ctrl | 86 cycles: a 0.8 us ramp over the full scale, the first substitution | 3 corners |
+| caldist | hf_core, bench inputs | four runs of 10 cycles (VIN at 0.7 V and 1.1 V, converting and gated) | 3 corners |
+| calerr | tiles of levels 1 and 15, ladder, calsw, 52 muxes | ramps of 1 mV a cycle; one exponential a slice, clocked over +-20 mV of its crossing | 3 corners |
+| select | hf_core, bench inputs | every slice on a VCAL ramp of 5 mV a cycle, 90 cycles | 3 mismatch samples |
+| noise, decision | one slice; one tile with ladder and clock buffer | .noise and a short transient | 3 corners; ss |
+| logic | Icarus | about 63,600 cycles, under a minute | one |
+| flow | ORFS, sky130hd | slow and fast corners | one |
+
+The flip of the background loop on the transistors (typ's own row typ_flip) does not fit and is
+open. The records too long for CI belong to the model, which is not built yet.
