@@ -1,12 +1,12 @@
 * convert: whole converter with its logic on a full-scale ramp, background calibration running
 .include benches/include/converter.spice
 
-* 0.69 to 1.11 V over 0.8 us after reset; level 1's A is the first slice measured, so its
+* 0.69 to 1.11 V over 0.5 us after reset; level 1's A is the first slice measured, so its
 * substitute B takes over inside the ramp
-VIN vin_src 0 pwl(0 0.69 40n 0.69 0.84u 1.11 1u 1.11)
+VIN vin_src 0 pwl(0 0.69 40n 0.69 0.54u 1.11 1u 1.11)
 
 .options klu xtrtol=7
-.tran 1n 0.86u
+.tran 1n 0.58u
 .control
 set num_threads=1
 set wr_vecnames

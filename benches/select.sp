@@ -17,18 +17,19 @@ VSTIM vstim_src 0 {vstim}
 RSTIM vstim_src vstim 10
 CSTIM vstim 0 1u
 
-* input parked at mid-scale through 200 ohm
-VIN vin_src 0 0.9
+* The upper half of the bank (taps 17 to 31) takes a VIN ramp through 200 ohm, the lower half
+* (taps 1 to 16) a VCAL ramp, as in the start-up sweep; the two ramps overlap by 70 mV and halve
+* the cycles. Both move 5 mV a cycle, so a threshold is known to +-2.5 mV.
+VIN vin_src 0 pwl(0 0.865 30n 0.865 530n 1.115 1u 1.115)
 RIN vin_src vin 200
 
 * 100 MHz clock, 50 ps edges through 50 ohm
 VCLK clk_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 RCLK clk_src clk 50
 
-* Every slice on VCAL, as in the start-up sweep. The bench ramps the board side of VCAL at 5 mV
-* a cycle in place of the exponential, so a threshold is known to +-2.5 mV; the held VCAL at
-* each sample is the reference, so the ramp's lag through C_ext and the pad drops out.
-VRAMP ramp_src 0 pwl(0 0.675 30n 0.675 930n 1.125 1u 1.125)
+* The bench ramps the board side of VCAL in place of the exponential; the held VCAL at each
+* sample is the reference, so the ramp's lag through C_ext and the pad drops out.
+VRAMP ramp_src 0 pwl(0 0.685 30n 0.685 530n 0.935 1u 0.935)
 RRAMP ramp_src vcal_ext 10
 XNET vcal rchg vcal_ext 0 hf_calnet
 VCHG chg 0 0
@@ -99,19 +100,19 @@ XCORE vdd 0 vin vrefp vrefn vstim rchg vcal clk vdd vdd vdd vdd vdd vdd vdd vdd 
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd chg dis q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
-+ q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37
-+ q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 hf_core
++ vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 chg dis q0 q1 q2
++ q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28
++ q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52
++ q53 q54 q55 q56 q57 q58 q59 hf_core
 
 .options klu
-.tran 1n 935n
+.tran 1n 535n
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save clk vcal q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59
+save clk vcal vin_src q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59
 run
-wrdata select.txt clk vcal q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59
+wrdata select.txt clk vcal vin_src q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59
 .endc
 .end

@@ -15,15 +15,24 @@ Q_READ = 4.5e-9
 FIRST_SAMPLE = 40e-9
 
 
+# the bench puts taps 1 to 16 on the VCAL ramp and taps 17 to 31 on the VIN ramp
+LAST_VCAL_TAP = 16
+
+
 def slice_thresholds(path, vdd):
+    """Threshold of every slice: the held VCAL or the VIN source at its first 1."""
     wave = measure.read_wrdata(path)
     t = wave["time"]
     rises = measure.edge_times(t, wave["clk"], vdd / 2, "rise")
     rises = rises[(rises > FIRST_SAMPLE) & (rises + Q_READ < t[-1])]
-    vcal = measure.sample(t, wave["vcal"], rises, GATE_OPENS)
-    bits = np.column_stack([measure.digital(measure.sample(t, wave[f"q{s}"], rises, Q_READ), vdd)
-                            for s in range(4 * params.LEVELS)])
-    return measure.thresholds_from_ramp(vcal, bits, rising=True), vcal, rises
+    ramps = {"vcal": measure.sample(t, wave["vcal"], rises, GATE_OPENS),
+             "vin": measure.sample(t, wave["vin_src"], rises, GATE_OPENS)}
+    thresholds = []
+    for s in range(4 * params.LEVELS):
+        ramp = ramps["vcal" if params.slice_tap(s) <= LAST_VCAL_TAP else "vin"]
+        bits = measure.digital(measure.sample(t, wave[f"q{s}"], rises, Q_READ), vdd)
+        thresholds.append(float(measure.thresholds_from_ramp(ramp, bits, rising=True)))
+    return np.array(thresholds), ramps["vcal"], rises
 
 
 def selection_figures(thresholds):

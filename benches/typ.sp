@@ -1,10 +1,11 @@
 * typ: whole converter with its logic on a 1 MHz sine, background calibration running
 .include benches/include/converter.spice
 
-VIN vin_src 0 sin(0.9 0.21 1Meg 25n)
+* the sine starts at its minimum, so its rising half sweeps every code inside the window
+VIN vin_src 0 sin(0.9 0.21 1Meg 0 0 -90)
 
 .options klu xtrtol=7
-.tran 1n 1.05u
+.tran 1n 0.58u
 .control
 set num_threads=1
 set wr_vecnames

@@ -49,7 +49,7 @@ listed in ``signoff/pending``.
      - No CI run took the logic through a flip on the transistors.
      - serious
      - Open. The whole core with its logic costs about 11 s a clock cycle, so the flip at about
-       370 cycles would take about 70 minutes. typ runs 1 us of the sine with the first
+       370 cycles would take about 70 minutes. typ runs the rising half of the sine (58 cycles) with the first
        substitution and prints the status port; its own row typ_flip needs one valid
        measurement and is listed as unmet.
      - typ (row typ_flip, pending).
@@ -65,7 +65,8 @@ listed in ``signoff/pending``.
      - serious
      - With R1 the kick stays on the hold capacitors and VCAL takes only settled dumps. The
        all-slice exponential belongs to the start-up sweep, which the logic does not have yet, so
-       select drives VCAL from the bench with a 5 mV-a-cycle ramp.
+       select drives ramps of 5 mV a cycle from the bench: the lower half of the bank on VCAL,
+       the upper half on VIN, which halves the cycles.
      - select prints the VCAL residual at the sampling instants.
    * - R8
      - CPU time was underestimated: 3 to 8 s a cycle would put one select sample past the time-out.
@@ -109,7 +110,7 @@ listed in ``signoff/pending``.
      - calerr ran its level-15 exponential short of the time-out with four slices on VCAL.
      - minor
      - One slice at a time on VCAL, with every other slice's mux on VIN and VCAL; the clock runs
-       over +-20 mV around the expected crossing.
+       over +-12 mV around the expected crossing.
      - calerr.
    * - m8
      - Both devices of the sampling gate near threshold at ss, 1.7 V, -40 C.

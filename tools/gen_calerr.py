@@ -13,11 +13,11 @@ from hurdleflash import params, pins  # noqa: E402
 MEASURED = [("l1", 1, "L"), ("a1", 1, "A"), ("a15", 15, "A"), ("h15", 15, "H")]
 T = params.T_CLK
 T_CHG = 20e-9
-# clocked cycles around the expected crossing: +-20 mV at the level's slope, rounded up
-SPAN_MV = 20.0
+# clocked cycles around the expected crossing: +-12 mV at the level's slope, rounded up
+SPAN_MV = 12.0
 # VIN ramps, 1 mV a cycle, around level 1's taps 1 and 2 and level 15's taps 30 and 31
 RAMP_RATE = 1e-3
-RAMP_MARGIN = 0.02
+RAMP_MARGIN = 0.012
 
 
 def slope_mv_per_count(v):

@@ -74,11 +74,11 @@ run may take over 25 minutes, so the benches are windowed as follows:
 
 | bench | circuit | window | runs |
 |---|---|---|---|
-| typ | hf_core and hf_ctrl | 105 cycles: one period of the 1 MHz sine, the first substitution | tt |
-| convert | hf_core and hf_ctrl | 86 cycles: a 0.8 us ramp over the full scale, the first substitution | 3 corners |
+| typ | hf_core and hf_ctrl | 58 cycles: the rising half of the 1 MHz sine, the first substitution | tt |
+| convert | hf_core and hf_ctrl | 58 cycles: a 0.5 us ramp over the full scale, the first substitution | 3 corners |
 | caldist | hf_core, bench inputs | four runs of 10 cycles (VIN at 0.7 V and 1.1 V, converting and gated) | 3 corners |
-| calerr | tiles of levels 1 and 15, ladder, calsw, 52 muxes | ramps of 1 mV a cycle; one exponential a slice, clocked over +-20 mV of its crossing | 3 corners |
-| select | hf_core, bench inputs | every slice on a VCAL ramp of 5 mV a cycle, 90 cycles | 3 mismatch samples |
+| calerr | tiles of levels 1 and 15, ladder, calsw, 52 muxes | ramps of 1 mV a cycle; one exponential a slice, clocked over +-12 mV of its crossing | 3 corners |
+| select | hf_core, bench inputs | taps 1 to 16 on a VCAL ramp, taps 17 to 31 on a VIN ramp, 5 mV a cycle, 53 cycles | 3 mismatch samples |
 | noise, decision | one slice; one tile with ladder and clock buffer | .noise and a short transient | 3 corners; ss |
 | logic | Icarus | about 63,600 cycles, under a minute | one |
 | flow | ORFS, sky130hd | slow and fast corners | one |

@@ -47,3 +47,5 @@ Each entry is a circuit, logic or bench that missed its budget when first simula
 **tau fit without a quality check** (tests/test_measure.py). A decaying waveform still returned a tau. Fix: the fit raises when its rms residual is over 5 mV.
 
 **Hold capacitor of 94.2 fF at ff_1v9_85** (benches/blocks/tgmux.sp, cap low) against 100 fF. Fix: the 7 um MIM of hf_tgmux and hf_tgtap is now 7.4 um a side.
+
+**Bench windows past the time-out under load** (signoff sim, tt and ss, five simulations at once). convert at ss_1v7_m40 (86 cycles) and two select samples (93 cycles, all 60 slices clocked) had not finished after 25 minutes. Fix: convert ramps over 0.5 us, typ runs the rising half of its sine, and select splits the bank between a VCAL ramp and a VIN ramp, 53 cycles at the same 5 mV a cycle.
