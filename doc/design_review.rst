@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements
-and the plan, working concrete cases by reading and arithmetic. A second review of the plan
-added cases C1 to C5. The table keeps each finding that held, its fix, and the test or run that
-covers it now. "Open" means the run exists and the finding is not closed yet; such items are
-listed in ``signoff/pending``.
+The plan went through a design review before any circuit was drawn. The review had only the
+requirements and the plan, and worked concrete cases by reading and arithmetic; a second review
+of the plan added cases C1 to C5. The table keeps each finding that held, its fix, and the test
+or run that covers it now. "Open" means the run exists and the finding is not closed yet; such
+items are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
