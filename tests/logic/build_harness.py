@@ -9,7 +9,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SOURCES = ["rtl/hf_pins_pkg.sv", "rtl/hf_ctrl_clock_gate.sv", "rtl/hf_ctrl.sv", "rtl/hf_ctrl_cosim.sv"]
-CELLS = ["sky130_fd_sc_hd__inv_1"]
+CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1"]
 # diffusion length beside a gate for the junction estimate, um
 DIFFUSION = 0.29
 
