@@ -51,3 +51,7 @@ Each entry is a circuit, logic or bench that missed its budget when first simula
 **Bench windows past the time-out under load** (signoff sim, tt and ss, five simulations at once). convert at ss_1v7_m40 (86 cycles) and two select samples (93 cycles, all 60 slices clocked) had not finished after 25 minutes. Fix: convert ramps over 0.5 us, typ runs the rising half of its sine, and select splits the bank between a VCAL ramp and a VIN ramp, 53 cycles at the same 5 mV a cycle.
 
 **Threshold error after selection of 0.607 LSB** (signoff sim select, tt, mismatch sample 2; 0.207 LSB on sample 1) against 0.5 LSB. Level 9 had no candidate within 12.5 mV (L -19.8, A +15.2, B +15.2, H +15.2 mV from the level). Two causes are visible: the raw offset sigma in the core is 7.9 to 9.7 mV against the 7.22 mV of the slice bench, and the bench's VIN half reads about 5 mV high, because 30 sampling gates opening together pull VIN through 200 ohm (caldist shows 4.7 mV with 15). Attempt 1 of 3; open.
+
+**Calibration error of 0.70 LSB at ss_1v7_m40** (calerr, full sign-off run, schematic) against 0.2 LSB, at level 15: H reads 17.6 mV and A 8.0 mV above their slow-ramp thresholds, while tt gives 0.021 LSB and ff 0.059 LSB. The sampling gate's on-resistance at ss (188 kOhm worst, see above) leaves the hold capacitor behind a fast-moving input, and the exponential moves much faster than the 1 mV-a-cycle ramp. Attempt 1 of 3; open.
+
+**Whole-core benches timed out in a full sign-off run.** With eight simulations at once on eight cores each got about 60 % of a core, and convert (58 cycles) passed its 25-minute limit at all three corners. Fix for now: limits of 40 to 45 minutes and the flow started first; open against the 25-minute aim.
