@@ -3,6 +3,8 @@ PYTHON ?= python3
 CONFIG := signoff/hurdleflash.toml
 CORNER ?= tt_1v8_27
 LEVEL ?= 7
+# a whole-core ngspice run holds about 3.7 GB, so five at once fit the machine's 24 GB
+SIGNOFF_JOBS ?= 5
 
 .PHONY: all harness pins typ cal noise layout test pytest logic signoff flow clean
 
@@ -39,7 +41,7 @@ flow:
 	flow/run.sh
 
 signoff: harness
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 test: pytest logic signoff
 
