@@ -36,7 +36,8 @@ def main():
     # the bench's source: 0.9 V - 0.21 V cos(2 pi f t), sampled two falling edges before D shows it
     sampled = rises - 2 * params.T_CLK
     vin = 0.9 - 0.21 * np.cos(2 * math.pi * 1e6 * sampled)
-    ideal = np.clip(np.floor((vin - params.VREFN) / params.LSB + 0.5), 0, 2**params.BITS - 1)
+    # level k switches at VREFN + k LSB
+    ideal = np.clip(np.floor((vin - params.VREFN) / params.LSB), 0, 2**params.BITS - 1)
 
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.step(rises * 1e9, codes, where="post", label="D[3:0], transistor core with its logic")

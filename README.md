@@ -37,7 +37,44 @@ hurdleflash/pins.py, which writes rtl/hf_pins_pkg.sv (`python3 tools/gen_pins.py
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and from one full sign-off
+run (`signoff run signoff/hurdleflash.toml`, ngspice 45, sky130A) unless its row names another
+run. Rows that are not met, and parts not built, are listed in signoff/pending.
+
+| row | specification | tt_1v8_27 | ss_1v7_m40 | ff_1v9_85 | state |
+|---|---|---|---|---|---|
+| convert_typ: missing codes, 1 MHz sine with the logic | 0 | 0 | | | met |
+| convert_corners: missing codes, full-scale ramp with the logic | 0 | 0 | 0 | 0 | met |
+| power: VDD and references, with the logic converting | <= 2 mW | 0.75 mW | | | met (the logic's own power is beside it, below) |
+| cal_error: level 1 and 15, against the slow ramp | <= 0.2 LSB | 0.021 LSB | 0.70 LSB | 0.059 LSB | open at ss (extracted tile not drawn) |
+| cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.51 mV | 0.045 mV | 1.66 mV | met |
+| noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.72 mV | 0.51 mV | 0.90 mV | met on the schematic (extracted tile not drawn) |
+| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 2.00 ns | | met on the schematic (extracted tile not drawn) |
+| threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.207, 0.607 LSB (samples 1, 2) | | | open (sample 2) |
+| select_missing_codes | 0 | 0, 0 | | | met on samples 1 and 2 |
+| threshold_error_before (reported) | none | 0.593, 1.207 LSB | | | reported |
+| logic_bench, logic_reset (Icarus) | 0, 0 | 0, 0 | | | met |
+| flow: setup and hold slack, violations (slow and fast Liberty) | >= 0, >= 0, 0 | 0.076 ns, 0.089 ns, 0 | | | met |
+| model_agreement, model_enob, model_sndr_shift | | | | | not built |
+| typ_flip (the project's own): measurements completed in typ | >= 1 | 0 | | | open |
+| convert_order (the project's own): codes stepping back | 0 | 0 | 0 | 0 | met |
+
+The logic's power is not in the power row, because hf_ctrl runs as RTL in d_cosim and draws no
+current there. The flow reports 5.9 mW for it with its default switching activity, over
+its 0.6 mW budget, so the sum with the analog part is not yet shown under 2 mW.
+
+![typ codes](doc/typ_codes.png)
+
+doc/typ_codes.png is drawn by `python3 tools/plot_typ.py RUN_FOLDER` from the typ run of the same
+sign-off run: the code D[3:0] of the transistor core with its logic against an ideal quantizer fed
+the same sine.
+
+Block figures from the block benches (benches/blocks/, schematic): offset sigma 7.22 mV (30
+slices, tt, slice_offset.sp); ladder current 118 uA and worst Thevenin 844 ohm at tt (ladder.sp);
+tau 3.99997 us at tt, +0.115 % at ss and -0.105 % at ff with R_ext = 19.704 kOhm (calsw.sp);
+clock edge 92 ps and skew 9.6 ps at ss (clkbuf.sp); shortest gated clock pulse 4.91 ns
+(clkgate.sp); sampling gate Ron up to 188 kOhm at ss_1v7_m40, 12.3 kOhm at tt (tgmux.sp, over its
+budget).
 
 ## Use
 
