@@ -107,30 +107,38 @@ save v(clk) v(q0) v(q1) v(q2) v(q3)
 tran 5p 90n 0 20p
 let half = vdd_value/2
 
-* CLK rising edges at 5, 15, ... ns: A and B at edges 2 and 3, L at 5 and 6, H at 8 and 9
-meas tran a_rise trig v(clk) val=half rise=2 targ v(q1) val=half rise=1 td=14n
-meas tran a_fall trig v(clk) val=half rise=3 targ v(q1) val=half fall=1 td=24n
-meas tran b_rise trig v(clk) val=half rise=2 targ v(q2) val=half rise=1 td=14n
-meas tran b_fall trig v(clk) val=half rise=3 targ v(q2) val=half fall=1 td=24n
-meas tran l_rise trig v(clk) val=half rise=5 targ v(q0) val=half rise=1 td=44n
-meas tran l_fall trig v(clk) val=half rise=6 targ v(q0) val=half fall=1 td=54n
-meas tran h_rise trig v(clk) val=half rise=8 targ v(q3) val=half rise=1 td=74n
-meas tran h_fall trig v(clk) val=half rise=9 targ v(q3) val=half fall=1 td=84n
+* CLK rising edges at 5, 15, ... ns: A and B at edges 2 and 3, L at 5 and 6, H at 8 and 9.
+* Each decision is first read just before its falling edge, so that a wrong one gives a figure
+* and not a failed measure.
+meas tran qa2 find v(q1) at=19.9n
+meas tran qb2 find v(q2) at=19.9n
+meas tran qa3 find v(q1) at=29.9n
+meas tran qb3 find v(q2) at=29.9n
+meas tran ql5 find v(q0) at=49.9n
+meas tran ql6 find v(q0) at=59.9n
+meas tran qh8 find v(q3) at=79.9n
+meas tran qh9 find v(q3) at=89.9n
+let wrong = (qa2 lt half) + (qb2 lt half) + (qa3 gt half) + (qb3 gt half) + (ql5 lt half) + (ql6 gt half) + (qh8 lt half) + (qh9 gt half)
+echo "wrong_decisions = $&wrong"
 
-* worst of rising and falling
-let rise = max(max(a_rise, b_rise), max(l_rise, h_rise))
-let fall = max(max(a_fall, b_fall), max(l_fall, h_fall))
-let rise_ns = rise*1e9
-let fall_ns = fall*1e9
-let delay_ns = max(rise, fall)*1e9
-echo "delay_rise_ns = $&rise_ns"
-echo "delay_fall_ns = $&fall_ns"
-
-* a wrong decision shows as a delay past the half period, and then no figure is given
-if delay_ns < 5
-  echo "delay_ns = $&delay_ns"
+if wrong eq 0
+  meas tran a_rise trig v(clk) val=half rise=2 targ v(q1) val=half rise=1 td=14n
+  meas tran a_fall trig v(clk) val=half rise=3 targ v(q1) val=half fall=1 td=24n
+  meas tran b_rise trig v(clk) val=half rise=2 targ v(q2) val=half rise=1 td=14n
+  meas tran b_fall trig v(clk) val=half rise=3 targ v(q2) val=half fall=1 td=24n
+  meas tran l_rise trig v(clk) val=half rise=5 targ v(q0) val=half rise=1 td=44n
+  meas tran l_fall trig v(clk) val=half rise=6 targ v(q0) val=half fall=1 td=54n
+  meas tran h_rise trig v(clk) val=half rise=8 targ v(q3) val=half rise=1 td=74n
+  meas tran h_fall trig v(clk) val=half rise=9 targ v(q3) val=half fall=1 td=84n
+  let rise_ns = max(max(a_rise, b_rise), max(l_rise, h_rise))*1e9
+  let fall_ns = max(max(a_fall, b_fall), max(l_fall, h_fall))*1e9
+  let delay_ns = max(rise_ns, fall_ns)
+  echo "delay_rise_ns = $&rise_ns"
+  echo "delay_fall_ns = $&fall_ns"
 else
-  echo "error: a decision came later than the clock's falling edge"
+  * a decision still wrong at its falling edge is given as a whole clock period
+  let delay_ns = 10
 end
+echo "delay_ns = $&delay_ns"
 .endc
 .end

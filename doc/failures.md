@@ -55,3 +55,5 @@ Each entry is a circuit, logic or bench that missed its budget when first simula
 **Calibration error of 0.70 LSB at ss_1v7_m40** (calerr, full sign-off run, schematic) against 0.2 LSB, at level 15: H reads 17.6 mV and A 8.0 mV above their slow-ramp thresholds, while tt gives 0.021 LSB and ff 0.059 LSB. The sampling gate's on-resistance at ss (188 kOhm worst, see above) leaves the hold capacitor behind a fast-moving input, and the exponential moves much faster than the 1 mV-a-cycle ramp. Attempt 1 of 3; open.
 
 **Whole-core benches killed in a full sign-off run.** Each whole-core ngspice run holds 3.6 to 3.8 GB (the kit's device models are kept for every instance; four tiles alone take 1 GB), so eight runs at once passed the machine's 24 GB and the kernel killed typ and convert. Fix: make test runs the sign-off five runs at a time (`-j 5`), and the whole-core benches have limits of 40 to 45 minutes, over the 25-minute aim.
+
+**The planted latch fault was not caught** (full sign-off run, faults check). With the SR latch's inputs swapped the decision bench ended on an error, and an error is no catch. Fix: the bench reads every decision just before its falling edge and, when one is still wrong, gives the delay as a whole clock period (10 ns) together with the count of wrong decisions.
