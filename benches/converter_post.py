@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from hurdleflash import measure  # noqa: E402
-from hurdleflash.params import T_CLK, VREFN, VREFP, VSTIM  # noqa: E402
+from hurdleflash.params import VREFN, VREFP, VSTIM  # noqa: E402
 
 # first sampled rise: reset is released at 22 ns and D lags two falling edges
 FIRST_SAMPLE = 55e-9
