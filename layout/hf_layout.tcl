@@ -15,7 +15,8 @@
 #   Between blocks: met4 verticals and met3 runs; met4 is free of the blocks but for the MIMs.
 #
 # Slice floorplan (108.0 x 26.0 um, a 6.2 um bus margin west and 2.0 east; tile = four slices
-# stacked, 116.2 x 104.0 um, ladder segment east of it):
+# stacked, with its tap resistors in a 6.0 um east margin, 120.2 x 104.0 um, ladder segment
+# east of it):
 #   y 12.1-26.0  [hf_tgmux 47.4 | hf_strongarm 13.2 | hf_tgtap 47.4, mirrored], upside down
 #   y 0-12.1     [hf_clkgate 16.0 | hf_tailbuf 8.6 | fill | hf_srlatch 8.4 under the strongarm]
 #   VDD shared at 12.1, VSS at 0 and 26.0.  Each gate cell holds its 7.4 x 7.4 hold MIM next
@@ -851,10 +852,19 @@ foreach b [list $GW [expr {$GW + 13.2}]] {
 }
 savecell hf_slice
 
-# ---- hf_tile: slices L, A, B, H stacked, 116.2 x 104.0 um ------------------------------
+# ---- hf_tile: slices L, A, B, H stacked, 120.2 x 104.0 um ------------------------------
 # The buses run the tile's height on met4 in the west margin; EN, SEL and Q of each slice
 # leave at the west edge on met3; TAPL, TAPM (A and B joined on met4) and TAPH at the east
-# edge, facing the ladder segment.
+# edge, facing the ladder segment, each through its 200 Ohm tap resistor.
+# Tap resistors: res_high_po, w 2.85, l 0.55 (115 Ohm of heads and 91 of body; the kit cell
+# at l 0.5 fails its own P+poly.1a), one a tap
+# input, in the east margin below the slice's TAP stub (rows L, A and H): the tap gates see
+# about the source resistance that VIN's gates see, so their opening kick splits alike.
+# (The kit's cell: rpm -1.625..1.625 x -2.53..2.53, met1 ends at y 0.225..2.27 and mirrored.)
+load hf_res_high_po_w2p85_l0p55 -silent
+set p [dict merge [sky130::sky130_fd_pr__res_high_po_2p85_defaults] \
+    {w 2.85 l 0.55 nx 1 guard 0 snake 0}]
+sky130::sky130_fd_pr__res_high_po_2p85_draw $p
 newcell hf_tile
 set TH [expr {4 * $SH}]
 foreach {i s} {0 L 1 A 2 B 3 H} {
@@ -870,9 +880,20 @@ pin VSS m4 -4.5 [expr {$TH / 2}]
 pin VCAL m4 -3.5 [expr {$TH / 2}]
 pin VDD m4 -2.5 [expr {$TH / 2}]
 pin CLK m4 -1.5 [expr {$TH / 2}]
-pin TAPL m3 [expr {$SW + 1.6}] $ytap
-pin TAPM m4 $xt [expr {1.5 * $SH + $ytap}]
-pin TAPH m3 [expr {$SW + 1.6}] [expr {3 * $SH + $ytap}]
+# tap resistors: the row's TAP stub east on met3 to the resistor's upper end, its lower end
+# up to a met3 stub and the pin, 1.6 um clear of the slices' devices (x 108.0)
+set XR [expr {$SW + 3.6}]
+foreach {row name} {0 TAPL 1 TAPM 3 TAPH} {
+    set yr [expr {$row * $SH + $ytap}]
+    box values [q $XR]um [q [expr {$yr - 1.25}]]um [q $XR]um [q [expr {$yr - 1.25}]]um
+    getcell hf_res_high_po_w2p85_l0p55 child 0 0
+    m3h $yr [expr {$SW + 1.8}] $XR
+    v2 $XR $yr; v1 $XR $yr
+    set yp [expr {$yr - 2.5}]
+    v1 $XR $yp; v2 $XR $yp
+    m3h $yp $XR [expr {$XR + 2.2}]
+    pin $name m3 [expr {$XR + 2.2}] $yp
+}
 foreach i {0 1 2 3} {
     pin EN$i m3 -5.9 [expr {$i * $SH + [t 3]}]
 }

@@ -45,8 +45,8 @@ tau = 3.9995 us with that load.
 
 `make layout` draws hf_tile and hf_ladder_seg from layout/hf_layout.tcl in Magic (the kit's
 device procedures, wires by hand; one slice drawn once and placed four times, the signal and tap
-gates as mirror images, the StrongARM's input pair split ABBA with dummies, the ladder's two
-resistors between dummies) and runs the sign-off's DRC (Magic and KLayout), netgen LVS and C-only
+gates as mirror images, the StrongARM's input pair split ABBA with dummies, a 206 Ohm resistor
+on each of the tile's three tap inputs, the ladder's two resistors between dummies) and runs the sign-off's DRC (Magic and KLayout), netgen LVS and C-only
 extraction through signoff/hf_tile.toml. The benches then simulate the extracted tile and ladder
 segment, except convert and select, which use the schematic tile with the extracted ladder
 segment: convert's whole-core ramp at three corners (typ converts on the extracted tile at tt),
@@ -74,9 +74,9 @@ built, are listed in signoff/pending.
 | cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.028 mV (x, full) | 0.0084 mV (x, full) | 0.011 mV (x, full) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x, full) | 0.268 mV (x, full) | 0.481 mV (x, full) | met |
 | decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 3.62 ns (x, full); 1.67 ns (s) | | open after three attempts |
-| threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.234, 0.312, 0.546 LSB (s, full) | | | open (sample 3) |
+| threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.312, 0.390, 0.468 LSB (s, sim; with the tap resistors) | | | met |
 | select_missing_codes | 0 | 0, 0, 0 (s, full) | | | met |
-| threshold_error_before (reported) | none | 1.248, 0.702, 0.546 LSB (s, full) | | | reported |
+| threshold_error_before (reported) | none | 1.092, 0.624, 0.546 LSB (s, sim) | | | reported |
 | logic_bench, logic_reset (Icarus) | 0, 0 | 0, 0 (full) | | | met |
 | flow: setup and hold slack, violations (slow and fast Liberty) | >= 0, >= 0, 0 | 0.383 ns, 0.112 ns, 0 (full; -0.140 ns setup before the rank bank's clock gates and the tree changed); 0.481 ns, 0.117 ns, 0 (flow run of the committed sources, after a redundant enable term left the RTL) | | | met |
 | model_agreement, model_enob, model_sndr_shift | | | | | not built |
@@ -142,9 +142,9 @@ The benches are windowed as follows:
 
 | bench | circuit | window | runs |
 |---|---|---|---|
-| typ | hf_core (extracted tile) and hf_ctrl, preloaded 12 counts before level 1's flip | 58 cycles: the rising half of the 1 MHz sine, the flip, its ranking and the pick's move back | tt |
+| typ | hf_core (extracted tile) and hf_ctrl, preloaded 12 counts before level 1's flip | 44 cycles: the 1 MHz sine from its minimum to 158 degrees, where code 15 has shown; the flip, its ranking and the pick's move back end by about 280 ns | tt |
 | convert | the same on the schematic tile, at reltol 3e-4 | 45 cycles: a 0.4 us ramp over the full scale through the flip and the pick's move back | 3 corners |
-| caldist | hf_core (extracted tile), bench inputs | four runs of 7.5 cycles (VIN at 0.7 V and 1.1 V, converting and gated) | 3 corners |
+| caldist | hf_core (extracted tile), bench inputs | four runs of 5 cycles, 3 read (VIN at 0.7 V and 1.1 V, converting and gated) | 3 corners |
 | calerr | extracted tiles of levels 1 and 15, ladder, calsw, 52 muxes (11 clocked) | a VIN ramp of 2 mV a cycle over the taps +- 20 mV; one preloaded exponential window a slice over +- 16 mV of its crossing | 3 corners |
 | select | 15 tile decks a sample, each tile with the whole ladder, at reltol 3e-4 | a VIN staircase of 1.95 mV a cycle over V_2k +- 45 mV | 3 mismatch samples |
 | noise, decision | the level-1 tile (extracted); with ladder and clock buffer | .noise and a short transient | 3 corners; ss |
