@@ -109,7 +109,9 @@ XCORE vdd 0 vin vrefp vrefn vstim rchg vcal clk 0 en_conv 0 0 0 en_conv 0 0 0 en
 
 .param vin_level=0.7 conv_on=1
 .options klu
-.tran 1n 75n
+* five clock cycles: two settle the hold capacitors from the operating point, three are read
+* (benches/caldist_post.py)
+.tran 1n 50n
 .control
 set num_threads=1
 set wr_vecnames

@@ -16,12 +16,15 @@ HELD = "xcore.xt8.xa_hp"
 # they open (the injection of the 15 opening gates).
 AFTER_RISE = 0.3e-9
 BEFORE_OPENING = 0.15e-9
-# the first cycles settle the hold capacitors from the operating point
-FIRST_SAMPLE = 30e-9
+# The rises at 5 and 15 ns settle the hold capacitors from the operating point (VIN 0.1 mV off
+# its later value at 15 ns, full sign-off run of 31c7716, tt); 25, 35 and 45 ns are read.
+FIRST_SAMPLE = 20e-9
+SAMPLES = 3
 
 
 def held_at_samples(path, vdd):
-    wave, t, rises = measure.clocked_run(path, vdd, first=FIRST_SAMPLE, read=AFTER_RISE, min_cycles=4)
+    wave, t, rises = measure.clocked_run(path, vdd, first=FIRST_SAMPLE, read=AFTER_RISE,
+                                         min_cycles=SAMPLES)
     held = measure.sample(t, wave[HELD], rises, AFTER_RISE)
     vin = {"settled": measure.sample(t, wave["vin"], rises, BEFORE_OPENING),
            "opening": measure.sample(t, wave["vin"], rises, AFTER_RISE)}

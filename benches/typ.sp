@@ -1,11 +1,13 @@
 * typ: whole converter with its logic on a 1 MHz sine, background calibration running
 .include benches/include/converter.spice
 
-* the sine starts at its minimum, so its rising half sweeps every code inside the window
+* The sine starts at its minimum; the run ends at 440 ns (158 degrees), where the input has
+* stood above level 15 for three samples (1.081 to 1.092 V), so the rising half sweeps every
+* code inside the window. The flip, its ranking and the pick's move back end by about 280 ns.
 VIN vin_src 0 sin(0.9 0.21 1Meg 0 0 -90)
 
 .options klu xtrtol=7
-.tran 1n 0.58u
+.tran 1n 0.44u
 .control
 set num_threads=1
 set wr_vecnames

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 
+import caldist_post  # noqa: E402
 import calerr_post  # noqa: E402
 from hurdleflash import params  # noqa: E402
 
@@ -79,3 +80,56 @@ def test_flip_count_rejects_early_late_and_missing(tmp_path):
         calerr_post.flip_count(_window_file(tmp_path, None), "a1", 1.8)
     with pytest.raises(KeyError):
         calerr_post.flip_count(_window_file(tmp_path, 6, node="q0"), "a1", 1.8)
+
+
+
+def _caldist_file(path, level, held, end=50e-9, vin_offset=0.0):
+    """caldist's columns: a 100 MHz clock with rises at 5, 15, ... ns, VIN at level plus
+    vin_offset, VCAL, and the held node at held."""
+    t = np.arange(0, end + 1e-13, 0.05e-9)
+    clk = np.where(((t - 5e-9) % 10e-9 < 5e-9) & (t >= 5e-9), 1.8, 0.0)
+    np.savetxt(path, np.column_stack((t, clk, np.full_like(t, level + vin_offset), np.full_like(t, 0.9),
+                                      np.full_like(t, held))),
+               header=f"time clk vin vcal {caldist_post.HELD}", comments="")
+
+
+def _caldist_runs(folder, held, end=50e-9, vin_offset=0.0):
+    """The four runs; held maps (run, extreme) to the held node's value."""
+    for run in ("conv", "gated"):
+        for extreme, level in (("low", 0.7), ("high", 1.1)):
+            _caldist_file(folder / f"caldist_{run}_{extreme}.txt", level, held[(run, extreme)], end,
+                          vin_offset if run == "conv" else 0.0)
+
+
+LEVELS = {"low": 0.7, "high": 1.1}
+
+
+def test_caldist_known_answer_and_worst_in_either_order(tmp_path):
+    _caldist_runs(tmp_path, {("conv", "low"): 0.9020, ("gated", "low"): 0.9000,
+                             ("conv", "high"): 0.8995, ("gated", "high"): 0.9000})
+    figures = caldist_post.caldist_figures(tmp_path, 1.8, LEVELS)
+    assert figures["disturbance_low_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["disturbance_high_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["disturbance_mv"] == pytest.approx(2.0, abs=1e-6)
+    _caldist_runs(tmp_path, {("conv", "low"): 0.9005, ("gated", "low"): 0.9000,
+                             ("conv", "high"): 0.9030, ("gated", "high"): 0.9000})
+    assert caldist_post.caldist_figures(tmp_path, 1.8, LEVELS)["disturbance_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_caldist_vin_read_against_each_level(tmp_path):
+    _caldist_runs(tmp_path, {(r, e): 0.9 for r in ("conv", "gated") for e in LEVELS}, vin_offset=-0.0012)
+    figures = caldist_post.caldist_figures(tmp_path, 1.8, LEVELS)
+    for extreme in LEVELS:
+        assert figures[f"vin_residual_{extreme}_mv"] == pytest.approx(1.2, abs=1e-6)
+        assert figures[f"vin_injection_{extreme}_mv"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_caldist_short_run_or_missing_file_fails(tmp_path):
+    # rises at 25 and 35 ns only: three samples are needed
+    _caldist_runs(tmp_path, {(r, e): 0.9 for r in ("conv", "gated") for e in LEVELS}, end=40e-9)
+    with pytest.raises(ValueError):
+        caldist_post.caldist_figures(tmp_path, 1.8, LEVELS)
+    _caldist_runs(tmp_path, {(r, e): 0.9 for r in ("conv", "gated") for e in LEVELS})
+    (tmp_path / "caldist_gated_high.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        caldist_post.caldist_figures(tmp_path, 1.8, LEVELS)
