@@ -855,12 +855,12 @@ savecell hf_slice
 # ---- hf_tile: slices L, A, B, H stacked, 120.2 x 104.0 um ------------------------------
 # The buses run the tile's height on met4 in the west margin; EN, SEL and Q of each slice
 # leave at the west edge on met3; TAPL, TAPM (A and B joined on met4) and TAPH at the east
-# edge, facing the ladder segment, each through its 200 Ohm tap resistor.
-# Tap resistors: res_high_po, w 2.85, l 0.55 (115 Ohm of heads and 91 of body; the kit cell
-# at l 0.5 fails its own P+poly.1a), one a tap
-# input, in the east margin below the slice's TAP stub (rows L, A and H): the tap gates see
-# about the source resistance that VIN's gates see, so their opening kick splits alike.
-# (The kit's cell: rpm -1.625..1.625 x -2.53..2.53, met1 ends at y 0.225..2.27 and mirrored.)
+# edge, facing the ladder segment, each through its tap resistor.
+# Tap resistors: res_high_po, w 2.85, l 0.55, 206 Ohm (115 of heads, 91 of body; the kit's
+# cell at l 0.5 fails its own P+poly.1a), one a tap input, in the east margin below the
+# slice's TAP stub (rows L, A and H): the tap gates see about the source resistance that
+# VIN's gates see, so their opening kick splits alike.  The kit's cell is centred on its
+# body: rpm 3.25 um wide, its met1 ends about 0.25 to 2.3 um above and below the centre.
 load hf_res_high_po_w2p85_l0p55 -silent
 set p [dict merge [sky130::sky130_fd_pr__res_high_po_2p85_defaults] \
     {w 2.85 l 0.55 nx 1 guard 0 snake 0}]
@@ -881,7 +881,7 @@ pin VCAL m4 -3.5 [expr {$TH / 2}]
 pin VDD m4 -2.5 [expr {$TH / 2}]
 pin CLK m4 -1.5 [expr {$TH / 2}]
 # tap resistors: the row's TAP stub east on met3 to the resistor's upper end, its lower end
-# up to a met3 stub and the pin, 1.6 um clear of the slices' devices (x 108.0)
+# up to a met3 stub and the pin; the rpm starts 2.0 um east of the slices' devices (x 108.0)
 set XR [expr {$SW + 3.6}]
 foreach {row name} {0 TAPL 1 TAPM 3 TAPH} {
     set yr [expr {$row * $SH + $ytap}]
