@@ -18,8 +18,20 @@ export ADDER_MAP_FILE :=
 
 # At 40 % and 0.60 detailed routing still had 335 violations late in its third pass; at 25 %
 # and 0.45 it had 97 after the third and none after the fourth (two threads, 24 minutes).
-export CORE_UTILIZATION = 25
-export PLACE_DENSITY    = 0.45
+# The 25 % run's first detailed-route pass left 2,353 violations, 1,101 of them met1 shorts and
+# 319 met1 spacing, beside the small gates (nand2, nor2, a21oi, o21ai: 0.5 to 0.75 markers a gate
+# after the second pass against 0.05 a flip-flop), whose li1 pins all come up to met1 next to
+# each other, while the global route counted met1 26 % full. Two sites of padding each side in
+# global placement (one in legalisation) keep the neighbours' pin access apart, flow/fastroute.tcl
+# leaves half of met1 to it, and at 30 % and 0.50 the padded cells spread over the whole core:
+# 1,473 violations after the first pass (484 met1 shorts), 365 after the second, 280 after the
+# third, against 2,353, 1,009 and 917. At 35 %, 0.55 and one site of padding: 1,883, 460 and 379,
+# and 30 CPU-minutes of routing.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.50
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export FASTROUTE_TCL = $(HF_ROOT)/flow/fastroute.tcl
 
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
