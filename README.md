@@ -60,8 +60,8 @@ doc/tile_layout.png is drawn by `$PYTHON_EXE tools/plot_layout.py` from build/la
 ## Results
 
 "x" marks figures of the extracted tile and ladder segment, "s" of the schematic tile (with the
-extracted ladder segment). "full" is the full sign-off run on a clean clone of commit 31c7716
-at the end of the work (`.ci/run` with an empty HOME, ngspice 45, sky130A, 97 minutes); the
+extracted ladder segment). "full" is the full sign-off run on a clean clone of commit c5e650a
+at the end of the work (`.ci/run` with an empty HOME, ngspice 45, sky130A, 106 minutes); the
 others are `signoff sim` runs of one bench during the work. Rows that are not met, and parts not
 built, are listed in signoff/pending.
 
@@ -69,39 +69,40 @@ built, are listed in signoff/pending.
 |---|---|---|---|---|---|
 | convert_typ: missing codes, 1 MHz sine with the logic | 0 | 0 (x, full; and x, sim) | | | met |
 | convert_corners: missing codes, full-scale ramp with the logic | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |
-| power: VDD and references, with the logic converting | <= 2 mW | 2.25 mW (x, full); 0.90 mW (s, convert) | | | open after three attempts |
-| cal_error: levels 1 and 15, against the slow ramp on VIN | <= 0.2 LSB | 0.2815 LSB (x, full) | 0.2808 LSB (x, full) | 0.2263 LSB (x, full) | open after three attempts |
-| cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.028 mV (x, full) | 0.0084 mV (x, full) | 0.011 mV (x, full) | met |
-| noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x, full) | 0.268 mV (x, full) | 0.481 mV (x, full) | met |
-| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 3.62 ns (x, full); 1.67 ns (s) | | open after three attempts |
-| threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.312, 0.390, 0.468 LSB (s, sim; with the tap resistors) | | | met |
+| power: VDD and references, with the logic converting | <= 2 mW | 2.25 mW (x, full); 0.90 mW (s, convert, full) | | | open after three attempts |
+| cal_error: levels 1 and 15, against the slow ramp on VIN | <= 0.2 LSB | 0.2427 LSB (x, full) | 0.2808 LSB (x, full) | 0.1831 LSB (x, full) | open after three attempts |
+| cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.014 mV (x, full) | 0.0082 mV (x, full) | 0.0068 mV (x, full) | met |
+| noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x, full) | 0.267 mV (x, full) | 0.481 mV (x, full) | met |
+| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 3.63 ns (x, full); 1.67 ns (s, an earlier cut) | | open after three attempts |
+| threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.312, 0.390, 0.468 LSB (s, full) | | | met |
 | select_missing_codes | 0 | 0, 0, 0 (s, full) | | | met |
-| threshold_error_before (reported) | none | 1.092, 0.624, 0.546 LSB (s, sim) | | | reported |
+| threshold_error_before (reported) | none | 1.092, 0.624, 0.546 LSB (s, full) | | | reported |
 | logic_bench, logic_reset (Icarus) | 0, 0 | 0, 0 (full) | | | met |
-| flow: setup and hold slack, violations (slow and fast Liberty) | >= 0, >= 0, 0 | 0.383 ns, 0.112 ns, 0 (full; -0.140 ns setup before the rank bank's clock gates and the tree changed); 0.481 ns, 0.117 ns, 0 (flow run of the committed sources, after a redundant enable term left the RTL) | | | met |
+| flow: setup and hold slack, violations (slow and fast Liberty) | >= 0, >= 0, 0 | 0.281 ns, 0.107 ns, 0 (full, 30 % utilisation with padding); 0.383 ns, 0.112 ns, 0 (full run of 31c7716, 25 %) | | | met |
 | model_agreement, model_enob, model_sndr_shift | | | | | not built |
 | typ_flip (the project's own): unsaturated results with the pick back on A | >= 1 | 1 (x, full; level 1's A reads +0.30 LSB) | | | met |
 | convert_order (the project's own): codes stepping back | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |
-| tile_decision (hf_tile.toml) | <= 3.5 ns | | 3.62 ns (x, full) | | open after three attempts |
+| tile_decision (hf_tile.toml) | <= 3.5 ns | | 3.63 ns (x, full) | | open after three attempts |
 
-convert reads level 1's A at 0, 0 and +0.075 LSB (tt, ss, ff) from its flip count, all
+convert reads level 1's A at -0.075 LSB at each corner (tt, ss, ff) from its flip count, all
 unsaturated, and moves the pick back to A at every corner; typ reads it at +0.30 LSB.
 The tile passes DRC (Magic and KLayout), LVS and C-only extraction (full hf_tile run). Moving
 VCAL between the supply buses cut the calibration node's disturbance from 0.374 mV (caldist, tt,
-extracted, before) to 0.028 mV.
+extracted, before) to 0.028 mV (full run of 31c7716; 0.014 mV in the full run of c5e650a, which
+reads three cycles a run in place of four).
 
 The logic's power is not in the power row, because hf_ctrl runs as RTL in d_cosim and draws no
-current there. The flow reports 14.46 mW for it with its default switching activity (full; 9.52 mW
-in the flow run of the committed sources; 4.96 mW before the clock tree lost its delay chains), which clocks every gated
-branch each cycle, against its 0.6 mW budget, so the sum with the analog part is not yet shown
-under 2 mW.
+current there. The flow reports 9.82 mW for it with its default switching activity (full; 14.46 mW
+in the full run of 31c7716 at 25 % utilisation and with a redundant enable term; 4.96 mW before the
+clock tree lost its delay chains), which clocks every gated branch each cycle, against its 0.6 mW
+budget, so the sum with the analog part is not yet shown under 2 mW.
 
 ![typ codes](doc/typ_codes.png)
 
 doc/typ_codes.png is drawn by `python3 tools/plot_typ.py RUN_FOLDER --tile extracted` (matplotlib)
 from a typ run: the code D[3:0] of the transistor core with its logic against an ideal quantizer
-fed the same sine. Drawn again from the full run's typ (tt, extracted tile), it came out the same
-file as the one drawn from the earlier typ run with the same pins.
+fed the same sine. Drawn from the full run's typ (tt, extracted tile), whose window ends at
+440 ns.
 
 Block figures (schematic): sampling gate Ron 1.5 to 2.5 kOhm at every corner and crossing, its
 worst device voltage 2.07 V and junction forward bias 0.26 V against 1.9 V and reverse bias
@@ -157,21 +158,23 @@ the charge phase of level 1's slice A with B converting in its place, and every 
 calibration network starts at V_C of the preloaded count.
 
 CPU-minutes of one run of each bench (one ngspice thread a run unless said), from the full
-sign-off run on a clean clone at the end of the work, which ran six benches at a time on eight
-cores and took 97 minutes and 520 CPU-minutes in all (`.ci/run`, 5,823 s, user time of the whole
-run):
+sign-off run on a clean clone of c5e650a at the end of the work, which ran six benches at a time
+on eight cores and took 106 minutes and 529 CPU-minutes in all (`.ci/run`, 6,340 s, user time
+of the whole run):
 
 | bench | CPU-minutes a run | notes |
 |---|---|---|
-| typ | 43.7 | extracted tile; it waited 33 minutes for a memory slot behind the three converts |
-| convert | 33.2, 34.2, 32.6 (tt, ss, ff) | schematic tile, reltol 3e-4 |
-| caldist | 25.0, 26.5, 20.5 | extracted tile |
-| calerr | about 50 minutes a corner on the clock | extracted tiles, beside five other runs |
-| select | 29.7 to 31.0 a sample, three decks at a time | schematic tiles, three samples at once on eight cores |
+| typ | 37.2 | extracted tile; it waited 39 minutes for a memory slot behind the three converts |
+| convert | 35.2, 36.6, 34.4 (tt, ss, ff) | schematic tile, reltol 3e-4, three at once |
+| caldist | 19.5, 20.1, 18.4 | extracted tile |
+| calerr | about 60 minutes a corner on the clock | extracted tiles, beside the whole-core runs |
+| select | 35.5 to 35.8 a sample, three decks at a time | schematic tiles, three samples at once beside typ, caldist and calerr (up to 12 runs on eight cores) |
 | noise, decision | about 1 to 2 | extracted tile |
-| flow | 20 minutes on the clock (1,210 s), four threads | ORFS, 25 % utilisation |
+| flow | 19 minutes on the clock (1,151 s) and 43 CPU-minutes, four threads | ORFS, 30 % utilisation |
 | hf_tile (DRC, LVS, extraction, decision) | about 3 minutes | |
 
-The whole-core runs took about 215 CPU-minutes three at a time, and the sign-off started the
-flow only once other benches had left their slots, so it ended last. CI's 30-minute
-and 150 CPU-minute aim is open (signoff/pending, run_time).
+The whole-core runs took about 201 CPU-minutes three at a time (215 in the run of 31c7716 with
+the longer typ and caldist windows), and each ran slower on the clock than its CPU time while
+three shared the memory. The sign-off held a job for typ while it waited for its slot, so five
+cores worked for the first 40 minutes, and started the flow last. CI's 30-minute and 150
+CPU-minute aim is open (signoff/pending, run_time).
