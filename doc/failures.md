@@ -119,7 +119,7 @@ Change: the pins aim each level's flip at V_2k less the path offset (hurdleflash
 
 **calerr's ramp refused a decision unsettled at the falling edge** (calerr, full sign-off run of the previous cut, ss_1v7_m40, extracted tiles, 1 mV a cycle). A slice whose input lands within a fraction of a millivolt of its threshold regenerates slowly, and at ss its Q was still between the logic levels when the logic captures it on the falling edge, which the post script read as a failed run. Such a sample had its input at the slice's balance, so it is the threshold. Fix: the ramp threshold is that sample's input when there is exactly one such sample between the last 0 and the first 1 (measure.balance_sample and ramp_threshold_at_balance, with tests), and in an exponential window such a sample counts as the flip; any other unsettled output still fails the run.
 
-**Threshold error after selection of 0.546 LSB on mismatch sample 3** (select, schematic tiles with the extracted ladder segment, tt, full sign-off run on a clean clone) against 0.5 LSB; samples 1 and 2 read 0.234 and 0.312 LSB. At level 12 no candidate lies within half an LSB of V_2k = 1.000 V: A +12.7, B +14.6, L -20.5 and H +20.5 mV, so the pick stays on A. Every slice carries a systematic offset on top of its mismatch: the mean over the 60 slices is +3.0 to +3.9 mV in the three samples, +2.2 to +2.4 mV on A and B and +3.5 to +5.5 mV on L and H. Less the A and B mean, level 12's A would read about +10.3 mV at its midpoint (0.45 LSB at the interval's end). Open, listed in signoff/pending; attempts 1 and 2 below.
+**Threshold error after selection of 0.546 LSB on mismatch sample 3** (select, schematic tiles with the extracted ladder segment, tt, full sign-off run on a clean clone) against 0.5 LSB; samples 1 and 2 read 0.234 and 0.312 LSB. At level 12 no candidate lies within half an LSB of V_2k = 1.000 V: A +12.7, B +14.6, L -20.5 and H +20.5 mV, so the pick stays on A. Every slice carries a systematic offset on top of its mismatch: the mean over the 60 slices is +3.0 to +3.9 mV in the three samples, +2.2 to +2.4 mV on A and B and +3.5 to +5.5 mV on L and H. Less the A and B mean, level 12's A would read about +10.3 mV at its midpoint (0.45 LSB at the interval's end). Attempts 1 to 3 below; met after attempt 3.
 
 *Cause.* Runs of select's level-12 tile deck (the deck that benches/select_run.py writes for sample 3, with mismatch off, tt, schematic tile, extracted ladder segment), run by hand with a VIN staircase of 0.2 to 0.5 mV a cycle in place of 1.95 mV, each slice's threshold read as in select: the ladder's taps sit 2.2 mV below their ideal values at the clock's rise (the four tap gates' draw, 8.6 fC a cycle each, through the ladder; +1.0 mV at level 1 and -1.2 mV at level 15 with the bench's 10 Ohm reference sources), and every slice decides 2.6 mV above its own tap (A at +0.36 mV from V_2k). The offset follows the source impedance that the sampling gate sees as it opens: with VIN through 20 Ohm in place of 200 it is 1.6 mV, with 200 Ohm between each tap and the tile 0.6 mV, with 1.2 pF in place of the deck's 100 fF on VIN 1.4 mV. The opening gate's channel charge splits between the hold capacitor and its source by their impedances, and the 200 Ohm VIN side and the tap's 2 pF decoupling are not alike. The tile deck also leaves out the other 14 converting slices' VIN gates, which open at the same edge: with them (14 hf_tgmux, each behind its own hf_clkgate, and 790 fF of VIN wiring: 49 fF a tile from the hf_tile extraction) the slice sits 3.5 mV above its tap (A +1.34, H +13.84 mV from V_2k), so select understates the chip's systematic offset by about 1 mV.
 
