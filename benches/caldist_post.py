@@ -20,6 +20,8 @@ BEFORE_OPENING = 0.15e-9
 # its later value at 15 ns, full sign-off run of 31c7716, tt); 25, 35 and 45 ns are read.
 FIRST_SAMPLE = 20e-9
 SAMPLES = 3
+# VIN source of each pair of runs (benches/caldist.sp's vin_level)
+VIN_LEVELS = {"low": 0.7, "high": 1.1}
 
 
 def held_at_samples(path, vdd):
@@ -51,7 +53,7 @@ def caldist_figures(folder, vdd, vin_levels):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    figures = caldist_figures(folder, vdd, {"low": 0.7, "high": 1.1})
+    figures = caldist_figures(folder, vdd, VIN_LEVELS)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

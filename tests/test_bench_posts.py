@@ -82,7 +82,6 @@ def test_flip_count_rejects_early_late_and_missing(tmp_path):
         calerr_post.flip_count(_window_file(tmp_path, 6, node="q0"), "a1", 1.8)
 
 
-
 def _caldist_file(path, level, held, end=50e-9, vin_offset=0.0):
     """caldist's columns: a 100 MHz clock with rises at 5, 15, ... ns, VIN at level plus
     vin_offset, VCAL, and the held node at held."""
@@ -96,12 +95,12 @@ def _caldist_file(path, level, held, end=50e-9, vin_offset=0.0):
 def _caldist_runs(folder, held, end=50e-9, vin_offset=0.0):
     """The four runs; held maps (run, extreme) to the held node's value."""
     for run in ("conv", "gated"):
-        for extreme, level in (("low", 0.7), ("high", 1.1)):
+        for extreme, level in LEVELS.items():
             _caldist_file(folder / f"caldist_{run}_{extreme}.txt", level, held[(run, extreme)], end,
                           vin_offset if run == "conv" else 0.0)
 
 
-LEVELS = {"low": 0.7, "high": 1.1}
+LEVELS = caldist_post.VIN_LEVELS
 
 
 def test_caldist_known_answer_and_worst_in_either_order(tmp_path):
