@@ -3,10 +3,10 @@ PYTHON ?= python3
 CONFIG := signoff/hurdleflash.toml
 CORNER ?= tt_1v8_27
 LEVEL ?= 7
-# Sign-off runs at once: at most six, at most the cores. The whole-core runs (about 5.3 GB each)
-# share the memory by slots of their own (benches/core_run.py: three on 24 GB), so the other
-# slots take the smaller benches.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+# The sign-off starts all of its runs at once (19 in hurdleflash.toml): the large ones wait at the
+# machine's gate (hurdleflash/gate.py), which shares the memory and the cores among them, so no
+# run holds a sign-off job while it waits. The small decks and the flow start at once.
+SIGNOFF_JOBS ?= 24
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -60,10 +60,11 @@ logic:
 flow:
 	flow/run.sh
 
-# both configurations run, whatever the first one's verdict; the exit status is the worse
+# every configuration runs, whatever the others' verdicts; the exit status is the worst
 signoff: harness layout-draw
 	status=0; \
 	signoff run signoff/hf_tile.toml || status=1; \
+	signoff run signoff/hf_crossed.toml -j $(SIGNOFF_JOBS) || status=1; \
 	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
 	exit $$status
 

@@ -23,7 +23,7 @@ RSTIM vstim_src vstim 10
 CSTIM vstim 0 1u
 
 * input held at an extreme through 200 ohm
-VIN vin_src 0 {vin_level}
+VIN vin_src 0 0.7
 RIN vin_src vin 200
 
 * 100 MHz clock, 50 ps edges through 50 ohm
@@ -31,7 +31,7 @@ VCLK clk_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 RCLK clk_src clk 50
 
 * level 8's A under calibration on a charging VCAL; B converts in its place
-VCONV en_conv_src 0 {vdd*conv_on}
+VCONV en_conv_src 0 {vdd}
 RCONV en_conv_src en_conv 1k
 VCHG chg_src 0 pwl(0 0 2n 0 2.1n {vdd})
 RCHG chg_src chg 1k
@@ -107,7 +107,7 @@ XCORE vdd 0 vin vrefp vrefn vstim rchg vcal clk 0 en_conv 0 0 0 en_conv 0 0 0 en
 + q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49
 + q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 hf_core
 
-.param vin_level=0.7 conv_on=1
+.csparam vdd_level={vdd}
 .options klu
 * five clock cycles: two settle the hold capacitors from the operating point, three are read
 * (benches/caldist_post.py)
@@ -118,29 +118,22 @@ set wr_vecnames
 set wr_singlescale
 * level 8's A hold node, by its name in the extracted tile (xa.hp in the schematic)
 save clk vin vcal xcore.xt8.xa_hp
-alterparam vin_level=0.7
-alterparam conv_on=1
-reset
+* The core is parsed once: the four runs alter the two sources (alterparam and reset would
+* expand the kit's device models of the whole core again, about a minute a run).
 run
 wrdata caldist_conv_low.txt clk vin vcal xcore.xt8.xa_hp
 destroy all
-alterparam vin_level=0.7
-alterparam conv_on=0
-reset
+alter vconv dc = 0
 run
 wrdata caldist_gated_low.txt clk vin vcal xcore.xt8.xa_hp
 destroy all
-alterparam vin_level=1.1
-alterparam conv_on=1
-reset
-run
-wrdata caldist_conv_high.txt clk vin vcal xcore.xt8.xa_hp
-destroy all
-alterparam vin_level=1.1
-alterparam conv_on=0
-reset
+alter vin dc = 1.1
 run
 wrdata caldist_gated_high.txt clk vin vcal xcore.xt8.xa_hp
+destroy all
+alter vconv dc = $&vdd_level
+run
+wrdata caldist_conv_high.txt clk vin vcal xcore.xt8.xa_hp
 destroy all
 .endc
 .end

@@ -20,7 +20,7 @@ BEFORE_OPENING = 0.15e-9
 # its later value at 15 ns, full sign-off run of 31c7716, tt); 25, 35 and 45 ns are read.
 FIRST_SAMPLE = 20e-9
 SAMPLES = 3
-# VIN source of each pair of runs (benches/caldist.sp's vin_level)
+# VIN source of each pair of runs (benches/caldist.sp's VIN and its alter)
 VIN_LEVELS = {"low": 0.7, "high": 1.1}
 
 

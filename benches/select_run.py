@@ -27,7 +27,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 from build_harness import with_junctions  # noqa: E402
-from hurdleflash import measure, params, rule  # noqa: E402
+from hurdleflash import gate, measure, params, rule  # noqa: E402
 from hurdleflash.spicerun import SPICEINIT, check_log, run_deck, seeded_header, subckt_names  # noqa: E402,F401
 
 TEMPLATE = ROOT / "benches" / "select_tile.sp"
@@ -49,9 +49,9 @@ Q_READ = 8e-9
 # no sampled step may exceed this, so each clean interval is at most 2 mV wide
 MAX_STEP = 2e-3
 
-# The sign-off runs six benches at a time on eight cores, three of them at most whole-core runs
-# (benches/core_run.py); a sample's tile decks (0.45 GB each) go three at a time.
-JOBS = 3
+# Every tile deck of a sample asks the machine's gate (hurdleflash/gate.py) for its memory and a
+# core, so all fifteen wait there and the gate decides how many run beside the other benches.
+JOBS = params.LEVELS
 
 # Tap move that the other 14 tiles' clocked gates would add, which these decks leave out, as
 # the ladder load bench bounds it. It includes the tile's own gates, so it bounds from above.
@@ -268,6 +268,12 @@ def slice_table(low, high, transitions, picks):
 
 # ---- runs -----------------------------------------------------------------------------------
 
+def run_gated(folder, name):
+    # the tile decks fill the cores that the whole-core and calerr runs leave, at a lower priority
+    with gate.share("tile"):
+        run_deck(folder, name, nice=5)
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -302,7 +308,7 @@ def main():
 
     start = os.times()
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        for future in [pool.submit(run_deck, folder, name) for name in names]:
+        for future in [pool.submit(run_gated, folder, name) for name in names]:
             future.result()
     end = os.times()
     cpu = (end.children_user + end.children_system) - (start.children_user + start.children_system)

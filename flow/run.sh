@@ -10,6 +10,9 @@ export HF_ROOT="$root"
 # yosys-abc hangs with a long TMPDIR and no TERM
 export TMPDIR=/tmp
 export TERM=${TERM:-dumb}
+# The flow has an hour of slack beside the simulations, whose longest chain sets the run's time:
+# it yields to them when the cores are short.
+renice -n 5 $$ > /dev/null
 
 flow() {
   make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \

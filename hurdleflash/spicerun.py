@@ -102,9 +102,12 @@ def check_log(path):
         raise RuntimeError(f"{path}: {line}")
 
 
-def run_deck(folder, name):
-    """ngspice on folder/name.sp; its log is name.log."""
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
+def run_deck(folder, name, nice=0):
+    """ngspice on folder/name.sp, at the given niceness; its log is name.log."""
+    command = ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"]
+    if nice:
+        command = ["nice", "-n", str(nice)] + command
+    result = subprocess.run(command, cwd=folder,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode} on {folder / name}.sp (see {name}.log)")

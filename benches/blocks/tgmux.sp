@@ -1,10 +1,7 @@
 * tgmux: bootstrapped sampling gates clocked at 100 MHz: on-resistance of the VIN, VCAL and
 * TAP paths over 0.7 to 1.1 V, 8 Ron C, device stress, charge drawn per cycle, off leakage
 
-* corner: tt_1v8_27 (other corners replace these lines)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8 vrefn=0.7 vrefp=1.1 vstim=1.5
+* The corner comes from the sign-off (signoff/hf_crossed.toml) or from tools/crossed_corners.tcl.
 .csparam vdd_value={vdd}
 
 .include cells/hf_bootsw.spice

@@ -1,0 +1,145 @@
+"""The machine's memory and cores, shared by the large simulations of one sign-off run.
+
+The sign-off starts every bench at once, and each large ngspice run first asks this gate for its
+memory and one core under its kind. Whole-core runs hold about 5.1 GiB each, almost all of it the
+kit's binned device models copied for every instance, so memory, not the cores, decides how many
+run together. The kinds are served in the order of ORDER, each up to its count: two whole-core runs
+first, so that the longest chain of runs starts at once, then the three calerr corners beside them,
+then more whole-core runs as memory frees, then select's tile decks in what is left. Within a kind
+the runs go in the order they asked.
+
+Every run that asks or holds is a file in the gate's folder, and a file whose process has ended is
+dropped, so a killed run never holds memory. One lock file serialises the bookkeeping.
+"""
+
+import collections
+import contextlib
+import fcntl
+import itertools
+import json
+import os
+import pathlib
+import tempfile
+import threading
+import time
+
+FOLDER = pathlib.Path(tempfile.gettempdir()) / "hurdleflash_gate"
+
+# resident size of one run (/usr/bin/time -v, tt): whole core 4.84 GiB (caldist, extracted tile)
+# to 5.09 GiB (typ with the logic); calerr 2.24 GiB; one select tile deck 0.42 GiB
+GIB = {"core": 5.1, "calerr": 2.3, "tile": 0.45}
+ORDER = (("core", 2), ("calerr", None), ("core", None), ("tile", None))
+# kept free for the benches outside the gate (the flow, noise, decision, the sign-off itself)
+# and the system, so the run stays under about 19 GiB on a 24 GB machine
+RESERVE_GIB = 6.0
+POLL_SECONDS = 5
+
+_sequence = itertools.count()
+_sequence_lock = threading.Lock()
+
+
+def total_gib(meminfo="/proc/meminfo"):
+    """The machine's memory in GiB, from MemTotal."""
+    for line in pathlib.Path(meminfo).read_text().splitlines():
+        if line.startswith("MemTotal:"):
+            fields = line.split()
+            if len(fields) != 3 or fields[2] != "kB":
+                raise ValueError(f"unexpected MemTotal line: {line!r}")
+            return int(fields[1]) / 2**20
+    raise ValueError(f"no MemTotal in {meminfo}")
+
+
+def budget_gib(meminfo="/proc/meminfo"):
+    return total_gib(meminfo) - RESERVE_GIB
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _entries(folder):
+    """Every live entry; entries of ended processes are removed."""
+    entries = []
+    for path in folder.glob("*.json"):
+        entry = json.loads(path.read_text())
+        if not _alive(entry["pid"]):
+            path.unlink()
+            continue
+        entry["path"] = path
+        entries.append(entry)
+    return entries
+
+
+def granted(entries, budget, cores, order=ORDER):
+    """Names of the waiting entries that may start now, in the order they are served.
+
+    entries carry name, kind, gib and state ("wait" or "run"). A kind's count bounds how many of
+    it run at that point of the order. When nothing runs, the first entry served starts even if it
+    asks for more than the budget, so a small machine still runs everything one at a time.
+    """
+    running = [entry for entry in entries if entry["state"] == "run"]
+    free_gib = budget - sum(entry["gib"] for entry in running)
+    free_cores = cores - len(running)
+    counts = collections.Counter(entry["kind"] for entry in running)
+    waiting = sorted((entry for entry in entries if entry["state"] == "wait"),
+                     key=lambda entry: (entry["asked"], entry["name"]))
+    served = []
+    for kind, count in order:
+        for entry in waiting:
+            if entry["kind"] != kind or entry["name"] in served:
+                continue
+            if count is not None and counts[kind] >= count:
+                break
+            alone = not running and not served
+            if alone or (entry["gib"] <= free_gib and free_cores >= 1):
+                served.append(entry["name"])
+                counts[kind] += 1
+                free_gib -= entry["gib"]
+                free_cores -= 1
+    return served
+
+
+@contextlib.contextmanager
+def _locked(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+@contextlib.contextmanager
+def share(kind, folder=FOLDER, budget=None, cores=None, poll=POLL_SECONDS):
+    """Wait for kind's memory and one core, hold them for the duration; yields the wait in s."""
+    if kind not in GIB:
+        raise ValueError(f"unknown kind {kind!r}: one of {', '.join(GIB)}")
+    budget = budget_gib() if budget is None else budget
+    cores = os.cpu_count() if cores is None else cores
+    with _sequence_lock:
+        name = f"{os.getpid()}-{next(_sequence)}"
+    path = folder / f"{name}.json"
+    entry = {"name": name, "pid": os.getpid(), "kind": kind, "gib": GIB[kind],
+             "asked": time.time(), "state": "wait"}
+    with _locked(folder):
+        path.write_text(json.dumps(entry))
+    start = time.monotonic()
+    try:
+        while True:
+            with _locked(folder):
+                if name in granted(_entries(folder), budget, cores):
+                    entry["state"] = "run"
+                    path.write_text(json.dumps(entry))
+                    break
+            time.sleep(poll)
+        yield time.monotonic() - start
+    finally:
+        with _locked(folder):
+            path.unlink(missing_ok=True)
