@@ -90,7 +90,11 @@ The sign-off corners are run by the same script (tt_1v8_27, ss_1v7_m40, ff_1v9_8
 | budget | <= 3000 | <= 2.5 | >= 100 | <= 1.9 | <= 0 | |
 
 With the switch at w = 0.65 the fs, 1.7 V, 85 C crossing gave 8 Ron C = 2.58 ns against 2.5 ns;
-the switch is now 0.7 um, which gives 2.35 ns there. The device voltage and the junctions miss
+the switch is now 0.7 um, which gives 2.35 ns there. That case is kept as rows: signoff/hf_crossed.toml
+runs tgmux.sp at the six crossings in CI and holds 8 Ron C to 2.5 ns, the VIN path's Ron to 3 kOhm
+and the hold capacitor to 100 fF (its first run gave 2.347 ns and 2455 ohm at fs_1v7_85 and
+104.3 fF at ss_1v7_m40_rclow, schematic, the same figures as the table). tgmux.sp carries no corner
+lines of its own: the sign-off or tools/crossed_corners.tcl puts them in. The device voltage and the junctions miss
 their budgets at most corners, crossed or not (signoff/pending, sampling_gate_stress).
 
 The start-up case (benches/blocks/bootstart.sp: a slice gated for 1 ms from power-up, then
