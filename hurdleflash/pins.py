@@ -94,22 +94,6 @@ def flip_count(v, t_chg=0.0, tau=params.TAU):
     return max(1, math.floor(x - 0.5) + 2)
 
 
-def sweep_tau(c_vcal, c_hold, tau=params.TAU):
-    """tau of the start-up sweep, whose VCAL carries 59 more hold capacitors than the loop's."""
-    _check_positive("c_vcal", c_vcal)
-    _check_positive("c_hold", c_hold)
-    return tau * (c_vcal + 59 * c_hold) / c_vcal
-
-
-def n_ideal_sweep(k, c_vcal, c_hold, t_chg=0.0, tau=params.TAU):
-    """Ideal flip count of level k in the start-up sweep (all 60 slices on VCAL)."""
-    return n_ideal(k, t_chg, sweep_tau(c_vcal, c_hold, tau))
-
-
-def n_ideal_sweep8(k, c_vcal, c_hold, t_chg=0.0, tau=params.TAU):
-    return round(EIGHTHS * n_ideal_sweep(k, c_vcal, c_hold, t_chg, tau))
-
-
 def table(t_chg=0.0, tau=params.TAU):
     """Rows (k, n_ideal8, n_2lsb8, late_count) for every level."""
     return [(k, n_ideal8(k, t_chg, tau), n_2lsb8(k, tau), late_count(k, t_chg, tau))

@@ -80,12 +80,6 @@ def test_flip_count_mean_over_phases_is_n_ideal():
     assert sum(counts) / len(counts) == pytest.approx(pins.n_ideal(1), abs=0.02)
 
 
-def test_sweep_tau_and_count():
-    assert pins.sweep_tau(200e-12, 100e-15) == pytest.approx(4e-6 * 205.9 / 200)
-    assert pins.n_ideal_sweep(1, 200e-12, 100e-15) > pins.n_ideal(1)
-    assert pins.n_ideal_sweep8(15, 200e-12, 100e-15) > pins.n_ideal8(15)
-
-
 @pytest.mark.parametrize("level", [0, 16, "3", None, 2.0, True])
 def test_bad_level_raises(level):
     with pytest.raises(ValueError):
@@ -103,8 +97,6 @@ def test_bad_level_raises(level):
     lambda: pins.n_2lsb(3, tau=-1e-6),
     lambda: pins.count_to_voltage(float("nan")),
     lambda: pins.count_to_voltage(0.5),
-    lambda: pins.sweep_tau(0, 100e-15),
-    lambda: pins.sweep_tau(200e-12, None),
 ])
 def test_garbled_input_raises(call):
     with pytest.raises(ValueError):

@@ -87,7 +87,8 @@ def hold(k):
 
 
 def full_loop():
-    """One pass over all levels with random offsets (sigma 8 mV), then a ramp with the picks."""
+    """The first pass after reset over all 60 slices, with random offsets (sigma 8 mV), then a
+    ramp with the picks; the bench checks that every slice is ranked and none saturated."""
     generator = random.Random(SEED)
     thresholds = [v + generator.gauss(0.0, 0.008) for v in nominal_thresholds()]
     measurements = [(k, c, thresholds[params.slice_index(k, rule_name(c))])
@@ -120,8 +121,9 @@ def main():
     simulated = subprocess.run(["vvp", "-n", str(binary), f"+cases={case_file}",
                                 f"+asymptote={params.VCAL_ASYMPTOTE!r}"], capture_output=True, text=True)
     log.write_text(simulated.stdout + simulated.stderr)
-    figures = dict(re.findall(r"^(failures|unknown_outputs) = (\d+)$", simulated.stdout, re.MULTILINE))
-    if simulated.returncode != 0 or len(figures) != 2:
+    figures = dict(re.findall(r"^(failures|unknown_outputs|first_pass_cycles) = (\d+)$",
+                              simulated.stdout, re.MULTILINE))
+    if simulated.returncode != 0 or len(figures) != 3:
         sys.stderr.write(simulated.stdout[-3000:] + simulated.stderr)
         sys.exit(f"simulation did not finish (see {log})")
     for line in simulated.stdout.splitlines():
@@ -129,6 +131,7 @@ def main():
             sys.stderr.write(line + "\n")
     print(f"failures = {figures['failures']}")
     print(f"unknown_outputs = {figures['unknown_outputs']}")
+    print(f"first_pass_cycles = {figures['first_pass_cycles']}")
 
 
 if __name__ == "__main__":

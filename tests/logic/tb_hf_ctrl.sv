@@ -251,6 +251,7 @@ module tb_hf_ctrl;
     int saturated [];
     int picks [];
     real error_sum = 0.0;
+    int pass_start, pass_end;
     logic seen;
 
     void'($fscanf(fd, "%s", word));
@@ -278,6 +279,7 @@ module tb_hf_ctrl;
     $display("scenario %s (%s, level %0d, %0d measurements)", name, kind, level, n_meas);
 
     reset_dut();
+    pass_start = cycle;
     vin_start = 0.9;
     vin_slope = 0.0;
     CAL_LEVEL = 4'(level);
@@ -300,6 +302,7 @@ module tb_hf_ctrl;
         fail($sformatf("%s: measurement %0d: slice %0d error8 %0d saturated %0d, expected %0d %0d %0d",
                        name, i, st_slice, st_error, st_saturated, slice[i], error8[i], saturated[i]));
       error_sum += real'(st_error) / 8.0;
+      pass_end = cycle;
       if (i + 1 < n_meas) thr[slice[i + 1]] = slice_thr[i + 1];
       wait_idle(10);
       for (int k = 0; k < 15; k++)
@@ -327,6 +330,10 @@ module tb_hf_ctrl;
       if (mean > 0.05 || mean < -0.05) fail($sformatf("%s: mean error %.4f counts", name, mean));
     end
     if (kind == "ramp") begin
+      // the first pass after reset: every slice ranked, none saturated
+      if (dut.measured !== '1 || dut.saturated !== '0)
+        fail($sformatf("%s: after the first pass measured %h saturated %h", name, dut.measured, dut.saturated));
+      $display("first_pass_cycles = %0d", pass_end - pass_start);
       for (int k = 0; k < 15; k++) final_picks[k] = picks[15 * (n_meas - 1) + k];
       ramp_check(0.69, 1.11, 1400);
     end
