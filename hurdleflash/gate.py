@@ -8,8 +8,11 @@ first, so that the longest chain of runs starts at once, then the three calerr c
 then more whole-core runs as memory frees, then select's tile decks in what is left. Within a kind
 the runs go in the order they asked.
 
-Every run that asks or holds is a file in the gate's folder, and a file whose process has ended is
-dropped, so a killed run never holds memory. One lock file serialises the bookkeeping.
+The sign-off prepares its runs in a few seconds, so at the start the gate waits SETTLE_SECONDS
+from the first request before it grants any: otherwise the runs that happen to ask first take the
+memory whatever their kind. Every run that asks or holds is a file in the gate's folder, and a file
+whose process has ended is dropped, so a killed run never holds memory. One lock file serialises
+the bookkeeping.
 """
 
 import collections
@@ -33,6 +36,7 @@ ORDER = (("core", 2), ("calerr", None), ("core", None), ("tile", None))
 # and the system, so the run stays under about 19 GiB on a 24 GB machine
 RESERVE_GIB = 6.0
 POLL_SECONDS = 5
+SETTLE_SECONDS = 20
 
 _sequence = itertools.count()
 _sequence_lock = threading.Lock()
@@ -76,13 +80,16 @@ def _entries(folder):
     return entries
 
 
-def granted(entries, budget, cores, order=ORDER):
+def granted(entries, budget, cores, now, settle=SETTLE_SECONDS, order=ORDER):
     """Names of the waiting entries that may start now, in the order they are served.
 
-    entries carry name, kind, gib and state ("wait" or "run"). A kind's count bounds how many of
-    it run at that point of the order. When nothing runs, the first entry served starts even if it
-    asks for more than the budget, so a small machine still runs everything one at a time.
+    entries carry name, kind, gib, asked (time) and state ("wait" or "run"). A kind's count
+    bounds how many of it run at that point of the order. When nothing runs, the first entry
+    served starts even if it asks for more than the budget, so a small machine still runs
+    everything one at a time. Nothing starts until settle seconds after the oldest entry asked.
     """
+    if not entries or now - min(entry["asked"] for entry in entries) < settle:
+        return []
     running = [entry for entry in entries if entry["state"] == "run"]
     free_gib = budget - sum(entry["gib"] for entry in running)
     free_cores = cores - len(running)
@@ -117,7 +124,7 @@ def _locked(folder):
 
 
 @contextlib.contextmanager
-def share(kind, folder=FOLDER, budget=None, cores=None, poll=POLL_SECONDS):
+def share(kind, folder=FOLDER, budget=None, cores=None, poll=POLL_SECONDS, settle=SETTLE_SECONDS):
     """Wait for kind's memory and one core, hold them for the duration; yields the wait in s."""
     if kind not in GIB:
         raise ValueError(f"unknown kind {kind!r}: one of {', '.join(GIB)}")
@@ -134,7 +141,7 @@ def share(kind, folder=FOLDER, budget=None, cores=None, poll=POLL_SECONDS):
     try:
         while True:
             with _locked(folder):
-                if name in granted(_entries(folder), budget, cores):
+                if name in granted(_entries(folder), budget, cores, time.time(), settle):
                     entry["state"] = "run"
                     path.write_text(json.dumps(entry))
                     break

@@ -12,6 +12,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from hurdleflash import gate  # noqa: E402
 
 
+NOW = 100.0
+
+
 def entry(name, kind, state="wait", asked=0.0):
     return {"name": name, "kind": kind, "gib": gate.GIB[kind], "state": state, "asked": asked}
 
@@ -21,34 +24,34 @@ def test_two_whole_core_runs_then_calerr_then_the_rest():
                + [entry(f"calerr{i}", "calerr", asked=10 + i) for i in range(3)]
                + [entry(f"tile{i}", "tile", asked=20 + i) for i in range(2)])
     # 2 x 5.1 + 3 x 2.3 = 17.1 GiB of 17.5: no room left for a third core or a tile deck
-    assert gate.granted(entries, 17.5, 8) == ["core0", "core1", "calerr0", "calerr1", "calerr2"]
+    assert gate.granted(entries, 17.5, 8, NOW) == ["core0", "core1", "calerr0", "calerr1", "calerr2"]
     # with more memory the third core comes after calerr, and the tile decks last
-    assert gate.granted(entries, 28.0, 8) == ["core0", "core1", "calerr0", "calerr1", "calerr2",
+    assert gate.granted(entries, 28.0, 8, NOW) == ["core0", "core1", "calerr0", "calerr1", "calerr2",
                                               "core2", "core3", "tile0"]
 
 
 def test_calerr_is_served_before_a_third_whole_core_run():
     running = [entry("a", "core", "run"), entry("b", "core", "run")]
     waiting = [entry("core", "core", asked=1.0), entry("calerr", "calerr", asked=2.0)]
-    assert gate.granted(running + waiting, 13.0, 8) == ["calerr"]
-    assert gate.granted(running + waiting, 18.0, 8) == ["calerr", "core"]
+    assert gate.granted(running + waiting, 13.0, 8, NOW) == ["calerr"]
+    assert gate.granted(running + waiting, 18.0, 8, NOW) == ["calerr", "core"]
 
 
 def test_earlier_request_of_a_kind_goes_first_whatever_the_listing():
     early, late = entry("early", "core", asked=1.0), entry("late", "core", asked=2.0)
-    assert gate.granted([late, early], 6.0, 8) == ["early"]
-    assert gate.granted([early, late], 6.0, 8) == ["early"]
+    assert gate.granted([late, early], 6.0, 8, NOW) == ["early"]
+    assert gate.granted([early, late], 6.0, 8, NOW) == ["early"]
 
 
 def test_cores_bound_the_runs():
     running = [entry("a", "tile", "run"), entry("b", "tile", "run")]
-    assert gate.granted(running + [entry("c", "tile")], 100.0, 2) == []
-    assert gate.granted(running + [entry("c", "tile")], 100.0, 3) == ["c"]
+    assert gate.granted(running + [entry("c", "tile")], 100.0, 2, NOW) == []
+    assert gate.granted(running + [entry("c", "tile")], 100.0, 3, NOW) == ["c"]
 
 
 def test_a_run_larger_than_the_budget_still_runs_alone():
-    assert gate.granted([entry("big", "core")], 4.0, 2) == ["big"]
-    assert gate.granted([entry("a", "tile", "run"), entry("big", "core")], 4.0, 2) == []
+    assert gate.granted([entry("big", "core")], 4.0, 2, NOW) == ["big"]
+    assert gate.granted([entry("a", "tile", "run"), entry("big", "core")], 4.0, 2, NOW) == []
 
 
 def test_total_from_meminfo_and_garbled_lines(tmp_path):
@@ -65,7 +68,7 @@ def test_total_from_meminfo_and_garbled_lines(tmp_path):
 
 def test_unknown_kind_fails(tmp_path):
     with pytest.raises(ValueError):
-        with gate.share("whole", folder=tmp_path, budget=10, cores=2, poll=0.01):
+        with gate.share("whole", folder=tmp_path, budget=10, cores=2, poll=0.01, settle=0):
             pass
 
 
@@ -73,7 +76,7 @@ def test_second_run_waits_for_the_memory_of_the_first(tmp_path):
     order = []
 
     def run(label):
-        with gate.share("core", folder=tmp_path, budget=6.0, cores=4, poll=0.01):
+        with gate.share("core", folder=tmp_path, budget=6.0, cores=4, poll=0.01, settle=0):
             order.append(f"{label} start")
             time.sleep(0.3)
             order.append(f"{label} end")
@@ -94,6 +97,15 @@ def test_an_ended_process_holds_nothing(tmp_path):
     ended.wait()
     (tmp_path / "stale.json").write_text(json.dumps(
         {"name": "stale", "pid": ended.pid, "kind": "core", "gib": 5.1, "asked": 0.0, "state": "run"}))
-    with gate.share("core", folder=tmp_path, budget=6.0, cores=4, poll=0.01) as waited:
+    with gate.share("core", folder=tmp_path, budget=6.0, cores=4, poll=0.01, settle=0) as waited:
         assert waited < 1.0
     assert not (tmp_path / "stale.json").exists()
+
+
+def test_nothing_starts_before_the_late_askers_are_in():
+    # whole-core runs asked first; calerr 2.5 s later
+    entries = ([entry(f"core{i}", "core", asked=0.0) for i in range(3)]
+               + [entry(f"calerr{i}", "calerr", asked=2.5) for i in range(3)])
+    assert gate.granted(entries, 17.5, 8, now=10.0, settle=20) == []
+    assert gate.granted(entries, 17.5, 8, now=20.0, settle=20) == ["core0", "core1", "calerr0",
+                                                                   "calerr1", "calerr2"]
