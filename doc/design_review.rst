@@ -3,8 +3,8 @@ Design review
 
 The plan went through a design review before any circuit was drawn. The review had only the
 requirements and the plan, and worked concrete cases by reading and arithmetic; a second review
-of the plan added cases C1 to C5, and a review of the changes after the first circuit added D1 to
-D5. The table keeps each finding that held, its fix, and the test
+of the plan added cases C1 to C5, a review of the changes after the first circuit added D1 to
+D5, and a review of the drawn tile added E1 to E10. The table keeps each finding that held, its fix, and the test
 or run that covers it now. "Open" means the run exists and the finding is not closed yet; such
 items are listed in ``signoff/pending``.
 
@@ -200,3 +200,75 @@ items are listed in ``signoff/pending``.
        calibration network starts at V_C of the preloaded count. DIS leaves the model true and
        passes two inverters, so it is low from the operating point on.
      - typ at tt (row typ_flip: an unsaturated result and the pick back on A).
+   * - E1
+     - The drawn slice takes 20.6 to 22 fC a cycle from VCAL against the schematic's 8.6 fC, so
+       the chip's exponential sits below the pins' (asymptote about 1.446 V against 1.4771 V) and
+       every level reads 6 to 18 mV high; calerr and typ start their windows on the pins' curve
+       and do not see it.
+     - serious
+     - Open. The load is measured: benches/blocks/vcal_load.sp with tools/vcal_load.py gives the
+       drawn slice's draw (20.8 fC at 0.9 V, tt) and the loaded exponential at each corner
+       (asymptote 1.4462, 1.4478 and 1.4459 V, tau 3.943, 3.948 and 3.940 us at tt, ss_1v7_m40
+       and ff_1v9_85, extracted tile, R_ext 19.908 kOhm). The pins and the benches' windows do
+       not take it yet.
+     - vcal_load.sp at three corners; calerr (every corner).
+   * - E2
+     - calerr's converting muxes are schematic cells that open 0.6 to 0.9 ns before the drawn
+       slices, so it does not see the 15 drawn gates' kick on VIN (conversion threshold 3.9 to
+       11.2 mV below the calibration threshold at tt on path_offset.sp).
+     - serious
+     - Open: calerr's converting gates are to carry the drawn wiring, and calerr is to print each
+       slice's path offset beside a lone-slice bench.
+     - calerr; benches/blocks/path_offset.sp.
+   * - E3
+     - The drawn slice's floorplan (108 x 26 um, one device a column, 2,070 wiring capacitors a
+       tile) costs decision time (3.63 ns at ss), power (89 uW a tile) and simulation time.
+     - serious
+     - Open after three attempts on the routing; a compact floorplan in the slice's next cut.
+     - decision; typ's power; the README's cost table.
+   * - E4
+     - CI took 56 to 106 minutes and 300 to 530 CPU-minutes on eight cores, with a memory peak
+       of about 22 GB, and would not land on two cores.
+     - serious
+     - Every run starts at once and waits at a machine-wide gate (hurdleflash/gate.py) for its
+       memory and a core; caldist parses the core once. The 30-minute and 150 CPU-minute aim
+       stays open (signoff/pending, run_time) and needs a cheaper whole-core cycle (E3).
+     - README cost table from the last clean-clone run.
+   * - E5
+     - The bootstrap puts 2.07 V across a device and forward-biases junctions by up to 0.26 V.
+     - serious
+     - Open after three attempts; the slice's next cut (signoff/pending, sampling_gate_stress).
+     - tgmux.sp at every corner and crossing.
+   * - E6
+     - A start-up sweep of all 60 slices on VCAL cannot reach level 1: 60 drawn slices draw as
+       about 7 to 8 kOhm against R_ext's 19.9 kOhm.
+     - serious
+     - No sweep: after reset the loop's first pass measures the 60 slices one at a time while A of
+       each level converts. The sweep's pins are removed.
+     - logic bench: every slice ranked and none saturated after the first pass, which takes
+       29,749 cycles (0.30 ms).
+   * - E7
+     - Drawn converting tiles in calerr would make it a whole-core run of about 130 CPU-minutes a
+       corner.
+     - serious
+     - Only the converting slices' VIN gates and clock gates with the drawn wiring (E2). Open.
+     - calerr's VIN at the sampling instant against caldist's; the README's cost table.
+   * - E8
+     - The pins and one-tile runs leave out the leakage of the 59 off VCAL gates.
+     - minor
+     - vcal_load.sp measures the off gates (converting and gated) and tools/vcal_load.py includes
+       them: they move the loaded asymptote by -0.004, -0.008 and -0.076 mV at tt, ss_1v7_m40 and
+       ff_1v9_85.
+     - vcal_load.sp at three corners.
+   * - E9
+     - model_agreement can read 0 by construction or fail on noise alone.
+     - serious
+     - Open with the model: compare with the model's noise off, slice by slice, and check the
+       worked-out exponential against one transistor window from the CHG edge.
+     - model bench (not built yet).
+   * - E10
+     - typ's window counts about a third of the stimulus power.
+     - minor
+     - hurdleflash/stimulus.py gives the loop-average power from the charge of one measurement:
+       about 55 uW for 202.6 pF over the first pass's 29,749 cycles.
+     - tests/test_stimulus.py (known C, V and T).
