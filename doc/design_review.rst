@@ -179,8 +179,8 @@ items are listed in ``signoff/pending``.
        52 minutes.
      - serious
      - select runs 15 tile-sized decks a sample, each with the whole ladder, its own ramp and its
-       own fixed seed. Open: the whole-core benches with the bootstrapped gates still put CI over
-       its CPU aim (signoff/pending, run_time).
+       own fixed seed (about 13 CPU-minutes a sample). Open: the whole-core benches with the
+       bootstrapped gates still put CI over its CPU aim (signoff/pending, run_time; E4).
      - README cost table.
    * - D4
      - Gated slices never charge their bootstrap capacitors, so a slice's first decisions after
@@ -231,8 +231,10 @@ items are listed in ``signoff/pending``.
        of about 22 GB, and would not land on two cores.
      - serious
      - Every run starts at once and waits at a machine-wide gate (hurdleflash/gate.py) for its
-       memory and a core; caldist parses the core once. The 30-minute and 150 CPU-minute aim
-       stays open (signoff/pending, run_time) and needs a cheaper whole-core cycle (E3).
+       memory and a core; caldist parses the core once. The full run on a clean clone of
+       7792cfa took 51.3 minutes, with a memory peak of 20.7 GB in its first minutes (README).
+       The 30-minute and 150 CPU-minute aim stays open (signoff/pending, run_time) and needs a
+       cheaper whole-core cycle (E3); on two cores the run would still take over two hours.
      - README cost table from the last clean-clone run.
    * - E5
      - The bootstrap puts 2.07 V across a device and forward-biases junctions by up to 0.26 V.
@@ -270,5 +272,7 @@ items are listed in ``signoff/pending``.
      - typ's window counts about a third of the stimulus power.
      - minor
      - hurdleflash/stimulus.py gives the loop-average power from the charge of one measurement:
-       about 55 uW for 202.6 pF over the first pass's 29,749 cycles.
+       about 55 uW for 202.6 pF over the first pass's 29,749 cycles. typ's window lies inside a
+       charge and counts 60.2 uW from VSTIM, so the row does not understate the stimulus; the
+       README gives both.
      - tests/test_stimulus.py (known C, V and T).

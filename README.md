@@ -39,7 +39,16 @@ The pins of the calibration loop (ideal flip counts, kept to 1/8 count) come fro
 hurdleflash/pins.py, which writes rtl/hf_pins_pkg.sv (`python3 tools/gen_pins.py`). They use the
 exponential's asymptote with the slice under calibration clocked on VCAL (1.4771 V), fitted by
 tools/fit_calsw.py from benches/blocks/calsw_load.sp at tt, and R_ext = 19.908 kOhm gives
-tau = 3.9995 us with that load.
+tau = 3.9995 us with that load. That load is the schematic slice's. The drawn slice takes more
+charge from VCAL, and benches/blocks/vcal_load.sp with tools/vcal_load.py measures it on the
+extracted tile: 20.8 fC a cycle at 0.9 V at tt, which puts the loaded exponential at an
+asymptote of 1.4462 V and a tau of 3.943 us at tt (1.4478 V and 3.948 us at ss_1v7_m40, 1.4459 V
+and 3.940 us at ff_1v9_85). The pins and the benches' windows do not take it yet; it is open on
+signoff/pending (cal_error).
+
+After reset the loop's first pass measures the 60 slices one at a time while the A slices
+convert. The logic bench gives it 29,749 cycles (0.30 ms) and checks that every slice then has
+an unsaturated rank.
 
 ## Layout
 
@@ -60,8 +69,8 @@ doc/tile_layout.png is drawn by `$PYTHON_EXE tools/plot_layout.py` from build/la
 ## Results
 
 "x" marks figures of the extracted tile and ladder segment, "s" of the schematic tile (with the
-extracted ladder segment). "full" is the full sign-off run on a clean clone of commit c5e650a
-at the end of the work (`.ci/run` with an empty HOME, ngspice 45, sky130A, 106 minutes); the
+extracted ladder segment). "full" is the full sign-off run on a clean clone of commit 7792cfa
+at the end of the work (`.ci/run` with an empty HOME, ngspice 45, sky130A, 51 minutes); the
 others are `signoff sim` runs of one bench during the work. Rows that are not met, and parts not
 built, are listed in signoff/pending.
 
@@ -83,19 +92,24 @@ built, are listed in signoff/pending.
 | typ_flip (the project's own): unsaturated results with the pick back on A | >= 1 | 1 (x, full; level 1's A reads +0.30 LSB) | | | met |
 | convert_order (the project's own): codes stepping back | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |
 | tile_decision (hf_tile.toml) | <= 3.5 ns | | 3.63 ns (x, full) | | open after three attempts |
+| gate_settling, gate_ron, hold_capacitance (hf_crossed.toml, the project's own) at the six crossed corners | <= 2.5 ns, <= 3 kOhm, >= 100 fF | worst 2.347 ns and 2455 ohm at fs_1v7_85, 104.3 fF at ss_1v7_m40_rclow (s, full) | | | met |
 
 convert reads level 1's A at -0.075 LSB at each corner (tt, ss, ff) from its flip count, all
 unsaturated, and moves the pick back to A at every corner; typ reads it at +0.30 LSB.
 The tile passes DRC (Magic and KLayout), LVS and C-only extraction (full hf_tile run). Moving
 VCAL between the supply buses cut the calibration node's disturbance from 0.374 mV (caldist, tt,
-extracted, before) to 0.028 mV (full run of 31c7716; 0.014 mV in the full run of c5e650a, which
-reads three cycles a run in place of four).
+extracted, before) to 0.028 mV (full run of 31c7716; 0.014 mV in the full runs of c5e650a and
+7792cfa, which read three cycles a run in place of four).
 
 The logic's power is not in the power row, because hf_ctrl runs as RTL in d_cosim and draws no
 current there. The flow reports 9.82 mW for it with its default switching activity (full; 14.46 mW
 in the full run of 31c7716 at 25 % utilisation and with a redundant enable term; 4.96 mW before the
 clock tree lost its delay chains), which clocks every gated branch each cycle, against its 0.6 mW
-budget, so the sum with the analog part is not yet shown under 2 mW.
+budget, so the sum with the analog part is not yet shown under 2 mW. The stimulus in the power row
+is what typ's 44-cycle window sees, which lies inside a charge: 60.2 uW from VSTIM (typ's VSTIM
+current over the power window, full). Averaged over the loop, the stimulus takes
+C V_flip VSTIM a measurement (hurdleflash/stimulus.py), about 55 uW for the 202.6 pF node over
+the first pass's 29,749 cycles, so the row does not understate it.
 
 ![typ codes](doc/typ_codes.png)
 
@@ -114,18 +128,25 @@ level 1 and 9.2 mV at level 15 with the 45 gated slices' loads left out (path_of
 clock edge 92 ps and skew 9.6 ps at ss (clkbuf.sp); ladder current 118 uA and worst Thevenin
 844 ohm at tt (ladder.sp). The crossed corners are in doc/crossed_corners.md.
 
+Block figures (extracted tile, vcal_load.sp): the slice under calibration takes 13.8, 17.3,
+20.8, 23.9 and 26.3 fC a cycle from VCAL at 0.5, 0.7, 0.9, 1.1 and 1.3 V (tt); a converting
+slice's off VCAL gate takes under 0.001 fC a cycle and a gated slice's leaks up to 0.075 nA
+(ff_1v9_85), so the 59 off gates move the asymptote by -0.004, -0.008 and -0.076 mV at tt,
+ss_1v7_m40 and ff_1v9_85.
+
 ## Use
 
     make typ      # the whole converter with its logic on a 1 MHz sine at tt: codes and missing codes
     make layout   # draws the tile and the ladder segment, then DRC, LVS and extraction
-    make test     # pytest, the logic bench and the whole sign-off of both configurations
+    make test     # pytest, the logic bench and the whole sign-off of the three configurations
 
 `make noise CORNER=ff_1v9_85` prints the input-referred noise, a .noise estimate of the extracted
 tile. `make crossed` runs the block benches at the crossed corners (doc/crossed_corners.md).
 `make cal` is not built yet; it is on the open list (signoff/pending).
 
 The sign-off tool `signoff` is needed and must be on PATH: `make test` runs
-`signoff run signoff/hf_tile.toml` (the drawn tile alone) and `signoff run signoff/hurdleflash.toml`,
+`signoff run signoff/hf_tile.toml` (the drawn tile alone), `signoff run signoff/hf_crossed.toml`
+(the sampling gate at the six crossed corners) and `signoff run signoff/hurdleflash.toml`,
 which simulates every bench at the three corners and with fixed-seed mismatch where the
 specification asks for it, and holds each figure to the specification. Only its last line
 decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
@@ -133,19 +154,30 @@ signoff/pending, the one list of what is not met or not built yet.
 
 ## Simulation cost
 
-A clock cycle of the whole core costs about twice what it did with plain sampling gates, twice
-again on the extracted tile, and a whole-core run holds about 5.3 GB (the kit's models are kept
-for every device instance). typ, convert and caldist therefore run through benches/core_run.py,
-which takes one of three memory slots (file locks in the temporary folder; three whole-core runs
-leave about 6 GB for the rest) before ngspice starts, while the sign-off runs six benches at a
-time (`make test`, at most the machine's cores) and the smaller benches fill the other cores.
-The benches are windowed as follows:
+A whole-core run holds about 5 GB before its first time step. The kit's combined device models
+keep 40 to 48 binned model cards inside each device's subcircuit, with parameters that follow
+the instance, so ngspice copies every card for every instance (about 0.8 MB an instance). Memory,
+not the cores, therefore decides how many large runs can go together. `make test` starts every
+run of the sign-off at once, and the large ones wait at hurdleflash/gate.py, which shares the
+machine's memory (its total less 6 GiB, 17.5 GiB here) and its cores among them:
+
+| kind | runs | memory held | served |
+|---|---|---|---|
+| core | typ, convert and caldist, through benches/core_run.py | 5.1 GiB | two at once first |
+| calerr | calerr, through benches/core_run.py | 2.3 GiB | next, the three corners beside the two whole-core runs |
+| core | the same | 5.1 GiB | a third one as memory frees |
+| tile | select's tile decks | 0.45 GiB | in what is left, at nice 5 |
+
+The gate starts nothing until 20 s after the first request, by which time the sign-off has asked
+for every run, so the order follows the kinds and not which run asked first. The flow runs beside
+them at nice 5, and noise, decision and the logic bench start at once. The benches are windowed
+as follows:
 
 | bench | circuit | window | runs |
 |---|---|---|---|
 | typ | hf_core (extracted tile) and hf_ctrl, preloaded 12 counts before level 1's flip | 44 cycles: the 1 MHz sine from its minimum to 158 degrees, where code 15 has shown; the flip, its ranking and the pick's move back end by about 280 ns | tt |
 | convert | the same on the schematic tile, at reltol 3e-4 | 45 cycles: a 0.4 us ramp over the full scale through the flip and the pick's move back | 3 corners |
-| caldist | hf_core (extracted tile), bench inputs | four runs of 5 cycles, 3 read (VIN at 0.7 V and 1.1 V, converting and gated) | 3 corners |
+| caldist | hf_core (extracted tile), bench inputs | four runs of 5 cycles, 3 read (VIN at 0.7 V and 1.1 V, converting and gated), from one parse of the core | 3 corners |
 | calerr | extracted tiles of levels 1 and 15, ladder, calsw, 52 muxes (11 clocked) | a VIN ramp of 2 mV a cycle over the taps +- 20 mV; one preloaded exponential window a slice over +- 16 mV of its crossing | 3 corners |
 | select | 15 tile decks a sample, each tile with the whole ladder, at reltol 3e-4 | a VIN staircase of 1.95 mV a cycle over V_2k +- 45 mV | 3 mismatch samples |
 | noise, decision | the level-1 tile (extracted); with ladder and clock buffer | .noise and a short transient | 3 corners; ss |
@@ -157,24 +189,27 @@ The typ and convert runs start from a bench preload in the d_cosim wrapper of hf
 the charge phase of level 1's slice A with B converting in its place, and every capacitor of the
 calibration network starts at V_C of the preloaded count.
 
-CPU-minutes of one run of each bench (one ngspice thread a run unless said), from the full
-sign-off run on a clean clone of c5e650a at the end of the work, which ran six benches at a time
-on eight cores and took 106 minutes and 529 CPU-minutes in all (`.ci/run`, 6,340 s, user time
-of the whole run):
+CPU-minutes of one run of each bench (one ngspice thread a run unless said) and its wait at the
+gate, from the full sign-off run on a clean clone of 7792cfa at the end of the work, which took
+51.3 minutes on eight cores (`.ci/run`, 3,080 s):
 
-| bench | CPU-minutes a run | notes |
-|---|---|---|
-| typ | 37.2 | extracted tile; it waited 39 minutes for a memory slot behind the three converts |
-| convert | 35.2, 36.6, 34.4 (tt, ss, ff) | schematic tile, reltol 3e-4, three at once |
-| caldist | 19.5, 20.1, 18.4 | extracted tile |
-| calerr | about 60 minutes a corner on the clock | extracted tiles, beside the whole-core runs |
-| select | 35.5 to 35.8 a sample, three decks at a time | schematic tiles, three samples at once beside typ, caldist and calerr (up to 12 runs on eight cores) |
-| noise, decision | about 1 to 2 | extracted tile |
-| flow | 19 minutes on the clock (1,151 s) and 43 CPU-minutes, four threads | ORFS, 30 % utilisation |
-| hf_tile (DRC, LVS, extraction, decision) | about 3 minutes | |
+| bench | CPU-minutes a run | waited at the gate (minutes) | notes |
+|---|---|---|---|
+| typ | 21.1 | 27.8 | extracted tile; it asked after the converts, so it ran last |
+| convert | 17.7, 18.5, 19.8 (tt, ss, ff) | 0.3, 0.3, 18.2 | schematic tile, reltol 3e-4 |
+| caldist | 12.3, 11.4, 13.0 | 32.1, 38.0, 19.0 | extracted tile |
+| calerr | 27.2, 27.2, 27.0 | 0.3 each | extracted tiles |
+| select | 12.7, 13.6, 13.2 a sample | not printed | 15 schematic tile decks a sample, each waiting at the gate |
+| noise, decision | about 1 to 2 | none (not gated) | extracted tile |
+| flow | 11 minutes on the clock (667 s), four threads at nice 5 | | ORFS, 30 % utilisation |
+| hf_tile, hf_crossed | about 1 minute each on the clock | | |
 
-The whole-core runs took about 201 CPU-minutes three at a time (215 in the run of 31c7716 with
-the longer typ and caldist windows), and each ran slower on the clock than its CPU time while
-three shared the memory. The sign-off held a job for typ while it waited for its slot, so five
-cores worked for the first 40 minutes, and started the flow last. CI's 30-minute and 150
-CPU-minute aim is open (signoff/pending, run_time).
+The benches' own figures add to 235 CPU-minutes; a trial run of the same benches (`make signoff`
+in the work tree, 57.6 minutes) took 288 CPU-minutes of user time in all. The whole-core runs
+are about 114 of them, two at a time while calerr ran and three after, so they set the run's
+length. In the previous cut the same runs took about twice the CPU time, with up to 15 ngspice
+runs sharing the eight cores. The machine's used memory peaked at 20.7 GB (`free -m`, every
+20 s) in the first minutes, when two whole-core runs and three calerr runs were parsing beside
+the flow, noise and decision, and stayed near 17 GiB after that. CI's 30-minute and 150
+CPU-minute aim is open after three attempts (signoff/pending, run_time): it needs a cheaper
+whole-core cycle, and on two cores the run would take over two hours.

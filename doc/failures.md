@@ -134,3 +134,15 @@ Change: the pins aim each level's flip at V_2k less the path offset (hurdleflash
 *The flow in attempt 2.* flow/run.sh took 20 minutes on the clock and 54 CPU-minutes (four threads, full run of 31c7716), 42 of them in detailed routing, which ran three times: each antenna violation that the router found afterwards sent ORFS's loop through pin access and three rip-up-all passes again, and its first pass left 2,353 violations, 1,101 of them met1 shorts beside the small gates (nand2, nor2, a21oi, o21ai: 0.5 to 0.75 markers a gate after the second pass against 0.05 a flip-flop, counted from the router's markers), whose li1 pins all come up to met1 next to each other, while the global route had counted met1 26 % full. Fix: two sites of padding in global placement (one in legalisation), met1 at 0.5 in the global route (flow/fastroute.tcl), 30 % utilisation at density 0.50: 1,473, 365 and 280 violations after the first three passes against 2,353, 1,009 and 917, and one antenna rerun in place of two (flow runs on copies of the sources, two and three threads). Tried and dropped: an antenna margin in the global route (20 % and 50 %; the router still found 1 and 3), 35 % with one site of padding (1,883, 460 and 379), KLayout's DRC on three threads (no faster), and reusing the global route's pin access in the first detailed route, which saved about 4 CPU-minutes but needed ORFS's detailed_route command renamed in a hook. The flow run of the committed sources (flow/run.sh on a clone, four threads): 1,191 s, 44 CPU-minutes, 0 violations, setup +0.281 ns, hold +0.107 ns, 9.82 mW with the default activity; detailed routing 10.2 minutes and 31 CPU-minutes. Still open in it: the one antenna rerun (about 7 CPU-minutes) and KLayout's DRC on one thread (3 minutes).
 
 *Attempt 2's result* (full sign-off run on a clean clone of c5e650a, `.ci/run`): 106 minutes and 529 CPU-minutes against 97 and 520 for 31c7716. typ 37.2 CPU-minutes (43.7), caldist 19.5, 20.1 and 18.4 (25.0, 26.5 and 20.5), the flow 19 minutes and 43 CPU-minutes; the tile's tap resistors came in the same run. On the clock the saving went to the sharing: the three converts with the memory to themselves ran about 42 minutes each for 35 CPU-minutes, typ waited 39 minutes for its slot while it held one of the sign-off's six jobs, calerr took about an hour a corner, and select's three samples ran nine decks beside four other runs. Run_time stays open after two attempts.
+
+**CI's run time, attempt 3: every run starts at once and waits at the machine's gate.** Cause, from scratch decks and a profile of the previous full run:
+
+- A whole-core run holds about 5 GB before its first time step (caldist's deck cut to `tran 1n 1n`, tt: 56 s, 5,115,620 kB, /usr/bin/time -v). The kit's combined device models keep 40 to 48 binned model cards inside each device's subcircuit, with parameters that follow the instance (rsh from w and nf), so ngspice copies every card for every instance: 4,000 mixed nfet and pfet instances held 3.2 GB and 400 identical nfets 330 MB, against no growth with the kit's older per-corner files in hs mode (scratch decks under the sign-off's header). Nothing in the project's decks changes that, so memory decides how many large runs can go together.
+- The previous cut ran up to 12 to 15 ngspice processes on eight cores (six sign-off jobs, select's three decks a sample), and each run's CPU time was about twice its time alone: caldist at tt 9.8 CPU-minutes alone (signoff sim) against 19.5 in that full run, convert 20.5 in the run below against 35.2. Whole-core runs waiting for a memory slot also held sign-off jobs, and the flow started last.
+- `.options bypass=1` gives nothing on a whole-core run (84.4 against 84.9 s of user time, caldist's deck cut to 20 ns, tt, extracted tile).
+
+Fix: `make test` starts every sign-off run at once (`-j 24`). The large runs wait at hurdleflash/gate.py, which grants the machine's memory less 6 GiB (17.5 GiB here) and one core a run: two whole-core runs first (typ, convert and caldist through benches/core_run.py, 5.1 GiB each), then the three calerr corners (now a command bench through the same script, 2.3 GiB), then more whole-core runs as memory frees, then select's tile decks (0.45 GiB). Nothing is granted until 20 s after the first request: the sign-off asks for its runs over about 2.5 s, and in a trial run without that wait the three converts took the memory first and calerr waited 20 minutes. The flow and the tile decks run at nice 5. caldist parses the core once and alters its two sources between its four runs (0.014441 against 0.01432 mV at tt, the other figures equal).
+
+Trial run (`make signoff` in the work tree, commit 90ff09e, without the 20 s wait, eight cores): 57.6 minutes and 288 CPU-minutes; converts 19.8 to 21.1 CPU-minutes, typ 22.7, caldist 11.3 to 13.3, calerr 29.2 to 29.9, select 14.6 to 15.4 a sample; every figure as in the previous full run (calerr 0.2427, 0.2808 and 0.1831 LSB). Result (full sign-off run on a clean clone of 7792cfa, `.ci/run` with an empty HOME, eight cores): 51.3 minutes (3,080 s), against 106 for attempt 2; the benches' own CPU figures add to 235 CPU-minutes (typ 21.1, convert 17.7 to 19.8, caldist 11.4 to 13.0, calerr 27.0 to 27.2, select 12.7 to 13.6 a sample), and the flow took 11 minutes on the clock at nice 5. Every row's figure equals the previous full run's to the digits that the README gives. The machine's used memory peaked at 19,712 MiB (20.7 GB, `free -m` every 20 s) three minutes in, when the first two whole-core runs and the three calerr runs were parsing beside the flow, noise and decision; it stayed near 17 GiB after that. typ asked the gate after the three converts, so it ran last and alone for its final minutes: longer runs first within a kind would take about five minutes off.
+
+Out of reach at 30 minutes after three attempts: the whole-core runs alone come to about 114 CPU-minutes of 5 GiB runs, and this machine's memory holds two of them beside calerr and three after it, so they take at least about 45 minutes whatever the other benches do; on a two-core machine the CPU-minutes alone take over two hours. Thirty minutes needs a cheaper whole-core cycle or fewer device instances in the whole-core decks (the slice's next cut, E3). Open (run_time).
