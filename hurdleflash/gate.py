@@ -28,12 +28,13 @@ import time
 
 FOLDER = pathlib.Path(tempfile.gettempdir()) / "hurdleflash_gate"
 
-# resident size of one run (/usr/bin/time -v, tt): whole core 4.84 GiB (caldist, extracted tile)
-# to 5.09 GiB (typ with the logic); calerr 2.24 GiB; one select tile deck 0.42 GiB
+# resident size of one run at tt: whole core 4.84 GiB (caldist, extracted tile, /usr/bin/time -v)
+# to 5.09 GiB (typ with the logic); calerr 2.24 GiB and a select tile deck 0.33 GiB (ps, while
+# running)
 GIB = {"core": 5.1, "calerr": 2.3, "tile": 0.45}
 ORDER = (("core", 2), ("calerr", None), ("core", None), ("tile", None))
 # kept free for the benches outside the gate (the flow, noise, decision, the sign-off itself)
-# and the system, so the run stays under about 19 GiB on a 24 GB machine
+# and the system: the full run peaked at 19.3 GiB used on a 24 GB machine
 RESERVE_GIB = 6.0
 POLL_SECONDS = 5
 SETTLE_SECONDS = 20
