@@ -46,11 +46,8 @@ def draws(path, vdd):
     for name in ("vcalu#branch", "vcalc#branch", "vcalg#branch"):
         if name not in wave:
             raise ValueError(f"{path}: no {name}")
-        inside = (t >= start) & (t <= stop)
-        times = np.concatenate(([start], t[inside], [stop]))
-        current = np.interp(times, t, wave[name])
-        # the source's branch current flows into its + node, so a draw reads negative
-        charge[name] = -float(np.sum(np.diff(times) * (current[1:] + current[:-1]) / 2)) / READ_CYCLES
+        # the mean current drawn from the source (its power at 1 V), over the cycles read
+        charge[name] = measure.supply_power(t, wave[name], 1.0, (start, stop)) * (stop - start) / READ_CYCLES
     gated = charge["vcalg#branch"] / 4
     return (charge["vcalu#branch"] - 3 * gated, charge["vcalc#branch"] / 4,
             gated / params.T_CLK)
