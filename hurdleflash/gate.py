@@ -8,6 +8,11 @@ first, so that the longest chain of runs starts at once, then the three calerr c
 then more whole-core runs as memory frees, then select's tile decks in what is left. Within a kind
 the runs go in the order they asked.
 
+The budget counts only the runs at the gate. The small decks and the flow outside it take memory
+too, mostly in the first minutes, so a run also starts only while the machine keeps FLOOR_GIB
+available after it, counting runs granted in the last GROWTH_SECONDS at their full size: a
+whole-core run takes about a minute to grow to it.
+
 The sign-off prepares its runs in a few seconds, so at the start the gate waits SETTLE_SECONDS
 from the first request before it grants any: otherwise the runs that happen to ask first take the
 memory whatever their kind. Every run that asks or holds is a file in the gate's folder, and a file
@@ -34,8 +39,13 @@ FOLDER = pathlib.Path(tempfile.gettempdir()) / "hurdleflash_gate"
 GIB = {"core": 5.1, "calerr": 2.3, "tile": 0.45}
 ORDER = (("core", 2), ("calerr", None), ("core", None), ("tile", None))
 # kept free for the benches outside the gate (the flow, noise, decision, the sign-off itself)
-# and the system: the full run peaked at 19.3 GiB used on a 24 GB machine
+# and the system
 RESERVE_GIB = 6.0
+# Without the floor the full run of 7792cfa peaked at 19,712 MiB used (20.7 GB) in its first
+# minutes, while noise, decision and the flow ran beside the first five large runs; 5 GiB left
+# available keeps a 24 GB machine under 20 GB.
+FLOOR_GIB = 5.0
+GROWTH_SECONDS = 120
 POLL_SECONDS = 5
 SETTLE_SECONDS = 20
 
@@ -56,6 +66,17 @@ def total_gib(meminfo="/proc/meminfo"):
 
 def budget_gib(meminfo="/proc/meminfo"):
     return total_gib(meminfo) - RESERVE_GIB
+
+
+def available_gib(meminfo="/proc/meminfo"):
+    """Memory the machine can still give, in GiB, from MemAvailable."""
+    for line in pathlib.Path(meminfo).read_text().splitlines():
+        if line.startswith("MemAvailable:"):
+            fields = line.split()
+            if len(fields) != 3 or fields[2] != "kB":
+                raise ValueError(f"unexpected MemAvailable line: {line!r}")
+            return int(fields[1]) / 2**20
+    raise ValueError(f"no MemAvailable in {meminfo}")
 
 
 def _alive(pid):
@@ -81,17 +102,25 @@ def _entries(folder):
     return entries
 
 
-def granted(entries, budget, cores, now, settle=SETTLE_SECONDS, order=ORDER):
+def granted(entries, budget, cores, now, available=None, settle=SETTLE_SECONDS, order=ORDER):
     """Names of the waiting entries that may start now, in the order they are served.
 
-    entries carry name, kind, gib, asked (time) and state ("wait" or "run"). A kind's count
-    bounds how many of it run at that point of the order. When nothing runs, the first entry
-    served starts even if it asks for more than the budget, so a small machine still runs
-    everything one at a time. Nothing starts until settle seconds after the oldest entry asked.
+    entries carry name, kind, gib, asked (time), state ("wait" or "run") and, once running,
+    started (time). A kind's count bounds how many of it run at that point of the order. With
+    available (GiB the machine can still give), an entry starts only while FLOOR_GIB stays
+    available after it and after the runs started in the last GROWTH_SECONDS have grown. When
+    nothing runs, the first entry served starts even if it asks for more than the budget, so a
+    small machine still runs everything one at a time. Nothing starts until settle seconds after
+    the oldest entry asked.
     """
     if not entries or now - min(entry["asked"] for entry in entries) < settle:
         return []
     running = [entry for entry in entries if entry["state"] == "run"]
+    if available is None:
+        spare_gib = float("inf")
+    else:
+        growing = sum(entry["gib"] for entry in running if now - entry["started"] < GROWTH_SECONDS)
+        spare_gib = available - growing - FLOOR_GIB
     free_gib = budget - sum(entry["gib"] for entry in running)
     free_cores = cores - len(running)
     counts = collections.Counter(entry["kind"] for entry in running)
@@ -105,10 +134,11 @@ def granted(entries, budget, cores, now, settle=SETTLE_SECONDS, order=ORDER):
             if count is not None and counts[kind] >= count:
                 break
             alone = not running and not served
-            if alone or (entry["gib"] <= free_gib and free_cores >= 1):
+            if alone or (entry["gib"] <= min(free_gib, spare_gib) and free_cores >= 1):
                 served.append(entry["name"])
                 counts[kind] += 1
                 free_gib -= entry["gib"]
+                spare_gib -= entry["gib"]
                 free_cores -= 1
     return served
 
@@ -142,8 +172,10 @@ def share(kind, folder=FOLDER, budget=None, cores=None, poll=POLL_SECONDS, settl
     try:
         while True:
             with _locked(folder):
-                if name in granted(_entries(folder), budget, cores, time.time(), settle):
+                now = time.time()
+                if name in granted(_entries(folder), budget, cores, now, available_gib(), settle):
                     entry["state"] = "run"
+                    entry["started"] = now
                     path.write_text(json.dumps(entry))
                     break
             time.sleep(poll)

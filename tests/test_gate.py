@@ -15,8 +15,9 @@ from hurdleflash import gate  # noqa: E402
 NOW = 100.0
 
 
-def entry(name, kind, state="wait", asked=0.0):
-    return {"name": name, "kind": kind, "gib": gate.GIB[kind], "state": state, "asked": asked}
+def entry(name, kind, state="wait", asked=0.0, started=0.0):
+    return {"name": name, "kind": kind, "gib": gate.GIB[kind], "state": state, "asked": asked,
+            "started": started}
 
 
 def test_two_whole_core_runs_then_calerr_then_the_rest():
@@ -56,8 +57,9 @@ def test_a_run_larger_than_the_budget_still_runs_alone():
 
 def test_total_from_meminfo_and_garbled_lines(tmp_path):
     path = tmp_path / "meminfo"
-    path.write_text("MemTotal:       24682352 kB\nMemFree:  10 kB\n")
+    path.write_text("MemTotal:       24682352 kB\nMemFree:  10 kB\nMemAvailable:   20971520 kB\n")
     assert gate.total_gib(path) == pytest.approx(23.539, abs=1e-3)
+    assert gate.available_gib(path) == pytest.approx(20.0)
     for text in ("MemTotal:       24682352 MB\n", "MemTotal: lots\n", "MemFree: 5 kB\n"):
         path.write_text(text)
         with pytest.raises(ValueError):
@@ -109,3 +111,25 @@ def test_nothing_starts_before_the_late_askers_are_in():
     assert gate.granted(entries, 17.5, 8, now=10.0, settle=20) == []
     assert gate.granted(entries, 17.5, 8, now=20.0, settle=20) == ["core0", "core1", "calerr0",
                                                                    "calerr1", "calerr2"]
+
+
+def test_the_machine_keeps_its_floor_available():
+    waiting = ([entry(f"core{i}", "core", asked=i) for i in range(2)]
+               + [entry(f"calerr{i}", "calerr", asked=10 + i) for i in range(3)])
+    # 20.4 GiB available while the small decks run: 20.4 - 5 of floor leaves room for two
+    # whole-core runs and two calerr runs, not the third
+    assert gate.granted(waiting, 17.5, 8, NOW, available=20.4) == ["core0", "core1", "calerr0",
+                                                                   "calerr1"]
+    # the same machine with 25 GiB available takes all five, the budget being the bound
+    assert gate.granted(waiting, 17.5, 8, NOW, available=25.0) == ["core0", "core1", "calerr0",
+                                                                   "calerr1", "calerr2"]
+
+
+def test_runs_started_lately_count_at_their_full_size():
+    waiting = [entry("calerr", "calerr", asked=1.0)]
+    # 10 GiB available; a whole-core run started 30 s ago has not grown yet, so 5.1 GiB of the
+    # 10 are taken already and 7.3 (2.3 and the floor) are not left
+    young = entry("young", "core", "run", started=NOW - 30)
+    assert gate.granted([young] + waiting, 17.5, 8, NOW, available=10.0) == []
+    old = entry("old", "core", "run", started=NOW - 300)
+    assert gate.granted([old] + waiting, 17.5, 8, NOW, available=10.0) == ["calerr"]
