@@ -108,7 +108,8 @@ def granted(entries, budget, cores, now, available=None, settle=SETTLE_SECONDS, 
     entries carry name, kind, gib, asked (time), state ("wait" or "run") and, once running,
     started (time). A kind's count bounds how many of it run at that point of the order. With
     available (GiB the machine can still give), an entry starts only while FLOOR_GIB stays
-    available after it and after the runs started in the last GROWTH_SECONDS have grown. When
+    available after it and after the runs started in the last GROWTH_SECONDS have grown, and an
+    entry short only of that floor holds back every entry served after it. When
     nothing runs, the first entry served starts even if it asks for more than the budget, so a
     small machine still runs everything one at a time. Nothing starts until settle seconds after
     the oldest entry asked.
@@ -134,12 +135,17 @@ def granted(entries, budget, cores, now, available=None, settle=SETTLE_SECONDS, 
             if count is not None and counts[kind] >= count:
                 break
             alone = not running and not served
-            if alone or (entry["gib"] <= min(free_gib, spare_gib) and free_cores >= 1):
+            fits = entry["gib"] <= free_gib and free_cores >= 1
+            if alone or (fits and entry["gib"] <= spare_gib):
                 served.append(entry["name"])
                 counts[kind] += 1
                 free_gib -= entry["gib"]
                 spare_gib -= entry["gib"]
                 free_cores -= 1
+            elif fits:
+                # short only of the floor, which the small decks outside the gate give back
+                # within minutes: nothing after it may take that memory first
+                return served
     return served
 
 

@@ -120,6 +120,14 @@ def test_the_machine_keeps_its_floor_available():
     # whole-core runs and two calerr runs, not the third
     assert gate.granted(waiting, 17.5, 8, NOW, available=20.4) == ["core0", "core1", "calerr0",
                                                                    "calerr1"]
+    # and no tile deck slips into the memory that the third calerr waits for
+    tiles = [entry("tile0", "tile", asked=20)]
+    assert gate.granted(waiting + tiles, 17.5, 8, NOW, available=20.4) == ["core0", "core1",
+                                                                           "calerr0", "calerr1"]
+    # a tile deck still fills memory that only the budget keeps from a waiting whole-core run
+    running = [entry(f"run{i}", "core", "run", started=NOW - 300) for i in range(3)]
+    assert gate.granted(running + [entry("core3", "core"), entry("tile1", "tile")], 17.5, 8, NOW,
+                        available=8.0) == ["tile1"]
     # the same machine with 25 GiB available takes all five, the budget being the bound
     assert gate.granted(waiting, 17.5, 8, NOW, available=25.0) == ["core0", "core1", "calerr0",
                                                                    "calerr1", "calerr2"]
