@@ -179,7 +179,7 @@ items are listed in ``signoff/pending``.
        52 minutes.
      - serious
      - select runs 15 tile-sized decks a sample, each with the whole ladder, its own ramp and its
-       own fixed seed (about 13 CPU-minutes a sample). Open: the whole-core benches with the
+       own fixed seed (10 to 12 CPU-minutes a sample in the full run of 9ff984b). Open: the whole-core benches with the
        bootstrapped gates still put CI over its CPU aim (signoff/pending, run_time; E4).
      - README cost table.
    * - D4
@@ -231,8 +231,9 @@ items are listed in ``signoff/pending``.
        of about 22 GB, and would not land on two cores.
      - serious
      - Every run starts at once and waits at a machine-wide gate (hurdleflash/gate.py) for its
-       memory and a core; caldist parses the core once. The full run on a clean clone of
-       7792cfa took 51.3 minutes, with a memory peak of 20.7 GB in its first minutes (README).
+       memory and a core, keeping 5 GiB of the machine available; caldist parses the core once.
+       The full run on a clean clone of 9ff984b took 49.6 minutes with a memory peak of 19.3 GB
+       (README).
        The 30-minute and 150 CPU-minute aim stays open (signoff/pending, run_time) and needs a
        cheaper whole-core cycle (E3); on two cores the run would still take over two hours.
      - README cost table from the last clean-clone run.

@@ -43,11 +43,13 @@ tau = 3.9995 us with that load. That load is the schematic slice's. The drawn sl
 charge from VCAL, and benches/blocks/vcal_load.sp with tools/vcal_load.py measures it on the
 extracted tile: 20.8 fC a cycle at 0.9 V at tt, which puts the loaded exponential at an
 asymptote of 1.4462 V and a tau of 3.943 us at tt (1.4478 V and 3.948 us at ss_1v7_m40, 1.4459 V
-and 3.940 us at ff_1v9_85). The pins and the benches' windows do not take it yet; it is open on
+and 3.940 us at ff_1v9_85; one run of the bench at each corner outside CI, the tt run by ngspice and
+the others through tools/crossed_corners.tcl, on the tile as drawn; the layout script did not
+change since). The pins and the benches' windows do not take it yet; it is open on
 signoff/pending (cal_error).
 
 After reset the loop's first pass measures the 60 slices one at a time while the A slices
-convert. The logic bench gives it 29,749 cycles (0.30 ms) and checks that every slice then has
+convert. The logic bench gives it 29,749 cycles (0.30 ms; logic bench, full) and checks that every slice then has
 an unsaturated rank.
 
 ## Layout
@@ -69,8 +71,8 @@ doc/tile_layout.png is drawn by `$PYTHON_EXE tools/plot_layout.py` from build/la
 ## Results
 
 "x" marks figures of the extracted tile and ladder segment, "s" of the schematic tile (with the
-extracted ladder segment). "full" is the full sign-off run on a clean clone of commit 7792cfa
-at the end of the work (`.ci/run` with an empty HOME, ngspice 45, sky130A, 51 minutes); the
+extracted ladder segment). "full" is the full sign-off run on a clean clone of commit 9ff984b
+at the end of the work (`.ci/run` with an empty HOME, ngspice 45, sky130A, 50 minutes); the
 others are `signoff sim` runs of one bench during the work. Rows that are not met, and parts not
 built, are listed in signoff/pending.
 
@@ -99,7 +101,7 @@ unsaturated, and moves the pick back to A at every corner; typ reads it at +0.30
 The tile passes DRC (Magic and KLayout), LVS and C-only extraction (full hf_tile run). Moving
 VCAL between the supply buses cut the calibration node's disturbance from 0.374 mV (caldist, tt,
 extracted, before) to 0.028 mV (full run of 31c7716; 0.014 mV in the full runs of c5e650a and
-7792cfa, which read three cycles a run in place of four).
+9ff984b, which read three cycles a run in place of four).
 
 The logic's power is not in the power row, because hf_ctrl runs as RTL in d_cosim and draws no
 current there. The flow reports 9.82 mW for it with its default switching activity (full; 14.46 mW
@@ -128,7 +130,7 @@ level 1 and 9.2 mV at level 15 with the 45 gated slices' loads left out (path_of
 clock edge 92 ps and skew 9.6 ps at ss (clkbuf.sp); ladder current 118 uA and worst Thevenin
 844 ohm at tt (ladder.sp). The crossed corners are in doc/crossed_corners.md.
 
-Block figures (extracted tile, vcal_load.sp): the slice under calibration takes 13.8, 17.3,
+Block figures (extracted tile, vcal_load.sp, the same three runs): the slice under calibration takes 13.8, 17.3,
 20.8, 23.9 and 26.3 fC a cycle from VCAL at 0.5, 0.7, 0.9, 1.1 and 1.3 V (tt); a converting
 slice's off VCAL gate takes under 0.001 fC a cycle and a gated slice's leaks up to 0.075 nA
 (ff_1v9_85), so the 59 off gates move the asymptote by -0.004, -0.008 and -0.076 mV at tt,
@@ -159,7 +161,8 @@ keep 40 to 48 binned model cards inside each device's subcircuit, with parameter
 the instance, so ngspice copies every card for every instance (about 0.8 MB an instance). Memory,
 not the cores, therefore decides how many large runs can go together. `make test` starts every
 run of the sign-off at once, and the large ones wait at hurdleflash/gate.py, which shares the
-machine's memory (its total less 6 GiB, 17.5 GiB here) and its cores among them:
+machine's memory (its total less 6 GiB, 17.5 GiB here) and its cores among them, while it
+keeps 5 GiB of the machine available for the benches outside it:
 
 | kind | runs | memory held | served |
 |---|---|---|---|
@@ -169,7 +172,9 @@ machine's memory (its total less 6 GiB, 17.5 GiB here) and its cores among them:
 | tile | select's tile decks | 0.45 GiB | in what is left, at nice 5 |
 
 The gate starts nothing until 20 s after the first request, by which time the sign-off has asked
-for every run, so the order follows the kinds and not which run asked first. The flow runs beside
+for every run, so the order follows the kinds and not which run asked first. A run that is short
+only of the 5 GiB floor holds back the runs after it, so the tile decks cannot take the memory
+that the third calerr run waits for while noise, decision and the flow finish. The flow runs beside
 them at nice 5, and noise, decision and the logic bench start at once. The benches are windowed
 as follows:
 
@@ -190,26 +195,26 @@ the charge phase of level 1's slice A with B converting in its place, and every 
 calibration network starts at V_C of the preloaded count.
 
 CPU-minutes of one run of each bench (one ngspice thread a run unless said) and its wait at the
-gate, from the full sign-off run on a clean clone of 7792cfa at the end of the work, which took
-51.3 minutes on eight cores (`.ci/run`, 3,080 s):
+gate, from the full sign-off run on a clean clone of 9ff984b at the end of the work, which took
+49.6 minutes on eight cores (`.ci/run`, 2,974 s):
 
 | bench | CPU-minutes a run | waited at the gate (minutes) | notes |
 |---|---|---|---|
-| typ | 21.1 | 27.8 | extracted tile; it asked after the converts, so it ran last |
-| convert | 17.7, 18.5, 19.8 (tt, ss, ff) | 0.3, 0.3, 18.2 | schematic tile, reltol 3e-4 |
-| caldist | 12.3, 11.4, 13.0 | 32.1, 38.0, 19.0 | extracted tile |
-| calerr | 27.2, 27.2, 27.0 | 0.3 each | extracted tiles |
-| select | 12.7, 13.6, 13.2 a sample | not printed | 15 schematic tile decks a sample, each waiting at the gate |
+| typ | 18.1 | 29.4 | extracted tile; it asked after the converts, so it ran last |
+| convert | 17.7, 17.6, 17.2 (tt, ss, ff) | 0.3, 17.6, 0.3 | schematic tile, reltol 3e-4 |
+| caldist | 11.5, 11.1, 10.8 | 19.6, 35.6, 31.4 | extracted tile |
+| calerr | 25.7, 26.7, 25.6 | 2.3, 2.3, 0.3 | extracted tiles |
+| select | 10.3, 12.2, 9.9 a sample | not printed | 15 schematic tile decks a sample, each waiting at the gate |
 | noise, decision | about 1 to 2 | none (not gated) | extracted tile |
-| flow | 11 minutes on the clock (667 s), four threads at nice 5 | | ORFS, 30 % utilisation |
+| flow | 10 minutes on the clock (579 s), four threads at nice 5 | | ORFS, 30 % utilisation |
 | hf_tile, hf_crossed | about 1 minute each on the clock | | |
 
-The benches' own figures add to 235 CPU-minutes; a trial run of the same benches (`make signoff`
-in the work tree, 57.6 minutes) took 288 CPU-minutes of user time in all. The whole-core runs
-are about 114 of them, two at a time while calerr ran and three after, so they set the run's
-length. In the previous cut the same runs took about twice the CPU time, with up to 15 ngspice
-runs sharing the eight cores. The machine's used memory peaked at 20.7 GB (`free -m`, every
-20 s) in the first minutes, when two whole-core runs and three calerr runs were parsing beside
-the flow, noise and decision, and stayed near 17 GiB after that. CI's 30-minute and 150
-CPU-minute aim is open after three attempts (signoff/pending, run_time): it needs a cheaper
-whole-core cycle, and on two cores the run would take over two hours.
+The benches' own figures add to 214 CPU-minutes; a trial run of the same benches without the
+floor and the settle time (`make signoff` in the work tree at 90ff09e, 57.6 minutes) took 288
+CPU-minutes of user time in all. The whole-core runs are about 104 of them, two at a time while
+calerr ran and three after, so they set the run's length. In the previous cut the same runs took
+about twice the CPU time, with up to 15 ngspice runs sharing the eight cores. The machine's used
+memory peaked at 18,410 MiB (19.3 GB, `free -m` every 20 s, about 0.4 GB of it the idle machine's)
+while the first five large runs were parsing. CI's 30-minute and 150 CPU-minute aim is open after
+three attempts (signoff/pending, run_time): it needs a cheaper whole-core cycle, and on two cores
+the run would take about two hours.

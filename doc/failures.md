@@ -143,6 +143,8 @@ Change: the pins aim each level's flip at V_2k less the path offset (hurdleflash
 
 Fix: `make test` starts every sign-off run at once (`-j 24`). The large runs wait at hurdleflash/gate.py, which grants the machine's memory less 6 GiB (17.5 GiB here) and one core a run: two whole-core runs first (typ, convert and caldist through benches/core_run.py, 5.1 GiB each), then the three calerr corners (now a command bench through the same script, 2.3 GiB), then more whole-core runs as memory frees, then select's tile decks (0.45 GiB). Nothing is granted until 20 s after the first request: the sign-off asks for its runs over about 2.5 s, and in a trial run without that wait the three converts took the memory first and calerr waited 20 minutes. The flow and the tile decks run at nice 5. caldist parses the core once and alters its two sources between its four runs (0.014441 against 0.01432 mV at tt, the other figures equal).
 
-Trial run (`make signoff` in the work tree, commit 90ff09e, without the 20 s wait, eight cores): 57.6 minutes and 288 CPU-minutes; converts 19.8 to 21.1 CPU-minutes, typ 22.7, caldist 11.3 to 13.3, calerr 29.2 to 29.9, select 14.6 to 15.4 a sample; every figure as in the previous full run (calerr 0.2427, 0.2808 and 0.1831 LSB). Result (full sign-off run on a clean clone of 7792cfa, `.ci/run` with an empty HOME, eight cores): 51.3 minutes (3,080 s), against 106 for attempt 2; the benches' own CPU figures add to 235 CPU-minutes (typ 21.1, convert 17.7 to 19.8, caldist 11.4 to 13.0, calerr 27.0 to 27.2, select 12.7 to 13.6 a sample), and the flow took 11 minutes on the clock at nice 5. Every row's figure equals the previous full run's to the digits that the README gives. The machine's used memory peaked at 19,712 MiB (20.7 GB, `free -m` every 20 s) three minutes in, when the first two whole-core runs and the three calerr runs were parsing beside the flow, noise and decision; it stayed near 17 GiB after that. typ asked the gate after the three converts, so it ran last and alone for its final minutes: longer runs first within a kind would take about five minutes off.
+Trial run (`make signoff` in the work tree, commit 90ff09e, without the 20 s wait, eight cores): 57.6 minutes and 288 CPU-minutes; converts 19.8 to 21.1 CPU-minutes, typ 22.7, caldist 11.3 to 13.3, calerr 29.2 to 29.9, select 14.6 to 15.4 a sample; every figure as in the previous full run (calerr 0.2427, 0.2808 and 0.1831 LSB). Result (full sign-off run on a clean clone of 7792cfa, `.ci/run` with an empty HOME, eight cores): 51.3 minutes (3,080 s), against 106 for attempt 2, every row's figure equal to the previous full run's to the digits that the README gives; but the machine's used memory peaked at 20.7 GB (entry below). With the memory floor (full run of 9ff984b): 49.6 minutes (2,974 s); the benches' own CPU figures add to 214 CPU-minutes (typ 18.1, convert 17.2 to 17.7, caldist 10.8 to 11.5, calerr 25.6 to 26.7, select 9.9 to 12.2 a sample), the flow took 10 minutes on the clock at nice 5, and every figure is again the same. typ asked the gate after the converts, so it ran last: longer runs first within a kind would take a few minutes off.
 
-Out of reach at 30 minutes after three attempts: the whole-core runs alone come to about 114 CPU-minutes of 5 GiB runs, and this machine's memory holds two of them beside calerr and three after it, so they take at least about 45 minutes whatever the other benches do; on a two-core machine the CPU-minutes alone take over two hours. Thirty minutes needs a cheaper whole-core cycle or fewer device instances in the whole-core decks (the slice's next cut, E3). Open (run_time).
+Out of reach at 30 minutes after three attempts: the whole-core runs alone come to about 104 CPU-minutes of 5 GiB runs, and this machine's memory holds two of them beside calerr and three after it, so they take at least about 45 minutes whatever the other benches do; on a two-core machine the CPU-minutes alone take about two hours. Thirty minutes needs a cheaper whole-core cycle or fewer device instances in the whole-core decks (the slice's next cut, E3). Open (run_time).
+
+**The full run's memory peaked at 20.7 GB** (full sign-off run on a clean clone of 7792cfa, `free -m` every 20 s: 19,712 MiB used three minutes in) against the 20 GB that the run is held to. Cause: the gate counted only the runs at it. Its budget (17.5 GiB) let two whole-core runs and the three calerr runs parse at once while noise, decision, the flow and the sign-off's own processes, which do not ask the gate, held about 2 GB more. Fix (hurdleflash/gate.py): a run also starts only while 5 GiB of the machine stay available after it, counting runs started in the last two minutes at their full size, since a whole-core run takes about a minute to grow. A first form of it let select's tile decks take the memory that the third calerr run was short of, one deck at a time (a clean-clone run stopped after five minutes with calerr waiting behind two decks), so a run short only of that floor now holds back the runs served after it. Result (full run of 9ff984b): peak 18,410 MiB used (19.3 GB) while the first five large runs parsed; the third calerr run started 2.3 minutes after the first two, and the run took 49.6 minutes against 51.3.
