@@ -45,6 +45,9 @@ def caldist_figures(folder, vdd, vin_levels):
         figures[f"disturbance_{extreme}_mv"] = disturbance_mv
         figures[f"vin_residual_{extreme}_mv"] = float(np.max(np.abs(vin["settled"] - vin_level))) * 1e3
         figures[f"vin_injection_{extreme}_mv"] = float(np.max(np.abs(vin["opening"] - vin_level))) * 1e3
+        # signed means, which calerr prints alike for its VIN (benches/calerr_post.py)
+        for instant in ("settled", "opening"):
+            figures[f"vin_{instant}_{extreme}_mv"] = float(np.mean(vin[instant] - vin_level)) * 1e3
         worst_mv = max(worst_mv, disturbance_mv)
     figures["disturbance_mv"] = worst_mv
     return figures

@@ -16,6 +16,8 @@ from tools.gen_calerr import MEASURED, T_CHG, window  # noqa: E402
 T = params.T_CLK
 # the sampling gate opens about 0.3 ns after the CLK pin rises; Q holds through the low phase
 GATE_OPENS = 0.3e-9
+# VIN before the gates open, as caldist reads it
+SETTLED = 0.15e-9
 Q_READ = 4.5e-9
 NODE = {"l1": "q0", "a1": "q1", "a15": "q57", "h15": "q59"}
 # a newly clocked slice's first two decisions are not used, as in the logic
@@ -42,21 +44,35 @@ def conversion_threshold(count, level, tau=params.TAU):
     return count_threshold(count, tau) + params.path_offset(level)
 
 
-def ramp_thresholds(path, vdd):
-    wave, t, rises = measure.clocked_run(path, vdd, first=30e-9, read=Q_READ, min_cycles=5)
-    vin = measure.sample(t, wave["vin_src"], rises, GATE_OPENS)
-    result = {}
-    for name, level, _ in MEASURED:
-        part = vin < 0.9 if level == 1 else vin > 0.9
-        # Q as the logic captures it at the falling edge; a decision still unsettled there on
-        # the ramp had its input at the slice's balance, which is then the threshold
-        levels = measure.sample(t, wave[NODE[name]], rises[part], Q_READ)
-        result[name] = measure.ramp_threshold_at_balance(vin[part], levels, vdd)
-    return result
+def ramp_run(folder, vdd):
+    """Ramp thresholds of the four slices, and VIN less its source at the sampling instant.
+
+    Level 1's slices are read on the low ramp's run and level 15's on the high one's. VIN is read
+    just before the gates open (SETTLED after the rise: what the last cycle's draws left) and as
+    they open (GATE_OPENS), as caldist reads it. Returns (thresholds, {figure: mV}).
+    """
+    result, figures = {}, {}
+    for extreme, level in (("low", 1), ("high", params.LEVELS)):
+        path = folder / f"calerr_ramp_{extreme}.txt"
+        wave, t, rises = measure.clocked_run(path, vdd, first=30e-9, read=Q_READ, min_cycles=5)
+        vin = measure.sample(t, wave["vin_src"], rises, GATE_OPENS)
+        for name, k, _ in MEASURED:
+            if k != level:
+                continue
+            # Q as the logic captures it at the falling edge; a decision still unsettled there on
+            # the ramp had its input at the slice's balance, which is then the threshold
+            levels = measure.sample(t, wave[NODE[name]], rises, Q_READ)
+            result[name] = measure.ramp_threshold_at_balance(vin, levels, vdd)
+        for instant, delay in (("settled", SETTLED), ("opening", GATE_OPENS)):
+            offset = (measure.sample(t, wave["vin"], rises, delay)
+                      - measure.sample(t, wave["vin_src"], rises, delay))
+            figures[f"vin_{instant}_{extreme}_mv"] = float(np.mean(offset)) * 1e3
+    return result, figures
 
 
-def flip_count(path, name, vdd):
-    """Count of the first flip in the slice's exponential window.
+def flip(path, name, vdd):
+    """Count of the first flip in the slice's exponential window, and VCAL at the samples on
+    either side of it (the last that decided 0 and the first that decided 1).
 
     The window's first rise, at T_CHG + T/2, is count first + 1 (tools/gen_calerr.py), so a rise
     at t is count first + round((t - T_CHG) / T + 0.5).
@@ -70,21 +86,38 @@ def flip_count(path, name, vdd):
         raise ValueError(f"{name}: the slice had flipped before its clocked window")
     if not bits.any():
         raise ValueError(f"{name}: no flip inside the clocked window")
-    edge = rises[int(np.argmax(bits))]
-    return first + int(round((edge - T_CHG) / T + 0.5))
+    index = int(np.argmax(bits))
+    edge = rises[index]
+    vcal = measure.sample(t, wave["vcal"], rises[index - 1:index + 1], GATE_OPENS)
+    return first + int(round((edge - T_CHG) / T + 0.5)), (float(vcal[0]), float(vcal[1]))
+
+
+def flip_count(path, name, vdd):
+    return flip(path, name, vdd)[0]
+
+
+def path_offset(ramp, vcal_pair):
+    """Conversion threshold (the ramp's, on VIN) less the calibration threshold, which lies
+    between VCAL at the last 0 and the first 1 of the window: their midpoint stands for it."""
+    return ramp - (vcal_pair[0] + vcal_pair[1]) / 2
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    ramp = ramp_thresholds(folder / "calerr_ramp.txt", vdd)
+    ramp, vin_figures = ramp_run(folder, vdd)
     errors = {}
     for name, level, _ in MEASURED:
-        count = flip_count(folder / f"calerr_{name}.txt", name, vdd)
+        count, vcal_pair = flip(folder / f"calerr_{name}.txt", name, vdd)
         errors[name] = (conversion_threshold(count, level) - ramp[name]) * 1e3
         print(f"{name}_count = {count}")
         print(f"{name}_ramp_mv = {ramp[name] * 1e3:.4f}")
         print(f"{name}_error_mv = {errors[name]:.4f}")
+        print(f"{name}_vcal_threshold_mv = {(vcal_pair[0] + vcal_pair[1]) / 2 * 1e3:.4f}")
+        print(f"{name}_path_offset_mv = {path_offset(ramp[name], vcal_pair) * 1e3:.4f}")
+        print(f"{name}_path_offset_step_mv = {(vcal_pair[1] - vcal_pair[0]) * 1e3:.4f}")
+    for figure, value in vin_figures.items():
+        print(f"{figure} = {value:.4f}")
 
     name, worst_mv = measure.worst(errors)
     print(f"worst_slice = {MEASURED.index(next(m for m in MEASURED if m[0] == name))}")

@@ -1,6 +1,6 @@
 """A large deck as a sign-off command bench, within the machine's memory.
 
-    python3 benches/core_run.py [--kind KIND] DECK -- POST [ARGUMENTS]
+    python3 benches/core_run.py [--kind KIND] [--loaded WINDOWS] DECK -- POST [ARGUMENTS]
 
 Runs DECK (benches/typ.sp, convert.sp, caldist.sp, calerr.sp) in $SIGNOFF_DIR under
 $SIGNOFF_HEADER's corner, with the leaf cells that the bench's `cell` list has the sign-off supply
@@ -12,6 +12,15 @@ environment) and prints what both print. It exits non-zero when ngspice or the p
 ngspice starts only once the machine's gate (hurdleflash/gate.py) grants the run its memory and
 a core under KIND (core, the default, for whole-core decks; calerr), so the sign-off can start
 every bench at once.
+
+With the extracted tile, a deck that uses hf_gatecut (a converting slice's sampling front) gets
+it cut out of the tile's extraction (hurdleflash/cut.py) in place of cells/hf_gatecut.spice.
+
+With --loaded, the deck's windows start part-way through the calibration exponential, and the
+run first works out that exponential at its own corner and with its own tile (hurdleflash/loaded.py:
+benches/vcal_draw.sp through the gate as a load run, then benches/vcal_net.sp) and prints it.
+WINDOWS names what the deck takes from it: calerr (V_C at each measured slice's window start,
+vstart_NAME) or preload (V_C at the logic's preloaded count, vcal_preload).
 """
 
 import os
@@ -22,12 +31,13 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hurdleflash import gate  # noqa: E402
+from hurdleflash import cut, gate, loaded, pins  # noqa: E402
 from hurdleflash.spicerun import SPICEINIT, inline_includes, run_deck, subckt_names  # noqa: E402
 
 
-def core_deck(deck, header, netlist, supplied, root=ROOT):
-    """The deck's text with the header and the netlist after its title line, includes inlined.
+def core_deck(deck, header, netlist, supplied, root=ROOT, extra=()):
+    """The deck's text with the header, the netlist and the extra lines after its title line,
+    includes inlined.
 
     Returns (text, cells taken from the deck's own includes).
     """
@@ -36,32 +46,73 @@ def core_deck(deck, header, netlist, supplied, root=ROOT):
         raise ValueError(f"{deck} has no hf_tile: neither its own include nor the sign-off's")
     body = [lines[0],
             "* corner and parameters, then the leaf cells that the sign-off supplies",
-            f".include {header}", f".include {netlist}"] + lines[1:]
+            f".include {header}", f".include {netlist}"] + list(extra) + lines[1:]
     return "\n".join(body) + "\n", own
 
 
+def window_params(windows, curve):
+    """The deck's .param lines for its windows' first V_C, from the loaded exponential."""
+    if windows == "calerr":
+        from tools.gen_calerr import MEASURED, start_time
+        return [f".param vstart_{name} = {curve.at(start_time(name)):.6f}" for name, _, _ in MEASURED]
+    if windows == "preload":
+        count = pins.preload_count(pins.PRELOAD_LEVEL, pins.PRELOAD_LEAD)
+        return [f".param vcal_preload = {curve.at(pins.preload_time(count)):.6f}"]
+    raise ValueError(f"unknown windows {windows!r}: calerr or preload")
+
+
+def loaded_exponential(folder, header, netlist, supplied, vdd):
+    """Runs the draw and network decks in folder; returns the curve and its report lines."""
+    text, _ = core_deck(ROOT / "benches" / "vcal_draw.sp", header, netlist, supplied)
+    (folder / "vcal_draw.sp").write_text(text)
+    with gate.share("load"):
+        run_deck(folder, "vcal_draw")
+    table = loaded.load_table(folder, vdd)
+    lines, _ = inline_includes(ROOT / "benches" / "vcal_net.sp", supplied)
+    body = [lines[0], f".include {header}", f".include {netlist}", loaded.load_source(table)] + lines[1:]
+    (folder / "vcal_net.sp").write_text("\n".join(body) + "\n")
+    run_deck(folder, "vcal_net")
+    curve = loaded.read_net(folder / "vcal_net.txt", vdd)
+    return curve, loaded.report(table, curve)
+
+
 def main(arguments):
-    kind = "core"
-    if arguments[:1] == ["--kind"] and len(arguments) > 1:
-        kind, arguments = arguments[1], arguments[2:]
-    if "--" not in arguments or arguments.index("--") != 1 or len(arguments) < 3 or kind not in gate.GIB:
-        sys.exit(f"usage: core_run.py [--kind {'|'.join(gate.GIB)}] DECK -- POST [ARGUMENTS]")
+    options = {"--kind": "core", "--loaded": None}
+    while arguments[:1] and arguments[0] in options and len(arguments) > 1:
+        options[arguments[0]], arguments = arguments[1], arguments[2:]
+    kind, windows = options["--kind"], options["--loaded"]
+    if ("--" not in arguments or arguments.index("--") != 1 or len(arguments) < 3 or kind not in gate.GIB
+            or windows not in (None, "calerr", "preload")):
+        sys.exit(f"usage: core_run.py [--kind {'|'.join(gate.GIB)}] [--loaded calerr|preload] "
+                 "DECK -- POST [ARGUMENTS]")
     deck = pathlib.Path(arguments[0])
     post = arguments[2:]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     supplied = subckt_names(netlist.read_text())
+    (folder / ".spiceinit").write_text(SPICEINIT)
 
-    text, own = core_deck(deck, header, netlist, supplied)
+    start = os.times()
+    extra = []
+    if windows:
+        curve, report = loaded_exponential(folder, header, netlist, supplied, float(os.environ["SIGNOFF_VDD"]))
+        print("\n".join(report))
+        extra = window_params(windows, curve)
+        # each window's first V_C, as the deck takes it
+        print("\n".join(line[len(".param "):] for line in extra))
+    if "hf_tile" in supplied and cut.NAME in deck.read_text():
+        # the deck's converting fronts, cut out of the extracted tile
+        (folder / f"{cut.NAME}.spice").write_text(cut.gate_cut(netlist.read_text()))
+        supplied = supplied | {cut.NAME}
+        extra = [f".include {folder / f'{cut.NAME}.spice'}"] + extra
+    text, own = core_deck(deck, header, netlist, supplied, extra=extra)
     tile = "extracted" if "hf_tile" in supplied else "schematic"
     name = deck.stem
     (folder / f"{name}.sp").write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     with gate.share(kind) as waited:
-        start = os.times()
         run_deck(folder, name)
-        end = os.times()
+    end = os.times()
     cpu = (end.children_user + end.children_system) - (start.children_user + start.children_system)
 
     print(f"{name}: {tile} tile; from the sign-off's netlist: "

@@ -29,10 +29,12 @@ items are listed in ``signoff/pending``.
    * - R2
      - tau left out the pads and the on-chip capacitance, giving about +3.3 mV at level 1.
      - serious
-     - tau is the whole network's, with the slice under calibration clocked on VCAL (D1);
-       R_ext = 19.908 kOhm sets 3.9995 us at tt.
-     - benches/blocks/calsw_load.sp with tools/fit_calsw.py (tau and asymptote); calsw.sp at the
-       corners and crossings.
+     - tau is the whole network's, pads, snubber and switches included, with the drawn slice
+       under calibration clocked on VCAL and the 59 other gates off (D1, E1): R_ext = 13.528 kOhm
+       with C_ext = 300 pF sets 4.000 us at tt on the loaded exponential (hurdleflash/loaded.py).
+       The schematic-era bench for it (calsw_load.sp with tools/fit_calsw.py) is retired.
+     - the loaded exponential that calerr, typ and convert work out first at their corner
+       (`benches/core_run.py --loaded`); calsw.sp at the corners and crossings.
    * - R3
      - N_ideal used x - 0.5, not the pipeline's offset: up to 2.9 mV of bias at level 1.
      - serious
@@ -160,12 +162,12 @@ items are listed in ``signoff/pending``.
        ground, a load of a few MOhm on VCAL that lowers the exponential's asymptote through R_ext
        (5.9 to 11.8 mV estimated at w = 1 um), against 1 mV of one sign.
      - serious
-     - The draw is measured with the slice under calibration clocked on VCAL
-       (benches/blocks/calsw_load.sp, fitted by tools/fit_calsw.py) and put into the pins as the
-       asymptote hurdleflash.params.VCAL_ASYMPTOTE; R_ext is set for tau = 4.000 us with the load.
-       calerr clocks its slice from the start of the charge, as the chip does, and prints the
-       fitted asymptote against the pins'.
-     - calsw_load.sp (three corners); calerr (every corner).
+     - The draw is measured on the drawn slice clocked on VCAL (benches/vcal_draw.sp) and the
+       loaded exponential worked out on the network (benches/vcal_net.sp, hurdleflash/loaded.py);
+       the pins take its tt fit as hurdleflash.params.VCAL_ASYMPTOTE, and R_ext is set for
+       tau = 4.000 us with the load (E1). The schematic-era calsw_load.sp is retired.
+     - calerr (every corner: the draws, the fit and the residual against the pins, row
+       vcal_residual); typ and convert print the same for their own tile.
    * - D2
      - The tap gates sag the ladder taps, and a bench that clocks all 60 slices sees four times
        the chip's sag (8 to 16 mV estimated).
@@ -206,20 +208,28 @@ items are listed in ``signoff/pending``.
        every level reads 6 to 18 mV high; calerr and typ start their windows on the pins' curve
        and do not see it.
      - serious
-     - Open. The load is measured: benches/blocks/vcal_load.sp with tools/vcal_load.py gives the
-       drawn slice's draw (20.8 fC at 0.9 V, tt) and the loaded exponential at each corner
-       (asymptote 1.4462, 1.4478 and 1.4459 V, tau 3.943, 3.948 and 3.940 us at tt, ss_1v7_m40
-       and ff_1v9_85, extracted tile, R_ext 19.908 kOhm). The pins and the benches' windows do
-       not take it yet.
-     - vcal_load.sp at three corners; calerr (every corner).
+     - Fixed. Every bench whose windows start part-way through an exponential works out the
+       loaded exponential of its own corner and tile first (`benches/core_run.py --loaded`:
+       benches/vcal_draw.sp measures the draws at seven VCAL levels, benches/vcal_net.sp charges
+       the network with them, hurdleflash/loaded.py), and every window starts on it. The pins
+       take its tt fit (1.45784 V, 4.000 us), with the board network made 1.5 times stiffer
+       (300 pF, 13.528 kOhm) so that the residual holds within 1 mV over the corners (0.07,
+       -0.44 and 0.76 mV at level 1 at tt, ss_1v7_m40 and ff_1v9_85; calerr, signoff sim).
+     - calerr at every corner (its draws, fit and residual; row vcal_residual); typ and convert
+       print the same for their own tile.
    * - E2
      - calerr's converting muxes are schematic cells that open 0.6 to 0.9 ns before the drawn
        slices, so it does not see the 15 drawn gates' kick on VIN (conversion threshold 3.9 to
        11.2 mV below the calibration threshold at tt on path_offset.sp).
      - serious
-     - Open: calerr's converting gates are to carry the drawn wiring, and calerr is to print each
-       slice's path offset beside a lone-slice bench.
-     - calerr; benches/blocks/path_offset.sp.
+     - calerr's 11 converting slices are their drawn sampling fronts cut out of the extracted
+       tile (hurdleflash/cut.py: clock gate, VIN and tap gates, the tail clock's first stage and
+       the tile's wiring on them), and calerr prints each measured slice's path offset at every
+       corner; benches/path_lone.sp gives a lone drawn slice's. The offset (-8.8 to -13.6 mV at
+       level 1, +2.7 to -5.7 mV at level 15) moves 2 to 8 mV over the corners, so it stays out of
+       the pins, and cal_error stays open with it (signoff/pending, cal_error and path_offset;
+       doc/failures.md, attempt 4).
+     - calerr and path_lone at every corner.
    * - E3
      - The drawn slice's floorplan (108 x 26 um, one device a column, 2,070 wiring capacitors a
        tile) costs decision time (3.63 ns at ss), power (89 uW a tile) and simulation time.
@@ -249,20 +259,26 @@ items are listed in ``signoff/pending``.
      - No sweep: after reset the loop's first pass measures the 60 slices one at a time while A of
        each level converts. The sweep's pins are removed.
      - logic bench: every slice ranked and none saturated after the first pass, which takes
-       29,749 cycles (0.30 ms).
+       30,279 cycles (0.30 ms, logic bench with the pins of the drawn tile).
    * - E7
      - Drawn converting tiles in calerr would make it a whole-core run of about 130 CPU-minutes a
        corner.
      - serious
-     - Only the converting slices' VIN gates and clock gates with the drawn wiring (E2). Open.
-     - calerr's VIN at the sampling instant against caldist's; the README's cost table.
+     - Only the converting slices' sampling fronts with the drawn wiring (E2): calerr holds about
+       2.3 GiB and takes about 38 to 40 CPU-minutes a corner with its loaded exponential
+       (signoff sim). Its VIN agrees with caldist's within 0.5 mV at tt except as the gates open
+       at 1.1 V (0.65 mV apart); the other corners are compared in the full run
+       (signoff/pending, calerr_vin). Each VIN ramp is a run of its own from the operating
+       point, as caldist's runs are: one run over both ramps left VIN 4.5 mV below its source at
+       level 15 (doc/failures.md).
+     - calerr's VIN figures against caldist's; the README's cost table.
    * - E8
      - The pins and one-tile runs leave out the leakage of the 59 off VCAL gates.
      - minor
-     - vcal_load.sp measures the off gates (converting and gated) and tools/vcal_load.py includes
-       them: they move the loaded asymptote by -0.004, -0.008 and -0.076 mV at tt, ss_1v7_m40 and
-       ff_1v9_85.
-     - vcal_load.sp at three corners.
+     - benches/vcal_draw.sp measures the off gates (converting and gated) at every level and the
+       loaded exponential carries them: 59 off gates take under 1.2 nA at tt and up to 5.1 nA at
+       ff_1v9_85 (calerr, signoff sim).
+     - calerr at every corner (its off_gates_na figures).
    * - E9
      - model_agreement can read 0 by construction or fail on noise alone.
      - serious
@@ -273,7 +289,6 @@ items are listed in ``signoff/pending``.
      - typ's window counts about a third of the stimulus power.
      - minor
      - hurdleflash/stimulus.py gives the loop-average power from the charge of one measurement:
-       about 55 uW for 202.6 pF over the first pass's 29,749 cycles. typ's window lies inside a
-       charge and counts 60.2 uW from VSTIM, so the row does not understate the stimulus; the
-       README gives both.
+       about 81 uW for the 302.6 pF node over the first pass's 30,279 cycles (logic bench). typ's
+       window lies inside a charge and counts its own VSTIM current; the README gives both.
      - tests/test_stimulus.py (known C, V and T).

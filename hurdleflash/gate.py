@@ -3,8 +3,9 @@
 The sign-off starts every bench at once, and each large ngspice run first asks this gate for its
 memory and one core under its kind. Whole-core runs hold about 5.1 GiB each, almost all of it the
 kit's binned device models copied for every instance, so memory, not the cores, decides how many
-run together. The kinds are served in the order of ORDER, each up to its count: two whole-core runs
-first, so that the longest chain of runs starts at once, then the three calerr corners beside them,
+run together. The kinds are served in the order of ORDER, each up to its count: the small draw runs
+that work out a bench's loaded exponential first (each large run waits for its own), then two
+whole-core runs, so that the longest chain of runs starts at once, then the three calerr corners beside them,
 then more whole-core runs as memory frees, then select's tile decks in what is left. Within a kind
 the runs go in the order they asked.
 
@@ -35,9 +36,11 @@ FOLDER = pathlib.Path(tempfile.gettempdir()) / "hurdleflash_gate"
 
 # resident size of one run at tt: whole core 4.84 GiB (caldist, extracted tile, /usr/bin/time -v)
 # to 5.09 GiB (typ with the logic); calerr 2.24 GiB and a select tile deck 0.33 GiB (ps, while
-# running)
-GIB = {"core": 5.1, "calerr": 2.3, "tile": 0.45}
-ORDER = (("core", 2), ("calerr", None), ("core", None), ("tile", None))
+# running); a loaded-exponential draw run (benches/vcal_draw.sp, three extracted tiles) 0.99 GiB
+# (/usr/bin/time -v, tt)
+GIB = {"load": 1.05, "core": 5.1, "calerr": 2.3, "tile": 0.45}
+# the draw runs come first: each whole-core and calerr run waits for its own
+ORDER = (("load", None), ("core", 2), ("calerr", None), ("core", None), ("tile", None))
 # kept free for the benches outside the gate (the flow, noise, decision, the sign-off itself)
 # and the system
 RESERVE_GIB = 6.0

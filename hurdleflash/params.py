@@ -16,23 +16,25 @@ TAP_OFFSET = {"L": -1, "A": 0, "B": 0, "H": 1}
 # clock and calibration stimulus
 T_CLK = 10e-9
 VSTIM = 1.5
+# the specification's tau, including the switches and the load; R_ext sets it
 TAU = 4.000e-6
 
-# V_C with the slice under calibration clocked on VCAL: its sampling gate takes charge from VCAL
-# every cycle and dumps it to ground, which lowers the exponential's asymptote below VSTIM
-# (benches/blocks/calsw_load.sp at tt_1v8_27, schematic, fitted by tools/fit_calsw.py)
-VCAL_ASYMPTOTE = 1.4771
+# V_C = VCAL_ASYMPTOTE (1 - exp(-t / TAU)), t from the CHG pin's rise, with the slice under
+# calibration clocked on VCAL: its sampling gate takes charge from VCAL every cycle and dumps it
+# to ground (the drawn slice takes 1.2 fC at 0 V to 28 fC at 1.45 V), which lowers the asymptote
+# below VSTIM; the other 59 slices' VCAL gates are off. Fitted by hurdleflash/loaded.py to the
+# loaded exponential that `signoff sim signoff/hurdleflash.toml calerr --corner tt_1v8_27` works
+# out first and prints (loaded_asymptote_v, loaded_tau_us), extracted tile, R_ext 13.528 kOhm
+# and C_ext 300 pF (benches/include/calnet.spice).
+VCAL_ASYMPTOTE = 1.45784
 DIS_CYCLES = 100
 
 # Conversion threshold less calibration threshold of one slice, in volts, at levels 1 and 15,
-# which the pins take out (each level's flip aimed at its tap less this difference; levels 2 to
-# 14 on a straight line). The 15 converting gates open together and swing VIN, behind its
-# 200 Ohm source, while the drawn slices' gates are still closing; VCAL moves about 1 mV.
-# benches/blocks/path_offset.sp (extracted tiles as now drawn, tt_1v8_27, tools/path_offset.py)
-# reads -3.86 mV at level 1 and -11.17 mV at level 15, but with those pins calerr read level 15
-# at -17 to -18 mV (tt and ss, extracted, full sign-off run) against -5 mV without them: its
-# converting muxes open before the drawn slices sample, so the two benches disagree by about
-# 17 mV at level 15. The offset stays out of the pins until they agree.
+# which the pins would take out (each level's flip aimed at its tap less this difference; levels
+# 2 to 14 on a straight line). It goes into the pins only where it holds within 1 mV over the
+# corners. calerr prints it for each measured slice at every corner (its *_path_offset_mv), and
+# benches/path_lone.sp gives the part that a lone drawn slice's own two paths make; their
+# figures and why they stay out are in signoff/pending (path_offset).
 PATH_OFFSET = {1: 0.0, LEVELS: 0.0}
 
 

@@ -104,6 +104,10 @@ def table(t_chg=0.0, tau=params.TAU):
 # edge of the benches' clock (first rise at 5 ns, RST_N released at 22 ns, two synchroniser
 # stages), and the preload takes effect there.
 PRELOAD_EDGE = 40e-9
+# typ and convert start in the charge phase of level 1's slice A, this many counts before its
+# ideal flip, so that each run spans the flip, the ranking and the pick's move back
+PRELOAD_LEVEL = 1
+PRELOAD_LEAD = 12
 
 
 def preload_count(k, lead, t_chg=0.0, tau=params.TAU):
@@ -116,12 +120,23 @@ def preload_count(k, lead, t_chg=0.0, tau=params.TAU):
     return count
 
 
-def preload_vcal(count, t=0.0, t_chg=0.0, tau=params.TAU):
-    """V_C at bench time t when the counter reads count just after PRELOAD_EDGE.
+def preload_time(count, t=0.0):
+    """Time since the CHG rise at bench time t, when the counter reads count just after
+    PRELOAD_EDGE: CHG rose count periods before that edge."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"count must be a positive integer, got {count!r}")
+    since = count * params.T_CLK - (PRELOAD_EDGE - t)
+    if since < 0:
+        raise ValueError(f"count {count} puts the CHG rise after t = {t:g} s")
+    return since
 
-    CHG rose count periods before that edge and the charge started t_chg after it.
+
+def preload_vcal(count, t=0.0, t_chg=0.0, tau=params.TAU):
+    """V_C of the pins' exponential at bench time t when the counter reads count just after
+    PRELOAD_EDGE, the charge starting t_chg after the CHG rise. The benches start from their own
+    corner's loaded exponential instead (hurdleflash/loaded.py); this is the pins' view of it.
     """
-    charged = count * params.T_CLK - t_chg - (PRELOAD_EDGE - t)
+    charged = preload_time(count, t) - t_chg
     if charged < 0:
         raise ValueError(f"count {count} puts the charge start after t = {t:g} s")
     return params.VCAL_ASYMPTOTE * (1 - math.exp(-charged / tau))

@@ -9,10 +9,10 @@ package hf_pins_pkg;
 
   // tau 4.000 us, T 10 ns, t_chg 0 ns, pipeline 1 count
   // ideal flip count, eighths of a count, level 1 in bits 0 up
-  localparam logic [15*13-1:0] N_IDEAL8 = {13'd4172, 13'd3979, 13'd3797, 13'd3624, 13'd3461, 13'd3305, 13'd3157, 13'd3015, 13'd2880, 13'd2750, 13'd2624, 13'd2504, 13'd2388, 13'd2276, 13'd2168};
+  localparam logic [15*13-1:0] N_IDEAL8 = {13'd4287, 13'd4084, 13'd3894, 13'd3714, 13'd3544, 13'd3383, 13'd3229, 13'd3082, 13'd2942, 13'd2807, 13'd2678, 13'd2554, 13'd2435, 13'd2320, 13'd2209};
   // saturation bound (2 LSB), eighths of a count
-  localparam logic [15*10-1:0] N_2LSB8 = {10'd398, 10'd375, 10'd354, 10'd335, 10'd319, 10'd304, 10'd290, 10'd277, 10'd266, 10'd255, 10'd245, 10'd236, 10'd228, 10'd220, 10'd213};
+  localparam logic [15*10-1:0] N_2LSB8 = {10'd418, 10'd392, 10'd370, 10'd349, 10'd331, 10'd315, 10'd300, 10'd287, 10'd275, 10'd263, 10'd253, 10'd243, 10'd234, 10'd226, 10'd218};
   // time-out: first count at the saturation bound
-  localparam logic [15*10-1:0] N_LATE = {10'd572, 10'd545, 10'd519, 10'd495, 10'd473, 10'd452, 10'd431, 10'd412, 10'd394, 10'd376, 10'd359, 10'd343, 10'd327, 10'd312, 10'd298};
+  localparam logic [15*10-1:0] N_LATE = {10'd589, 10'd560, 10'd533, 10'd508, 10'd485, 10'd463, 10'd442, 10'd422, 10'd403, 10'd384, 10'd367, 10'd350, 10'd334, 10'd319, 10'd304};
 
 endpackage

@@ -20,8 +20,8 @@ def test_count_threshold_known_answer():
 def test_count_threshold_midpoint_and_order():
     low, high = calerr_post.count_threshold(258), calerr_post.count_threshold(259)
     assert high > low
-    # one count near level 1 is about 1.94 mV
-    assert (high - low) * 1e3 == pytest.approx(1.94, abs=0.05)
+    # one count near level 1 (0.68 V) is (A - V) T / tau, about 1.89 mV with A = 1.4377 V
+    assert (high - low) * 1e3 == pytest.approx(1.89, abs=0.05)
 
 
 def test_conversion_threshold_adds_the_level_path_offset(monkeypatch):
@@ -53,9 +53,28 @@ def _window_file(tmp_path, flip_rise, rises=12, node="q1", balance=()):
     for rise in balance:
         start = 25e-9 + 10e-9 * rise + 3e-9
         q[(t >= start) & (t < start + 10e-9)] = 0.9
+    # VCAL rises 0.1 mV a nanosecond from 0.7 V
+    vcal = 0.7 + 1e5 * t
     path = tmp_path / "calerr_a1.txt"
-    np.savetxt(path, np.column_stack((t, clk, q)), header=f"time clk {node}", comments="")
+    np.savetxt(path, np.column_stack((t, clk, q, vcal)), header=f"time clk {node} vcal", comments="")
     return path
+
+
+def test_flip_reads_vcal_on_either_side_of_the_flip(tmp_path):
+    # the flip at rise 6 (85 ns): the last 0 was sampled at rise 5 (75 ns), both read 0.3 ns
+    # after the rise; the file's clock steps in 0.5 ns, so its half-supply crossing lies at
+    # 74.75 and 84.75 ns
+    count, pair = calerr_post.flip(_window_file(tmp_path, 6), "a1", 1.8)
+    assert pair[0] == pytest.approx(0.7 + 1e5 * 75.05e-9, abs=1e-9)
+    assert pair[1] == pytest.approx(0.7 + 1e5 * 85.05e-9, abs=1e-9)
+    assert count == calerr_post.flip_count(_window_file(tmp_path, 6), "a1", 1.8)
+
+
+def test_path_offset_sign_and_midpoint():
+    # a ramp threshold above the VCAL threshold is a positive path offset; swapping the roles
+    # swaps the sign
+    assert calerr_post.path_offset(0.710, (0.706, 0.708)) == pytest.approx(0.003, abs=1e-12)
+    assert calerr_post.path_offset(0.704, (0.706, 0.708)) == pytest.approx(-0.003, abs=1e-12)
 
 
 def test_flip_count_known_answer(tmp_path):
@@ -121,6 +140,9 @@ def test_caldist_vin_read_against_each_level(tmp_path):
     for extreme in LEVELS:
         assert figures[f"vin_residual_{extreme}_mv"] == pytest.approx(1.2, abs=1e-6)
         assert figures[f"vin_injection_{extreme}_mv"] == pytest.approx(1.2, abs=1e-6)
+        # the signed means keep the sign
+        assert figures[f"vin_settled_{extreme}_mv"] == pytest.approx(-1.2, abs=1e-6)
+        assert figures[f"vin_opening_{extreme}_mv"] == pytest.approx(-1.2, abs=1e-6)
 
 
 def test_caldist_short_run_or_missing_file_fails(tmp_path):
@@ -132,3 +154,37 @@ def test_caldist_short_run_or_missing_file_fails(tmp_path):
     (tmp_path / "caldist_gated_high.txt").unlink()
     with pytest.raises(FileNotFoundError):
         caldist_post.caldist_figures(tmp_path, 1.8, LEVELS)
+
+
+def _ramp_file(path, v0, flips, vin_offset=-0.001, cycles=30):
+    """A ramp run: rises at 5, 15, ... ns, VIN's source from v0 at 2 mV a cycle, VIN vin_offset
+    off it, and each Q node of flips high from the first rise whose source is over its threshold."""
+    t = np.arange(0, (5 + 10 * cycles) * 1e-9, 0.05e-9)
+    clk = np.where(((t - 5e-9) % 10e-9 < 5e-9) & (t >= 5e-9), 1.8, 0.0)
+    src = v0 + 0.2e6 * t
+    columns, names = [t, clk, src, src + vin_offset], ["time", "clk", "vin_src", "vin"]
+    rise_of = np.floor((t - 5e-9) / 10e-9) * 10e-9 + 5e-9
+    for node, threshold in flips.items():
+        sampled = v0 + 0.2e6 * (rise_of + 0.3e-9)
+        columns.append(np.where(sampled > threshold, 1.8, 0.0))
+        names.append(node)
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+
+
+def test_ramp_run_reads_each_level_on_its_own_ramp(tmp_path):
+    _ramp_file(tmp_path / "calerr_ramp_low.txt", 0.6925, {"q0": 0.7125, "q1": 0.7250})
+    _ramp_file(tmp_path / "calerr_ramp_high.txt", 1.0550, {"q57": 1.0750, "q59": 1.0875}, vin_offset=0.002)
+    ramp, figures = calerr_post.ramp_run(tmp_path, 1.8)
+    # each threshold within the ramp's 2 mV step; A above L, H above A
+    for name, expected in (("l1", 0.7125), ("a1", 0.7250), ("a15", 1.0750), ("h15", 1.0875)):
+        assert ramp[name] == pytest.approx(expected, abs=1.1e-3)
+    assert ramp["a1"] - ramp["l1"] == pytest.approx(0.0125, abs=2.1e-3)
+    # VIN less its source, with its sign, on each ramp
+    assert figures["vin_settled_low_mv"] == pytest.approx(-1.0, abs=1e-6)
+    assert figures["vin_opening_high_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_ramp_run_fails_without_the_high_ramp(tmp_path):
+    _ramp_file(tmp_path / "calerr_ramp_low.txt", 0.6925, {"q0": 0.7125, "q1": 0.7250})
+    with pytest.raises(FileNotFoundError):
+        calerr_post.ramp_run(tmp_path, 1.8)

@@ -31,6 +31,15 @@ def test_two_whole_core_runs_then_calerr_then_the_rest():
                                               "core2", "core3", "tile0"]
 
 
+def test_the_draw_runs_go_before_every_large_run():
+    # the draw runs asked last and still start first; 4 GiB holds them and nothing more
+    entries = [entry("core0", "core", asked=0.0), entry("calerr0", "calerr", asked=1.0),
+               entry("load0", "load", asked=2.0), entry("load1", "load", asked=3.0)]
+    assert gate.granted(entries, 4.0, 8, NOW) == ["load0", "load1"]
+    # 9 GiB: then the whole-core run, and calerr's 2.3 GiB no longer fit
+    assert gate.granted(entries, 9.0, 8, NOW) == ["load0", "load1", "core0"]
+
+
 def test_calerr_is_served_before_a_third_whole_core_run():
     running = [entry("a", "core", "run"), entry("b", "core", "run")]
     waiting = [entry("core", "core", asked=1.0), entry("calerr", "calerr", asked=2.0)]

@@ -13,8 +13,9 @@ from hurdleflash import params, pins  # noqa: E402
 MEASURED = [("l1", 1, "L"), ("a1", 1, "A"), ("a15", 15, "A"), ("h15", 15, "H")]
 T = params.T_CLK
 T_CHG = 20e-9
-# clocked cycles around the expected crossing: +-16 mV at the level's slope, rounded up; the full
-# run read level 1's A 11 mV late at ff_1v9_85
+# clocked cycles around the expected crossing: +-16 mV at the level's slope, rounded up; a slice
+# flipped on VCAL 7 to 10 mV above its tap at level 1 and 8 mV below to 2 mV above it at level 15
+# (calerr, signoff sim, extracted tiles, three corners)
 SPAN_MV = 16.0
 # VIN ramps, 2 mV a cycle, around level 1's taps 1 and 2 and level 15's taps 30 and 31; a ramp
 # threshold is the midpoint of its transition, so within 1 mV
@@ -46,13 +47,15 @@ def window(name):
     return max(0, math.floor(x) - span - SETTLE), math.ceil(x) + span + 1
 
 
-def start_voltage(first):
-    """V_C of the pins' loaded exponential at the window's start, first counts after the CHG edge.
+def start_time(name):
+    """Time from the CHG rise to the start of the slice's window (t = 0 of its run).
 
     The window's first rise, at T_CHG + T/2, is count first + 1, so the CHG edge lies first
-    periods before T_CHG; at t = 0 the charge has run first T - T_CHG.
+    periods before T_CHG; at t = 0 the charge has run first T - T_CHG. V_C there comes from the
+    loaded exponential of the run's own corner (benches/core_run.py --loaded calerr, vstart_NAME).
     """
-    return params.VCAL_ASYMPTOTE * (1 - math.exp(-(first * T - T_CHG) / params.TAU))
+    first, _ = window(name)
+    return first * T - T_CHG
 
 
 def wrap(prefix, words, width=100):
@@ -66,22 +69,22 @@ def wrap(prefix, words, width=100):
     return lines
 
 
-def ramp_source():
-    """One PWL: level 1's ramp, a jump, level 15's ramp; returns the source and its length."""
-    points = [(0.0, None)]
-    segments = []
-    start = 40e-9
-    for low_tap, high_tap in ((1, 2), (30, 31)):
+# VIN's ramps, each a run of its own from the operating point at its first value: level 1's over
+# taps 1 and 2, level 15's over taps 30 and 31
+RAMPS = (("low", 1, 2), ("high", 30, 31))
+RAMP_START = 40e-9
+# VIN while the windows run
+VIN_PARKED = 0.9
+
+
+def ramps():
+    """[(name, v0, v1, length)] of the two ramp runs; each holds v0 until RAMP_START."""
+    result = []
+    for name, low_tap, high_tap in RAMPS:
         v0 = params.tap_voltage(low_tap) - RAMP_MARGIN
         v1 = params.tap_voltage(high_tap) + RAMP_MARGIN
-        length = (v1 - v0) / RAMP_RATE * T
-        segments.append((start, v0, start + length, v1))
-        start += length + 60e-9
-    text = []
-    for t0, v0, t1, v1 in segments:
-        text += [f"{t0 - 30e-9:.4g} {v0:.5f}", f"{t0:.4g} {v0:.5f}", f"{t1:.4g} {v1:.5f}"]
-    first = segments[0][1]
-    return f"pwl(0 {first:.5f} " + " ".join(text) + ")", start, segments
+        result.append((name, v0, v1, (v1 - v0) / RAMP_RATE * T))
+    return result
 
 
 def main():
@@ -97,6 +100,7 @@ def main():
         ".include cells/hf_tgtap.spice",
         ".include cells/hf_slice.spice",
         ".include cells/hf_tile.spice",
+        ".include cells/hf_gatecut.spice",
         ".include benches/include/calnet.spice",
         "",
         "* supply and references",
@@ -112,21 +116,31 @@ def main():
         lines.append(f"XLS{k} t{2 * k - 1} t{2 * k} t{2 * k + 1} 0 hf_ladder_seg")
     lines += ["XLT t31 vrefp 0 hf_ladder_top", ""]
 
-    ramp, ramp_stop, segments = ramp_source()
+    (_, low0, low1, low_length), *_ = ramps()
     lines += [
-        "* input through 200 ohm: slow ramps in the ramp run, parked at mid-scale otherwise",
-        f"VIN vin_src 0 {ramp}", "RIN vin_src vin 200", "",
+        "* input through 200 ohm: a slow ramp in each ramp run, which starts from the operating point at",
+        "* the ramp's first value, and parked at mid-scale in the windows. One run over both ramps left",
+        "* VIN 4.5 mV below its source at level 15 after the jump from level 1, against 0.6 mV when the",
+        "* run starts there, as caldist's runs do (calerr and a DC deck of it at 1.08 V, tt): what VIN",
+        "* draws depends on its history, and a slow ramp's threshold is the static one.",
+        f".param vin_from={low0:.5f} vin_to={low1:.5f} ramp_stop={RAMP_START + low_length:.6g}",
+        f"VIN vin_src 0 pwl(0 {{vin_from}} {RAMP_START:.3g} {{vin_from}} {{ramp_stop}} {{vin_to}})",
+        "RIN vin_src vin 200", "",
         "* clock pin: 50 ps edges through 50 ohm, first rise at clk_start",
         ".param clk_start=5n",
         "VCLK clk_src 0 pulse(0 {vdd} {clk_start} 50p 50p 4.95n 10n)", "RCLK clk_src clk 50",
         "XCB vdd 0 clk clkb hf_clkbuf",
-        "* the 52 clock-gate inputs and about 600 um of clock wire outside the two tiles",
-        "CCLKLOAD clkb 0 200f",
+        "* what the whole core hangs on CLKB beside the two tiles and the 11 cuts (cells/hf_core.spice):",
+        "* the 33 other clock-gate inputs of the cut tiles (about 6 fF of gate each), the clock wiring",
+        "* and gates of levels 13 and 14 (about 70 fF a tile, extracted) and 100 fF of wire along the tiles",
+        "CCLKLOAD clkb 0 440f",
         "",
-        "* calibration switches and network: discharged in the ramp run; in an exponential run CHG is",
+        "* calibration switches and network: discharged in the ramp runs; in an exponential run CHG is",
         "* high and DIS low from the operating point on, and every capacitor of the network starts at",
-        "* V_C of the window's first count (vcal_start)",
-        ".param chg_on=0 vcal_start=0",
+        "* V_C of the window's first count on the loaded exponential of the run's own corner: vstart_NAME,",
+        "* which benches/core_run.py --loaded calerr works out first (hurdleflash/loaded.py)",
+        ".param chg_on=0",
+        ".param vcal_start={" + " + ".join(f"sel_{n}*vstart_{n}" for n, _, _ in MEASURED) + "}",
         "VCHG chg_src 0 {vdd*chg_on}", "RCHG chg_src chg 1k",
         "VDIS dis_src 0 {vdd*(1-chg_on)}", "RDIS dis_src dis 1k",
         "XCS vdd 0 vstim rchg vcal chg dis hf_calsw",
@@ -157,18 +171,22 @@ def main():
     for k in (1, 15):
         for i in range(4):
             lines.append(f"CQ{4 * (k - 1) + i} q{4 * (k - 1) + i} 0 17f")
-    lines += ["", "* the other 52 slices' sampling muxes: they track VIN and load VCAL",
-              "* The picks of levels 2 to 12 are clocked through their clock gates, so that with the four",
-              "* measured slices 15 gates open on VIN each cycle of the ramp run, as in conversion. The",
-              "* StrongARMs behind them are left out: their kick lands on the hold capacitors. They are",
-              "* gated in the exponential runs, where VIN is parked and caldist covers their coupling.",
+    lines += ["", "* the other 52 slices",
+              "* The picks of levels 2 to 12 convert: each is the sampling front of its drawn slice",
+              "* (hf_gatecut: clock gate, VIN and tap gates, the tail clock's first stage, its tile's VIN,",
+              "* VCAL and CLK wiring; with the extracted tile, cut from its extraction by benches/core_run.py),",
+              "* so that with the four measured slices 15 drawn gates open on VIN each cycle of the ramp",
+              "* run, as in conversion. The StrongARMs behind them are left out: their kick lands on the",
+              "* hold capacitors after the gates have opened. They are gated in the exponential runs,",
+              "* where VIN is parked and caldist covers their coupling. The 41 gated slices are their",
+              "* schematic muxes, which load VIN and VCAL.",
               ".param conv_on=1", "VCONV conv 0 {vdd*conv_on}"]
     for s in range(60):
-        if s // 4 + 1 in (1, 15):
+        k = s // 4 + 1
+        if k in (1, 15):
             continue
         if s in CONVERTING:
-            lines.append(f"XG{s} vdd 0 clkb conv clks{s} hf_clkgate")
-            lines.append(f"XMUX{s} vdd 0 vin vcal 0 clks{s} hold{s} hf_tgmux")
+            lines.append(f"XCUT{s} vdd 0 vin vcal t{2 * k} clkb conv 0 hf_gatecut")
         else:
             lines.append(f"XMUX{s} vdd 0 vin vcal 0 0 hold{s} hf_tgmux")
     lines += ["", "* wire loads: VIN and VCAL run about 750 um along the 15 tiles",
@@ -177,29 +195,42 @@ def main():
     lines += [".options klu", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     saved = "clk vin vin_src vcal chg q0 q1 q57 q59"
 
-    # ramp run: the four slices on VIN, VCAL discharged
-    lines += ["* slow ramps through VIN",
-              f"save {saved}",
-              f"tran 2n {ramp_stop:.4g}",
-              f"wrdata calerr_ramp.txt {saved}",
-              "destroy all"]
+    # ramp runs: the four slices on VIN, VCAL discharged
+    for index, (name, v0, v1, length) in enumerate(ramps()):
+        lines += [f"* slow ramp through VIN, {v0 * 1e3:.1f} to {v1 * 1e3:.1f} mV"]
+        if index:
+            lines += [f"alterparam vin_from={v0:.5f}", f"alterparam vin_to={v1:.5f}",
+                      f"alterparam ramp_stop={RAMP_START + length:.6g}", "reset"]
+        lines += [f"save {saved}",
+                  f"tran 2n {RAMP_START + length + 2 * T:.4g}",
+                  f"wrdata calerr_ramp_{name}.txt {saved}",
+                  "destroy all"]
 
     # one exponential window per slice, the slice alone on VCAL
     for name, k, c in MEASURED:
         first, stop_count = window(name)
         v = params.tap_voltage(2 * k + params.TAP_OFFSET[c])
-        lines += [f"* {name}: crossing expected {pins.crossing_periods(v):.1f} periods after CHG; "
-                  f"clocked from count {first + 1} to {stop_count}"]
+        lines += [f"* {name}: crossing expected {pins.crossing_periods(v):.1f} periods after CHG on the pins' "
+                  f"exponential;",
+                  f"* clocked from count {first + 1} to {stop_count}, the window starting "
+                  f"{start_time(name) * 1e9:.0f} ns after CHG"]
         for other, _, _ in MEASURED:
             lines.append(f"alterparam en_{other}={1 if other == name else 0}")
             lines.append(f"alterparam sel_{other}={1 if other == name else 0}")
-        lines += [f"alterparam vcal_start={start_voltage(first):.6f}", f"alterparam clk_start={T_CHG + T / 2:.6g}",
+        lines += [f"alterparam clk_start={T_CHG + T / 2:.6g}",
                   "alterparam chg_on=1", "alterparam conv_on=0",
+                  f"alterparam vin_from={VIN_PARKED}", f"alterparam vin_to={VIN_PARKED}",
                   "reset",
                   f"save {saved}", f"tran 1n {T_CHG + (stop_count - first) * T:.6g}",
                   f"wrdata calerr_{name}.txt {saved}", "destroy all"]
     lines += [".endc", ".end"]
-    out.write_text("\n".join(line for line in lines if line != "") .replace("\n*", "\n\n*") + "\n")
+    # a blank line before each comment block
+    text = []
+    for line in (line for line in lines if line != ""):
+        if line.startswith("*") and text and not text[-1].startswith("*"):
+            text.append("")
+        text.append(line)
+    out.write_text("\n".join(text) + "\n")
 
 
 if __name__ == "__main__":

@@ -20,9 +20,12 @@ SETTLE_CYCLES = 4
 SLICES = {1: ("l", "a"), 15: ("a", "h")}
 
 
-def held_inputs(path, level, name, vdd):
-    """Mean signal-side and tap-side hold voltages of one slice at READ after each clock rise."""
-    nodes = (f"xt{level}.x{name}_hp", f"xt{level}.x{name}_hn")
+def held_inputs(path, level, name, vdd, tile="xt"):
+    """Mean signal-side and tap-side hold voltages of one slice at READ after each clock rise.
+
+    The slice is x{name} in tile instance {tile}{level} (xt1, xt15; or xt with level "").
+    """
+    nodes = (f"{tile}{level}.x{name}_hp", f"{tile}{level}.x{name}_hn")
     wave, t, rises = measure.clocked_run(path, vdd, read=READ, min_cycles=SETTLE_CYCLES + 2)
     missing = [node for node in nodes if node not in wave]
     if missing:

@@ -17,10 +17,8 @@ CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1"]
 # diffusion length beside a gate for the junction estimate, um
 DIFFUSION = 0.29
 
-# typ and convert start in the charge phase of level 1's slice A, this many counts before its
-# ideal flip, so that each run spans the flip, the ranking and the pick's move back
-PRELOAD_LEVEL = 1
-PRELOAD_LEAD = 12
+PRELOAD_LEVEL = pins.PRELOAD_LEVEL
+PRELOAD_LEAD = pins.PRELOAD_LEAD
 
 
 def with_junctions(line):
@@ -46,9 +44,11 @@ def main():
         f"// {generated}\n"
         f"localparam int PRELOAD_LEVEL = {PRELOAD_LEVEL};\n"
         f"localparam int PRELOAD_COUNT = {count};\n")
+    # V_C there is the bench's own: benches/core_run.py --loaded works it out at the bench's corner
+    # and tile (hurdleflash/loaded.py), never from the pins' curve
     (out / "hf_preload.spice").write_text(
         f"* {generated}\n"
-        f".param vcal_preload = {pins.preload_vcal(count):.6f}\n")
+        f"* CHG rose {pins.preload_time(count) * 1e9:.1f} ns before the run's start\n")
     subprocess.run(["iverilog", "-g2012", "-DHF_PRELOAD", f"-I{out}", "-o", str(out / "hf_ctrl_preload.vvp")] + SOURCES,
                    cwd=ROOT, check=True)
 

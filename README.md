@@ -6,7 +6,7 @@ levels has four small StrongARM slices on a half-LSB res_high_po ladder: L on th
 B on the level's own tap, H on the tap above. The logic keeps the best slice of each level
 converting and, in the background, measures one slice at a time by the clock count at which it
 flips on the exponential V_C = A (1 - exp(-t/tau)) from an external RC, while the other fifteen
-convert. A sits 23 mV below VSTIM, because the slice under calibration draws charge from VCAL
+convert. A sits 42 mV below VSTIM, because the slice under calibration draws charge from VCAL
 through its bootstrapped sampling gate every cycle; the pins take that in. The threshold left
 after this selection is the main figure of the design.
 
@@ -37,20 +37,32 @@ after this selection is the main figure of the design.
 
 The pins of the calibration loop (ideal flip counts, kept to 1/8 count) come from
 hurdleflash/pins.py, which writes rtl/hf_pins_pkg.sv (`python3 tools/gen_pins.py`). They use the
-exponential's asymptote with the slice under calibration clocked on VCAL (1.4771 V), fitted by
-tools/fit_calsw.py from benches/blocks/calsw_load.sp at tt, and R_ext = 19.908 kOhm gives
-tau = 3.9995 us with that load. That load is the schematic slice's. The drawn slice takes more
-charge from VCAL, and benches/blocks/vcal_load.sp with tools/vcal_load.py measures it on the
-extracted tile: 20.8 fC a cycle at 0.9 V at tt, which puts the loaded exponential at an
-asymptote of 1.4462 V and a tau of 3.943 us at tt (1.4478 V and 3.948 us at ss_1v7_m40, 1.4459 V
-and 3.940 us at ff_1v9_85; one run of the bench at each corner outside CI, the tt run by ngspice and
-the others through tools/crossed_corners.tcl, on the tile as drawn; the layout script did not
-change since). The pins and the benches' windows do not take it yet; it is open on
-signoff/pending (cal_error).
+drawn chip's own exponential: the asymptote 1.45784 V and tau 4.000 us that hurdleflash/loaded.py
+fits to the loaded exponential at tt on the extracted tile (the run and its command are named in
+hurdleflash/params.py). Every bench whose windows start part-way through an exponential (calerr,
+typ, convert) works out the loaded exponential of its own corner and tile first, through
+`benches/core_run.py --loaded`:
+
+1. benches/vcal_draw.sp clocks three tiles on VCAL sources held at 0, 0.35, 0.7, 0.9, 1.1, 1.3
+   and 1.45 V: the slice under calibration (A on VCAL, its neighbours gated), four converting
+   slices and four gated ones. The sources' currents give the charge that the slice under
+   calibration takes a cycle and the current of the 59 off gates (figures below).
+2. benches/vcal_net.sp charges the calibration network (pads, R_ext, C_ext, the switches at the
+   corner) from 0 V with that load on VCAL as a table current source. Its VCAL, from the CHG
+   pin's rise, is the exponential from which each window takes its first V_C.
+
+The bench prints the draws, the fitted asymptote and tau, and the residual: the corner's
+exponential less the pins' target at the time the pins give levels 1 and 15. The project's row
+vcal_residual holds it within 1 mV. With the board's network at 200 pF and 20.5 kOhm, ff_1v9_85
+left 1.06 mV at level 1 (doc/failures.md); the network is now 1.5 times stiffer, C_ext 300 pF and
+R_ext 13.528 kOhm, for the same tau (benches/include/calnet.spice). The schematic slice draws less
+(8.6 fC a cycle at 0.9 V), so convert, which runs the schematic tile, starts from an exponential
+above the pins' (1.4842 V and 4.071 us at tt, convert, signoff sim) and reads level 1's A 0.22 LSB
+low there.
 
 After reset the loop's first pass measures the 60 slices one at a time while the A slices
-convert. The logic bench gives it 29,749 cycles (0.30 ms; logic bench, full) and checks that every slice then has
-an unsaturated rank.
+convert. The logic bench gives it 30,279 cycles (0.30 ms; logic bench with these pins) and checks
+that every slice then has an unsaturated rank.
 
 ## Layout
 
@@ -80,8 +92,9 @@ built, are listed in signoff/pending.
 |---|---|---|---|---|---|
 | convert_typ: missing codes, 1 MHz sine with the logic | 0 | 0 (x, full; and x, sim) | | | met |
 | convert_corners: missing codes, full-scale ramp with the logic | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |
-| power: VDD and references, with the logic converting | <= 2 mW | 2.25 mW (x, full); 0.90 mW (s, convert, full) | | | open after three attempts |
-| cal_error: levels 1 and 15, against the slow ramp on VIN | <= 0.2 LSB | 0.2427 LSB (x, full) | 0.2808 LSB (x, full) | 0.1831 LSB (x, full) | open after three attempts |
+| power: VDD and references, with the logic converting | <= 2 mW | 2.28 mW (x, sim); 0.93 mW (s, convert, sim) | | | open after three attempts |
+| cal_error: levels 1 and 15, against the slow ramp on VIN | <= 0.2 LSB | 0.4533 LSB (x, sim) | 0.5408 LSB (x, sim) | 0.4533 LSB (x, sim) | open after four attempts |
+| vcal_residual (the project's own): the corner's loaded exponential against the pins', levels 1 and 15 | <= 1 mV | 0.074 mV (x, sim) | 0.438 mV (x, sim) | 0.759 mV (x, sim) | met |
 | cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.014 mV (x, full) | 0.0082 mV (x, full) | 0.0068 mV (x, full) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x, full) | 0.267 mV (x, full) | 0.481 mV (x, full) | met |
 | decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 3.63 ns (x, full); 1.67 ns (s, an earlier cut) | | open after three attempts |
@@ -96,8 +109,9 @@ built, are listed in signoff/pending.
 | tile_decision (hf_tile.toml) | <= 3.5 ns | | 3.63 ns (x, full) | | open after three attempts |
 | gate_settling, gate_ron, hold_capacitance (hf_crossed.toml, the project's own) at the six crossed corners | <= 2.5 ns, <= 3 kOhm, >= 100 fF | worst 2.347 ns and 2455 ohm at fs_1v7_85, 104.3 fF at ss_1v7_m40_rclow (s, full) | | | met |
 
-convert reads level 1's A at -0.075 LSB at each corner (tt, ss, ff) from its flip count, all
-unsaturated, and moves the pick back to A at every corner; typ reads it at +0.30 LSB.
+convert reads level 1's A at -0.22 LSB at tt from its flip count (s, sim: the schematic slice's
+exponential runs above the pins'), unsaturated, and moves the pick back to A; typ reads it at
++0.22 LSB (x, sim).
 The tile passes DRC (Magic and KLayout), LVS and C-only extraction (full hf_tile run). Moving
 VCAL between the supply buses cut the calibration node's disturbance from 0.374 mV (caldist, tt,
 extracted, before) to 0.028 mV (full run of 31c7716; 0.014 mV in the full runs of c5e650a and
@@ -108,10 +122,10 @@ current there. The flow reports 9.82 mW for it with its default switching activi
 in the full run of 31c7716 at 25 % utilisation and with a redundant enable term; 4.96 mW before the
 clock tree lost its delay chains), which clocks every gated branch each cycle, against its 0.6 mW
 budget, so the sum with the analog part is not yet shown under 2 mW. The stimulus in the power row
-is what typ's 44-cycle window sees, which lies inside a charge: 60.2 uW from VSTIM (typ's VSTIM
-current over the power window, full). Averaged over the loop, the stimulus takes
-C V_flip VSTIM a measurement (hurdleflash/stimulus.py), about 55 uW for the 202.6 pF node over
-the first pass's 29,749 cycles, so the row does not understate it.
+is what typ's 44-cycle window sees, which lies inside a charge. Averaged over the loop, the
+stimulus takes C V_flip VSTIM a measurement (hurdleflash/stimulus.py, with a unit test of known C,
+V and T), about 81 uW for the 302.6 pF node (C_ext 300 pF, the VCAL pad, snubber and bus) over the
+first pass's 30,279 cycles; typ's window counts its own VSTIM current over the power window.
 
 ![typ codes](doc/typ_codes.png)
 
@@ -122,19 +136,22 @@ fed the same sine. Drawn from the full run's typ (tt, extracted tile), whose win
 
 Block figures (schematic): sampling gate Ron 1.5 to 2.5 kOhm at every corner and crossing, its
 worst device voltage 2.07 V and junction forward bias 0.26 V against 1.9 V and reverse bias
-(tgmux.sp, open), 8.6 fC drawn from its input a cycle at tt; VCAL asymptote 1.4771 V and tau
-3.9995 us with the slice under calibration clocked (calsw_load.sp, tt); the worst tap moves
+(tgmux.sp, open), 8.6 fC drawn from its input a cycle at tt; the worst tap moves
 6.5 mV with the chip's 16 tap gates clocked (ladder_load.sp, tt); the third decision right after
 1 ms gated (bootstart.sp, tt, ss and ff); the VIN path reads 10.2 mV above the VCAL path at
 level 1 and 9.2 mV at level 15 with the 45 gated slices' loads left out (path_offset.sp, tt);
 clock edge 92 ps and skew 9.6 ps at ss (clkbuf.sp); ladder current 118 uA and worst Thevenin
 844 ohm at tt (ladder.sp). The crossed corners are in doc/crossed_corners.md.
 
-Block figures (extracted tile, vcal_load.sp, the same three runs): the slice under calibration takes 13.8, 17.3,
-20.8, 23.9 and 26.3 fC a cycle from VCAL at 0.5, 0.7, 0.9, 1.1 and 1.3 V (tt); a converting
-slice's off VCAL gate takes under 0.001 fC a cycle and a gated slice's leaks up to 0.075 nA
-(ff_1v9_85), so the 59 off gates move the asymptote by -0.004, -0.008 and -0.076 mV at tt,
-ss_1v7_m40 and ff_1v9_85.
+Block figures (extracted tile, calerr's loaded exponential, signoff sim at each corner): the slice
+under calibration takes 1.24, 10.76, 17.33, 20.77, 23.88, 26.26 and 28.08 fC a cycle from VCAL
+at 0, 0.35, 0.7, 0.9, 1.1, 1.3 and 1.45 V at tt (17.34 and 20.21 fC at 0.7 and 0.9 V at
+ss_1v7_m40, 17.25 and 20.68 fC at ff_1v9_85), and the 59 off gates take under 1.2 nA at tt and
+up to 5.1 nA at ff_1v9_85. The loaded exponential is 1.45784 V and 3.9999 us at tt, 1.45995 V and
+4.0125 us at ss_1v7_m40, 1.45738 V and 3.9928 us at ff_1v9_85. A lone drawn slice with no other
+gate on VIN (path_lone.sp, signoff sim) reads its VCAL path 4.92, 3.64 and 5.42 mV below its VIN
+path at level 1 and 12.62, 10.32 and 12.72 mV below at level 15 (tt, ss, ff); calerr's path
+offsets, with 15 drawn gates on VIN, are in signoff/pending (path_offset).
 
 ## Use
 
@@ -166,6 +183,7 @@ keeps 5 GiB of the machine available for the benches outside it:
 
 | kind | runs | memory held | served |
 |---|---|---|---|
+| load | the draw runs that work out the loaded exponential of typ, convert and calerr (benches/vcal_draw.sp, three tiles) | 1.05 GiB | first: each large run waits for its own |
 | core | typ, convert and caldist, through benches/core_run.py | 5.1 GiB | two at once first |
 | calerr | calerr, through benches/core_run.py | 2.3 GiB | next, the three corners beside the two whole-core runs |
 | core | the same | 5.1 GiB | a third one as memory frees |
@@ -183,7 +201,8 @@ as follows:
 | typ | hf_core (extracted tile) and hf_ctrl, preloaded 12 counts before level 1's flip | 44 cycles: the 1 MHz sine from its minimum to 158 degrees, where code 15 has shown; the flip, its ranking and the pick's move back end by about 280 ns | tt |
 | convert | the same on the schematic tile, at reltol 3e-4 | 45 cycles: a 0.4 us ramp over the full scale through the flip and the pick's move back | 3 corners |
 | caldist | hf_core (extracted tile), bench inputs | four runs of 5 cycles, 3 read (VIN at 0.7 V and 1.1 V, converting and gated), from one parse of the core | 3 corners |
-| calerr | extracted tiles of levels 1 and 15, ladder, calsw, 52 muxes (11 clocked) | a VIN ramp of 2 mV a cycle over the taps +- 20 mV; one preloaded exponential window a slice over +- 16 mV of its crossing | 3 corners |
+| calerr | extracted tiles of levels 1 and 15, ladder, calsw, 11 converting fronts cut out of the extracted tile (hurdleflash/cut.py), 41 schematic muxes | two VIN ramps of 2 mV a cycle over the taps +- 20 mV, each from its own operating point; one window a slice over +- 16 mV of its crossing, started on the corner's loaded exponential | 3 corners |
+| path_lone | one extracted tile, slice A alone on VIN and then on VCAL | 10 cycles a run, four runs (levels 1 and 15) | 3 corners |
 | select | 15 tile decks a sample, each tile with the whole ladder, at reltol 3e-4 | a VIN staircase of 1.95 mV a cycle over V_2k +- 45 mV | 3 mismatch samples |
 | noise, decision | the level-1 tile (extracted); with ladder and clock buffer | .noise and a short transient | 3 corners; ss |
 | logic | Icarus | about 63,600 cycles, under a minute | one |
@@ -192,7 +211,9 @@ as follows:
 The typ and convert runs start from a bench preload in the d_cosim wrapper of hf_ctrl
 (rtl/hf_ctrl_cosim.sv, built with HF_PRELOAD by tests/logic/build_harness.py): the logic is in
 the charge phase of level 1's slice A with B converting in its place, and every capacitor of the
-calibration network starts at V_C of the preloaded count.
+calibration network starts at V_C of the preloaded count on the loaded exponential of the run's
+own corner and tile (`benches/core_run.py --loaded preload`). calerr's windows start alike
+(`--loaded calerr`).
 
 CPU-minutes of one run of each bench (one ngspice thread a run unless said) and its wait at the
 gate, from the full sign-off run on a clean clone of 9ff984b at the end of the work, which took

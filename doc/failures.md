@@ -148,3 +148,9 @@ Trial run (`make signoff` in the work tree, commit 90ff09e, without the 20 s wai
 Out of reach at 30 minutes after three attempts: the whole-core runs alone come to about 104 CPU-minutes of 5 GiB runs, and this machine's memory holds two of them beside calerr and three after it, so they take at least about 45 minutes whatever the other benches do; on a two-core machine the CPU-minutes alone take about two hours. Thirty minutes needs a cheaper whole-core cycle or fewer device instances in the whole-core decks (the slice's next cut, E3). Open (run_time).
 
 **The full run's memory peaked at 20.7 GB** (full sign-off run on a clean clone of 7792cfa, `free -m` every 20 s: 19,712 MiB used three minutes in) against the 20 GB that the run is held to. Cause: the gate counted only the runs at it. Its budget (17.5 GiB) let two whole-core runs and the three calerr runs parse at once while noise, decision, the flow and the sign-off's own processes, which do not ask the gate, held about 2 GB more. Fix (hurdleflash/gate.py): a run also starts only while 5 GiB of the machine stay available after it, counting runs started in the last two minutes at their full size, since a whole-core run takes about a minute to grow. A first form of it let select's tile decks take the memory that the third calerr run was short of, one deck at a time (a clean-clone run stopped after five minutes with calerr waiting behind two decks), so a run short only of that floor now holds back the runs served after it. Result (full run of 9ff984b): peak 18,410 MiB used (19.3 GB) while the first five large runs parsed; the third calerr run started 2.3 minutes after the first two, and the run took 49.6 minutes against 51.3.
+
+**The loaded exponential at ff_1v9_85 left 1.06 mV at level 1** (the loaded exponentials of `benches/core_run.py --loaded`, extracted tile, scratch runs of its two decks with a six-level draw table; board network 200 pF and 20.455 kOhm, pins fitted at tt) against the 1 mV that vcal_residual allows; ss_1v7_m40 left -0.47 mV and tt 0.10 mV. Cause: the slice under calibration draws from VCAL like a resistor of about 0.6 MOhm (incremental: 17.1 fC a cycle per volt at tt, 18.1 at ff, 15.8 at ss), so against R_ext its spread moves tau by about 0.2 % between tt and ff, and the pad and snubber capacitance and the charge switch move it a little more; ff's tau was 3.989 us against 4.000. Fix: a stiffer network for the same tau. The same runs give 0.76 mV at ff with 300 pF and 13.5 kOhm and 0.62 mV with 400 pF and 10.1 kOhm; the board takes 300 pF and 13.528 kOhm, which costs about 30 uW more from VSTIM (typ's power 2.2804 mW against 2.2514, signoff sim against the full run of 9ff984b).
+
+**calerr's VIN sat 4.5 mV below its source on level 15's ramp** (calerr, signoff sim, tt, extracted tiles, one ramp run over both levels) against 0.35 mV in caldist at 1.1 V, while level 1's ramp agreed within 0.06 mV (-2.75 against -2.69 mV before the gates open). A DC copy of the same deck started at 1.08 V (tt, scratch, 0.2 ns before the rises) read 0.64 mV below, 0.51 mV without the 41 gated schematic muxes and 0.36 mV with whole drawn slices in place of the converting fronts. Cause: the ramp run jumped from level 1's ramp to level 15's, and what VIN draws depends on that history; caldist starts each run from the operating point at its level. Fix: each ramp is a run of its own from the operating point at its first value, as a slow ramp's threshold is the static one. Not run down: which node keeps the history (the bootstraps' junctions that forward-bias, sampling_gate_stress, are one candidate).
+
+**Calibration error of 0.45 to 0.54 LSB, attempt 4** (calerr, signoff sim, extracted tiles, three corners) against 0.2 LSB: 0.4533 LSB at tt_1v8_27 and ff_1v9_85 and 0.5408 LSB at ss_1v7_m40, the worst slice A of level 1 at +11.3 and +13.5 mV. calerr now sees the chip's calibration: each window starts on the loaded exponential of its own corner (`benches/core_run.py --loaded calerr`), the pins take the drawn tile's exponential (A 1.45784 V, tau 4.000 us), and the 11 converting slices are their drawn sampling fronts cut out of the extracted tile (hurdleflash/cut.py), so 15 drawn gates open on VIN. What is left is the path offset, each slice's conversion threshold less its calibration threshold, which calerr now prints: L1 -8.80, A1 -11.60, A15 -0.61 and H15 +1.89 mV at tt, -10.75, -13.55, -3.64 and +2.68 mV at ss, -9.05, -11.82, -5.48 and -5.69 mV at ff (half a count is 0.9 mV at level 1 and 0.5 mV at level 15). The exponential itself leaves at most 0.76 mV (vcal_residual). Cause, in two parts: a lone drawn slice with no other gate on VIN (benches/path_lone.sp) reads its VCAL path below its VIN path by 3.6 to 5.4 mV at level 1 and 10.3 to 12.7 mV at level 15, so its own two paths put its conversion threshold that far below its calibration threshold; the 15 converting gates' kick on VIN, as they open while the measured slice's gate closes, adds the rest, -3.6 to -9.9 mV at level 1 and +6.7 to +14.5 mV at level 15 (calerr less path_lone, slice by slice and corner by corner). The offset moves 2 mV over the corners at level 1 and 5 to 8 mV at level 15, so by the rule that the pins take it only where it holds within 1 mV, it stays out, and the row stays open with its figure (signoff/pending, cal_error and path_offset). Out of reach on this slice: its removal belongs to the slice's next cut (matched source impedance on the two paths, or a kick-compensated sampling front).
