@@ -229,7 +229,8 @@ items are listed in ``signoff/pending``.
        level 1, +2.7 to -5.7 mV at level 15) moves 2 to 8 mV over the corners, so it stays out of
        the pins, and cal_error stays open with it (signoff/pending, cal_error and path_offset;
        doc/failures.md, attempt 4).
-     - calerr and path_lone at every corner.
+     - calerr at every corner (full run); path_lone at every corner (`signoff sim`: the full
+       sign-off leaves it out, as no row takes its figures).
    * - E3
      - The drawn slice's floorplan (108 x 26 um, one device a column, 2,070 wiring capacitors a
        tile) costs decision time (3.63 ns at ss), power (89 uW a tile) and simulation time.
@@ -242,8 +243,11 @@ items are listed in ``signoff/pending``.
      - serious
      - Every run starts at once and waits at a machine-wide gate (hurdleflash/gate.py) for its
        memory and a core, keeping 5 GiB of the machine available; caldist parses the core once.
-       The full run on a clean clone of 9ff984b took 49.6 minutes with a memory peak of 19.3 GB
-       (README).
+       The full run on a clean clone of 9ff984b took 49.6 minutes with a memory peak of 19.3 GB;
+       with calerr's drawn converting fronts and every window on its loaded exponential, the run
+       of 82cba40 took 77.0 minutes and 330 CPU-minutes with a peak of 19,132 MiB (18.7 GiB,
+       20.1 GB), over the 20 GB by the calerr runs' 2.42 GiB against the 2.3 GiB counted (README,
+       doc/failures.md).
        The 30-minute and 150 CPU-minute aim stays open (signoff/pending, run_time) and needs a
        cheaper whole-core cycle (E3); on two cores the run would still take over two hours.
      - README cost table from the last clean-clone run.
@@ -266,9 +270,9 @@ items are listed in ``signoff/pending``.
      - serious
      - Only the converting slices' sampling fronts with the drawn wiring (E2): calerr holds about
        2.3 GiB and takes about 38 to 40 CPU-minutes a corner with its loaded exponential
-       (signoff sim). Its VIN agrees with caldist's within 0.5 mV at tt except as the gates open
-       at 1.1 V (0.65 mV apart); the other corners are compared in the full run
-       (signoff/pending, calerr_vin). Each VIN ramp is a run of its own from the operating
+       (signoff sim; 47 to 49 in the full run of 82cba40). Its VIN agrees with caldist's within
+       0.5 mV in six of the twelve pairs (corner, 0.7 or 1.1 V, before or as the gates open) and
+       differs by 0.66 to 1.15 mV in the others (signoff/pending, calerr_vin). Each VIN ramp is a run of its own from the operating
        point, as caldist's runs are: one run over both ramps left VIN 4.5 mV below its source at
        level 15 (doc/failures.md).
      - calerr's VIN figures against caldist's; the README's cost table.

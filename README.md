@@ -57,8 +57,8 @@ vcal_residual holds it within 1 mV. With the board's network at 200 pF and 20.5 
 left 1.06 mV at level 1 (doc/failures.md); the network is now 1.5 times stiffer, C_ext 300 pF and
 R_ext 13.528 kOhm, for the same tau (benches/include/calnet.spice). The schematic slice draws less
 (8.6 fC a cycle at 0.9 V), so convert, which runs the schematic tile, starts from an exponential
-above the pins' (1.4842 V and 4.071 us at tt, convert, signoff sim) and reads level 1's A 0.22 LSB
-low there.
+above the pins' (1.4841 V and 4.072 us at tt, convert, full) and reads level 1's A 0.23 LSB
+low.
 
 After reset the loop's first pass measures the 60 slices one at a time while the A slices
 convert. The logic bench gives it 30,279 cycles (0.30 ms; logic bench with these pins) and checks
@@ -83,7 +83,7 @@ doc/tile_layout.png is drawn by `$PYTHON_EXE tools/plot_layout.py` from build/la
 ## Results
 
 "x" marks figures of the extracted tile and ladder segment, "s" of the schematic tile (with the
-extracted ladder segment). "full" is the full sign-off run on a clean clone of commit 9ff984b
+extracted ladder segment). "full" is the full sign-off run on a clean clone of commit 82cba40
 at the end of the work (`.ci/run` with an empty HOME, ngspice 45, sky130A, 50 minutes); the
 others are `signoff sim` runs of one bench during the work. Rows that are not met, and parts not
 built, are listed in signoff/pending.
@@ -92,34 +92,34 @@ built, are listed in signoff/pending.
 |---|---|---|---|---|---|
 | convert_typ: missing codes, 1 MHz sine with the logic | 0 | 0 (x, full; and x, sim) | | | met |
 | convert_corners: missing codes, full-scale ramp with the logic | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |
-| power: VDD and references, with the logic converting | <= 2 mW | 2.28 mW (x, sim); 0.93 mW (s, convert, sim) | | | open after three attempts |
-| cal_error: levels 1 and 15, against the slow ramp on VIN | <= 0.2 LSB | 0.4533 LSB (x, sim) | 0.5408 LSB (x, sim) | 0.4533 LSB (x, sim) | open after four attempts |
-| vcal_residual (the project's own): the corner's loaded exponential against the pins', levels 1 and 15 | <= 1 mV | 0.074 mV (x, sim) | 0.438 mV (x, sim) | 0.759 mV (x, sim) | met |
-| cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.014 mV (x, full) | 0.0082 mV (x, full) | 0.0068 mV (x, full) | met |
+| power: VDD and references, with the logic converting | <= 2 mW | 2.28 mW (x, full); 0.93 mW (s, convert, full) | | | open after three attempts |
+| cal_error: levels 1 and 15, against the slow ramp on VIN | <= 0.2 LSB | 0.4533 LSB (x, full) | 0.5408 LSB (x, full) | 0.4533 LSB (x, full) | open after four attempts |
+| vcal_residual (the project's own): the corner's loaded exponential against the pins', levels 1 and 15 | <= 1 mV | 0.074 mV (x, full) | 0.438 mV (x, full) | 0.759 mV (x, full) | met |
+| cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.017 mV (x, full) | 0.0049 mV (x, full) | 0.020 mV (x, full) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x, full) | 0.267 mV (x, full) | 0.481 mV (x, full) | met |
 | decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 3.63 ns (x, full); 1.67 ns (s, an earlier cut) | | open after three attempts |
 | threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.312, 0.390, 0.468 LSB (s, full) | | | met |
 | select_missing_codes | 0 | 0, 0, 0 (s, full) | | | met |
 | threshold_error_before (reported) | none | 1.092, 0.624, 0.546 LSB (s, full) | | | reported |
 | logic_bench, logic_reset (Icarus) | 0, 0 | 0, 0 (full) | | | met |
-| flow: setup and hold slack, violations (slow and fast Liberty) | >= 0, >= 0, 0 | 0.281 ns, 0.107 ns, 0 (full, 30 % utilisation with padding); 0.383 ns, 0.112 ns, 0 (full run of 31c7716, 25 %) | | | met |
+| flow: setup and hold slack, violations (slow and fast Liberty) | >= 0, >= 0, 0 | 0.410 ns, 0.122 ns, 0 (full, 30 % utilisation with padding); 0.281 ns, 0.107 ns, 0 (full run of 9ff984b, with the earlier pins) | | | met |
 | model_agreement, model_enob, model_sndr_shift | | | | | not built |
-| typ_flip (the project's own): unsaturated results with the pick back on A | >= 1 | 1 (x, full; level 1's A reads +0.30 LSB) | | | met |
+| typ_flip (the project's own): unsaturated results with the pick back on A | >= 1 | 1 (x, full; level 1's A reads +0.21 LSB) | | | met |
 | convert_order (the project's own): codes stepping back | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |
 | tile_decision (hf_tile.toml) | <= 3.5 ns | | 3.63 ns (x, full) | | open after three attempts |
 | gate_settling, gate_ron, hold_capacitance (hf_crossed.toml, the project's own) at the six crossed corners | <= 2.5 ns, <= 3 kOhm, >= 100 fF | worst 2.347 ns and 2455 ohm at fs_1v7_85, 104.3 fF at ss_1v7_m40_rclow (s, full) | | | met |
 
-convert reads level 1's A at -0.22 LSB at tt from its flip count (s, sim: the schematic slice's
-exponential runs above the pins'), unsaturated, and moves the pick back to A; typ reads it at
-+0.22 LSB (x, sim).
+convert reads level 1's A at -0.23 LSB at each corner from its flip count (s, full: the schematic
+slice's exponential runs above the pins', 1.484 V and 4.07 us), unsaturated, and moves the pick
+back to A; typ reads it at +0.21 LSB (x, full).
 The tile passes DRC (Magic and KLayout), LVS and C-only extraction (full hf_tile run). Moving
 VCAL between the supply buses cut the calibration node's disturbance from 0.374 mV (caldist, tt,
-extracted, before) to 0.028 mV (full run of 31c7716; 0.014 mV in the full runs of c5e650a and
-9ff984b, which read three cycles a run in place of four).
+extracted, before) to 0.028 mV (full run of 31c7716; 0.014 to 0.017 mV in the full runs of c5e650a,
+9ff984b and 82cba40, which read three cycles a run in place of four).
 
 The logic's power is not in the power row, because hf_ctrl runs as RTL in d_cosim and draws no
-current there. The flow reports 9.82 mW for it with its default switching activity (full; 14.46 mW
-in the full run of 31c7716 at 25 % utilisation and with a redundant enable term; 4.96 mW before the
+current there. The flow reports 5.05 mW for it with its default switching activity (full; 9.82 mW
+in the full run of 9ff984b with the earlier pins, 14.46 mW in the full run of 31c7716 at 25 % utilisation and with a redundant enable term; 4.96 mW before the
 clock tree lost its delay chains), which clocks every gated branch each cycle, against its 0.6 mW
 budget, so the sum with the analog part is not yet shown under 2 mW. The stimulus in the power row
 is what typ's 44-cycle window sees, which lies inside a charge. Averaged over the loop, the
@@ -143,7 +143,7 @@ level 1 and 9.2 mV at level 15 with the 45 gated slices' loads left out (path_of
 clock edge 92 ps and skew 9.6 ps at ss (clkbuf.sp); ladder current 118 uA and worst Thevenin
 844 ohm at tt (ladder.sp). The crossed corners are in doc/crossed_corners.md.
 
-Block figures (extracted tile, calerr's loaded exponential, signoff sim at each corner): the slice
+Block figures (extracted tile, calerr's loaded exponential, full, each corner): the slice
 under calibration takes 1.24, 10.76, 17.33, 20.77, 23.88, 26.26 and 28.08 fC a cycle from VCAL
 at 0, 0.35, 0.7, 0.9, 1.1, 1.3 and 1.45 V at tt (17.34 and 20.21 fC at 0.7 and 0.9 V at
 ss_1v7_m40, 17.25 and 20.68 fC at ff_1v9_85), and the 59 off gates take under 1.2 nA at tt and
@@ -202,7 +202,7 @@ as follows:
 | convert | the same on the schematic tile, at reltol 3e-4 | 45 cycles: a 0.4 us ramp over the full scale through the flip and the pick's move back | 3 corners |
 | caldist | hf_core (extracted tile), bench inputs | four runs of 5 cycles, 3 read (VIN at 0.7 V and 1.1 V, converting and gated), from one parse of the core | 3 corners |
 | calerr | extracted tiles of levels 1 and 15, ladder, calsw, 11 converting fronts cut out of the extracted tile (hurdleflash/cut.py), 41 schematic muxes | two VIN ramps of 2 mV a cycle over the taps +- 20 mV, each from its own operating point; one window a slice over +- 16 mV of its crossing, started on the corner's loaded exponential | 3 corners |
-| path_lone | one extracted tile, slice A alone on VIN and then on VCAL | 10 cycles a run, four runs (levels 1 and 15) | 3 corners |
+| path_lone | one extracted tile, slice A alone on VIN and then on VCAL | 10 cycles a run, four runs (levels 1 and 15) | 3 corners by `signoff sim`; the full sign-off leaves it out, as no row takes its figures |
 | select | 15 tile decks a sample, each tile with the whole ladder, at reltol 3e-4 | a VIN staircase of 1.95 mV a cycle over V_2k +- 45 mV | 3 mismatch samples |
 | noise, decision | the level-1 tile (extracted); with ladder and clock buffer | .noise and a short transient | 3 corners; ss |
 | logic | Icarus | about 63,600 cycles, under a minute | one |
@@ -215,27 +215,30 @@ calibration network starts at V_C of the preloaded count on the loaded exponenti
 own corner and tile (`benches/core_run.py --loaded preload`). calerr's windows start alike
 (`--loaded calerr`).
 
-CPU-minutes of one run of each bench (one ngspice thread a run unless said) and its wait at the
-gate, from the full sign-off run on a clean clone of 9ff984b at the end of the work, which took
-49.6 minutes on eight cores (`.ci/run`, 2,974 s):
+CPU-minutes of one run of each bench (one ngspice thread a run unless said, the loaded
+exponential's two runs included) and its wait at the gate, from the full sign-off run on a clean
+clone of 82cba40 at the end of the work, which took 77.0 minutes on eight cores (`.ci/run`,
+4,621 s):
 
 | bench | CPU-minutes a run | waited at the gate (minutes) | notes |
 |---|---|---|---|
-| typ | 18.1 | 29.4 | extracted tile; it asked after the converts, so it ran last |
-| convert | 17.7, 17.6, 17.2 (tt, ss, ff) | 0.3, 17.6, 0.3 | schematic tile, reltol 3e-4 |
-| caldist | 11.5, 11.1, 10.8 | 19.6, 35.6, 31.4 | extracted tile |
-| calerr | 25.7, 26.7, 25.6 | 2.3, 2.3, 0.3 | extracted tiles |
-| select | 10.3, 12.2, 9.9 a sample | not printed | 15 schematic tile decks a sample, each waiting at the gate |
+| typ | 28.95 | 43.9 | extracted tile; its draw run came first, so it asked after the three caldists and the converts and ran last |
+| convert | 23.96, 24.34, 24.03 (tt, ss, ff) | 25.4, 14.3, 34.9 | schematic tile, reltol 3e-4 |
+| caldist | 14.43, 14.31, 14.12 | 0.3, 15.9, 4.9 | extracted tile |
+| calerr | 47.1, 48.81, 46.58 | 2.2, 0.2, 0.3 | extracted tiles and 11 drawn converting fronts; two ramp runs and four windows |
+| select | 15.33, 14.28, 13.86 a sample | not printed | 15 schematic tile decks a sample, each waiting at the gate |
 | noise, decision | about 1 to 2 | none (not gated) | extracted tile |
-| flow | 10 minutes on the clock (579 s), four threads at nice 5 | | ORFS, 30 % utilisation |
+| flow | 16 minutes on the clock (956 s), four threads at nice 5 | | ORFS, 30 % utilisation |
 | hf_tile, hf_crossed | about 1 minute each on the clock | | |
 
-The benches' own figures add to 214 CPU-minutes; a trial run of the same benches without the
-floor and the settle time (`make signoff` in the work tree at 90ff09e, 57.6 minutes) took 288
-CPU-minutes of user time in all. The whole-core runs are about 104 of them, two at a time while
-calerr ran and three after, so they set the run's length. In the previous cut the same runs took
-about twice the CPU time, with up to 15 ngspice runs sharing the eight cores. The machine's used
-memory peaked at 18,410 MiB (19.3 GB, `free -m` every 20 s, about 0.4 GB of it the idle machine's)
-while the first five large runs were parsing. CI's 30-minute and 150 CPU-minute aim is open after
-three attempts (signoff/pending, run_time): it needs a cheaper whole-core cycle, and on two cores
-the run would take about two hours.
+The benches' own figures add to 330 CPU-minutes (214 in the full run of 9ff984b): calerr went
+from 78 to 142 with its drawn converting fronts, its second ramp run and its loaded exponential,
+and each of typ and convert gained about 5 minutes of draw run. The whole-core runs are about 144
+of them, two at a time while the three calerr runs held their memory for about 45 minutes and
+three after, so they set the run's length; typ asked last because its draw run came first, and
+ran alone at the end. The machine's used memory peaked at 19,132 MiB (18.7 GiB, 20.1 GB; `free -m`
+every 20 s, about 0.5 GB of it the idle machine's) while the flow ran beside two whole-core runs
+and the three calerr runs, which held 2.42 GiB each against the 2.3 GiB that the gate counts for
+them (signoff/pending, run_time). CI's 30-minute and 150 CPU-minute aim is open after three
+attempts: it needs a cheaper whole-core cycle, and on two cores the run would take about three
+hours.

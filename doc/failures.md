@@ -154,3 +154,5 @@ Out of reach at 30 minutes after three attempts: the whole-core runs alone come 
 **calerr's VIN sat 4.5 mV below its source on level 15's ramp** (calerr, signoff sim, tt, extracted tiles, one ramp run over both levels) against 0.35 mV in caldist at 1.1 V, while level 1's ramp agreed within 0.06 mV (-2.75 against -2.69 mV before the gates open). A DC copy of the same deck started at 1.08 V (tt, scratch, 0.2 ns before the rises) read 0.64 mV below, 0.51 mV without the 41 gated schematic muxes and 0.36 mV with whole drawn slices in place of the converting fronts. Cause: the ramp run jumped from level 1's ramp to level 15's, and what VIN draws depends on that history; caldist starts each run from the operating point at its level. Fix: each ramp is a run of its own from the operating point at its first value, as a slow ramp's threshold is the static one. Not run down: which node keeps the history (the bootstraps' junctions that forward-bias, sampling_gate_stress, are one candidate).
 
 **Calibration error of 0.45 to 0.54 LSB, attempt 4** (calerr, signoff sim, extracted tiles, three corners) against 0.2 LSB: 0.4533 LSB at tt_1v8_27 and ff_1v9_85 and 0.5408 LSB at ss_1v7_m40, the worst slice A of level 1 at +11.3 and +13.5 mV. calerr now sees the chip's calibration: each window starts on the loaded exponential of its own corner (`benches/core_run.py --loaded calerr`), the pins take the drawn tile's exponential (A 1.45784 V, tau 4.000 us), and the 11 converting slices are their drawn sampling fronts cut out of the extracted tile (hurdleflash/cut.py), so 15 drawn gates open on VIN. What is left is the path offset, each slice's conversion threshold less its calibration threshold, which calerr now prints: L1 -8.80, A1 -11.60, A15 -0.61 and H15 +1.89 mV at tt, -10.75, -13.55, -3.64 and +2.68 mV at ss, -9.05, -11.82, -5.48 and -5.69 mV at ff (half a count is 0.9 mV at level 1 and 0.5 mV at level 15). The exponential itself leaves at most 0.76 mV (vcal_residual). Cause, in two parts: a lone drawn slice with no other gate on VIN (benches/path_lone.sp) reads its VCAL path below its VIN path by 3.6 to 5.4 mV at level 1 and 10.3 to 12.7 mV at level 15, so its own two paths put its conversion threshold that far below its calibration threshold; the 15 converting gates' kick on VIN, as they open while the measured slice's gate closes, adds the rest, -3.6 to -9.9 mV at level 1 and +6.7 to +14.5 mV at level 15 (calerr less path_lone, slice by slice and corner by corner). The offset moves 2 mV over the corners at level 1 and 5 to 8 mV at level 15, so by the rule that the pins take it only where it holds within 1 mV, it stays out, and the row stays open with its figure (signoff/pending, cal_error and path_offset). Out of reach on this slice: its removal belongs to the slice's next cut (matched source impedance on the two paths, or a kick-compensated sampling front).
+
+**CI took 77.0 minutes and 330 CPU-minutes, with a memory peak of 19,132 MiB** (`.ci/run` on a clean clone of 82cba40, `free -m` every 20 s) against 49.6 minutes, 214 CPU-minutes and 18,410 MiB for 9ff984b. Causes: calerr went from 78 to 142 CPU-minutes over its three corners (its 11 converting slices are drawn fronts with about 700 wiring capacitors each, each ramp has a run of its own, and its loaded exponential comes first), typ and convert each gained about 5 minutes of draw run, and typ, whose draw run comes first, asked the gate after caldist and the converts and ran alone at the end (43.9 minutes' wait). The peak came while the flow ran beside two whole-core runs and the three calerr runs, which hold 2.42 GiB each (ps) against the 2.3 GiB that hurdleflash/gate.py counts for them, so the gate's 5 GiB floor let about 0.4 GiB more through. Not fixed here: counting calerr at its size with a 5.5 GiB floor, and serving the longest whole-core runs first, need a clean-clone run of their own. The row stays open (signoff/pending, run_time).
