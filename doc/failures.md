@@ -155,4 +155,4 @@ Out of reach at 30 minutes after three attempts: the whole-core runs alone come 
 
 **Calibration error of 0.45 to 0.54 LSB, attempt 4** (calerr, signoff sim, extracted tiles, three corners) against 0.2 LSB: 0.4533 LSB at tt_1v8_27 and ff_1v9_85 and 0.5408 LSB at ss_1v7_m40, the worst slice A of level 1 at +11.3 and +13.5 mV. calerr now sees the chip's calibration: each window starts on the loaded exponential of its own corner (`benches/core_run.py --loaded calerr`), the pins take the drawn tile's exponential (A 1.45784 V, tau 4.000 us), and the 11 converting slices are their drawn sampling fronts cut out of the extracted tile (hurdleflash/cut.py), so 15 drawn gates open on VIN. What is left is the path offset, each slice's conversion threshold less its calibration threshold, which calerr now prints: L1 -8.80, A1 -11.60, A15 -0.61 and H15 +1.89 mV at tt, -10.75, -13.55, -3.64 and +2.68 mV at ss, -9.05, -11.82, -5.48 and -5.69 mV at ff (half a count is 0.9 mV at level 1 and 0.5 mV at level 15). The exponential itself leaves at most 0.76 mV (vcal_residual). Cause, in two parts: a lone drawn slice with no other gate on VIN (benches/path_lone.sp) reads its VCAL path below its VIN path by 3.6 to 5.4 mV at level 1 and 10.3 to 12.7 mV at level 15, so its own two paths put its conversion threshold that far below its calibration threshold; the 15 converting gates' kick on VIN, as they open while the measured slice's gate closes, adds the rest, -3.6 to -9.9 mV at level 1 and +6.7 to +14.5 mV at level 15 (calerr less path_lone, slice by slice and corner by corner). The offset moves 2 mV over the corners at level 1 and 5 to 8 mV at level 15, so by the rule that the pins take it only where it holds within 1 mV, it stays out, and the row stays open with its figure (signoff/pending, cal_error and path_offset). Out of reach on this slice: its removal belongs to the slice's next cut (matched source impedance on the two paths, or a kick-compensated sampling front).
 
-**CI took 77.0 minutes and 330 CPU-minutes, with a memory peak of 19,132 MiB** (`.ci/run` on a clean clone of 82cba40, `free -m` every 20 s) against 49.6 minutes, 214 CPU-minutes and 18,410 MiB for 9ff984b. Causes: calerr went from 78 to 142 CPU-minutes over its three corners (its 11 converting slices are drawn fronts with about 700 wiring capacitors each, each ramp has a run of its own, and its loaded exponential comes first), typ and convert each gained about 5 minutes of draw run, and typ, whose draw run comes first, asked the gate after caldist and the converts and ran alone at the end (43.9 minutes' wait). The peak came while the flow ran beside two whole-core runs and the three calerr runs, which hold 2.42 GiB each (ps) against the 2.3 GiB that hurdleflash/gate.py counts for them, so the gate's 5 GiB floor let about 0.4 GiB more through. Tried and not kept: calerr counted at 2.45 GiB with a 5.5 GiB floor (and 5.9 GiB reserved), and the whole-core runs served longest first. A clean-clone run of that change, stopped after 19 minutes, ran one whole-core run beside the three calerr runs where the run of 82cba40 ran two, because the larger floor held the second back while the flow and the small benches ran; with about 118 CPU-minutes of whole-core runs still to go it would have ended near 90 minutes. So the memory wants a smaller calerr (fewer gated schematic muxes, or its windows in a deck of their own), not a larger floor. The row stays open (signoff/pending, run_time).
+**CI took 77.0 minutes and 330 CPU-minutes, with a memory peak of 19,132 MiB** (`.ci/run` on a clean clone of 82cba40, `free -m` every 20 s) against 49.6 minutes, 214 CPU-minutes and 18,410 MiB for 9ff984b. Causes: calerr went from 78 to 142 CPU-minutes over its three corners (its 11 converting slices are drawn fronts with about 700 wiring capacitors each, each ramp has a run of its own, and its loaded exponential comes first), typ and convert each gained about 5 minutes of draw run, and typ, whose draw run comes first, asked the gate after caldist and the converts and ran alone at the end (43.9 minutes' wait). The peak came while the flow ran beside two whole-core runs and the three calerr runs, which hold 2.42 GiB each (ps) against the 2.3 GiB that hurdleflash/gate.py counts for them, so the gate's 5 GiB floor let about 0.4 GiB more through. Tried and not kept: calerr counted at 2.45 GiB with a 5.5 GiB floor (and 5.9 GiB reserved), and the whole-core runs served longest first. A clean-clone run of that change, stopped after 19 minutes, ran one whole-core run beside the three calerr runs where the run of 82cba40 ran two, because the larger floor held the second back while the flow and the small benches ran; its used memory reached 18,809 MiB by then, and with about 118 CPU-minutes of whole-core runs still to go, one at a time until calerr ended, it was estimated to end near 90 minutes (not run to the end). So the memory wants a smaller calerr (fewer gated schematic muxes, or its windows in a deck of their own), not a larger floor. The row stays open (signoff/pending, run_time).
