@@ -26,8 +26,9 @@ pins:
 typ: harness layout-draw
 	signoff sim $(CONFIG) typ --corner tt_1v8_27
 
-cal: harness
-	@echo "make cal LEVEL=$(LEVEL) is not built yet (listed in signoff/pending)" >&2; exit 1
+# four measurements of level LEVEL, one run each on the whole core (about an hour at tt)
+cal: harness layout-draw
+	LEVEL=$(LEVEL) signoff sim $(CONFIG) cal --corner tt_1v8_27
 
 noise: layout-draw
 	signoff sim $(CONFIG) noise --corner $(CORNER)

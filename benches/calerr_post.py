@@ -72,24 +72,9 @@ def ramp_run(folder, vdd):
 
 def flip(path, name, vdd):
     """Count of the first flip in the slice's exponential window, and VCAL at the samples on
-    either side of it (the last that decided 0 and the first that decided 1).
-
-    The window's first rise, at T_CHG + T/2, is count first + 1 (tools/gen_calerr.py), so a rise
-    at t is count first + round((t - T_CHG) / T + 0.5).
-    """
+    either side of it (tools/gen_calerr.py's window, measure.exponential_flip)."""
     first, _ = window(name)
-    wave, t, rises = measure.clocked_run(path, vdd, read=Q_READ, min_cycles=DROPPED + 2)
-    rises = rises[DROPPED:]
-    # a decision still at balance at the falling edge counts as the flip (measure.balance_sample)
-    bits, _ = measure.balance_sample(measure.sample(t, wave[NODE[name]], rises, Q_READ), vdd)
-    if bits[0] == 1:
-        raise ValueError(f"{name}: the slice had flipped before its clocked window")
-    if not bits.any():
-        raise ValueError(f"{name}: no flip inside the clocked window")
-    index = int(np.argmax(bits))
-    edge = rises[index]
-    vcal = measure.sample(t, wave["vcal"], rises[index - 1:index + 1], GATE_OPENS)
-    return first + int(round((edge - T_CHG) / T + 0.5)), (float(vcal[0]), float(vcal[1]))
+    return measure.exponential_flip(path, NODE[name], first, T_CHG, vdd, Q_READ, GATE_OPENS, DROPPED)
 
 
 def flip_count(path, name, vdd):

@@ -28,7 +28,7 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 from build_harness import with_junctions  # noqa: E402
 from hurdleflash import gate, measure, params, rule  # noqa: E402
-from hurdleflash.spicerun import SPICEINIT, check_log, run_deck, seeded_header, subckt_names  # noqa: E402,F401
+from hurdleflash.spicerun import SPICEINIT, check_log, fill_template, run_deck, seeded_header, subckt_names  # noqa: E402,F401
 
 TEMPLATE = ROOT / "benches" / "select_tile.sp"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -122,26 +122,7 @@ def tile_deck(template, level, fields, supplied):
         "VIN_PWL": vin_pwl(edges, values),
         "TSTOP": f"{(edges[-1] + params.T_CLK) * 1e9:.3f}n",
     })
-    own = []
-    lines = []
-    for line in template.splitlines():
-        found = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if found and "@" not in found.group(1):
-            path = pathlib.Path(found.group(1))
-            if path.parent == pathlib.Path("cells") and path.stem not in ("hf_slice", "hf_tile"):
-                if path.stem.lower() in supplied:
-                    continue
-                own.append(path.stem)
-            if not path.is_absolute():
-                line = f".include {ROOT / path}"
-        lines.append(line)
-    deck = "\n".join(lines) + "\n"
-    for name, value in slots.items():
-        deck = deck.replace(f"@{name}@", value)
-    left = sorted(set(re.findall(r"@([A-Z_]+)@", deck)))
-    if left:
-        raise ValueError(f"template slots left unfilled: {', '.join(left)}")
-    return deck, own
+    return fill_template(template, slots, supplied)
 
 
 # ---- thresholds -----------------------------------------------------------------------------

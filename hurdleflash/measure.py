@@ -23,6 +23,7 @@ __all__ = [
     "thresholds_from_ramp",
     "balance_sample",
     "ramp_threshold_at_balance",
+    "exponential_flip",
     "fit_tau",
     "fit_exponential",
     "worst",
@@ -256,6 +257,31 @@ def ramp_threshold_at_balance(vin, levels, vdd, margin=0.2):
     if not np.all(np.isfinite(vin)):
         raise ValueError("the ramp needs finite samples")
     return float(vin[i])
+
+
+def exponential_flip(path, node, first, t_chg, vdd, q_read, gate_opens, dropped):
+    """Count of a slice's first flip in a window on the calibration exponential, and VCAL at
+    the samples on either side of it (the last that decided 0 and the first that decided 1).
+
+    The window's run starts t_chg before its first rise, which is count first + 1, so a rise at t
+    is count first + round((t - t_chg) / T + 0.5). Q (column node) is read q_read after each rise,
+    as the logic captures it, and VCAL as the gate opens, gate_opens after it; the first dropped
+    decisions are not used. A decision still at balance when read counts as the flip.
+    """
+    from hurdleflash.params import T_CLK
+    wave, t, rises = clocked_run(path, vdd, read=q_read, min_cycles=dropped + 2)
+    if node not in wave or "vcal" not in wave:
+        raise KeyError(f"{path}: no {node} or vcal column")
+    rises = rises[dropped:]
+    bits, _ = balance_sample(sample(t, wave[node], rises, q_read), vdd)
+    if bits[0] == 1:
+        raise ValueError(f"{path}: the slice had flipped before its clocked window")
+    if not bits.any():
+        raise ValueError(f"{path}: no flip inside the clocked window")
+    index = int(np.argmax(bits))
+    edge = rises[index]
+    vcal = sample(t, wave["vcal"], rises[index - 1:index + 1], gate_opens)
+    return first + int(round((edge - t_chg) / T_CLK + 0.5)), (float(vcal[0]), float(vcal[1]))
 
 
 def _gauss_newton(times, values, weight, guess, model, scales, iterations, max_residual, what):

@@ -90,6 +90,35 @@ def inline_includes(path, supplied, root=ROOT, seen=None):
     return lines, own
 
 
+def fill_template(template, slots, supplied, root=ROOT):
+    """A deck from a template's text: its @NAME@ slots filled from slots, each cell include
+    (cells/NAME.spice) whose cell is in supplied dropped, and relative includes resolved in root.
+
+    Returns (deck, leaf cells taken from the template's own includes, hf_slice and hf_tile
+    aside). A slot left unfilled raises.
+    """
+    own, lines = [], []
+    for line in template.splitlines():
+        found = INCLUDE.match(line)
+        if found and "@" not in found.group(1):
+            path = pathlib.Path(found.group(1))
+            if path.parent == pathlib.Path("cells"):
+                if path.stem.lower() in supplied:
+                    continue
+                if path.stem not in ("hf_slice", "hf_tile"):
+                    own.append(path.stem)
+            if not path.is_absolute():
+                line = f".include {root / path}"
+        lines.append(line)
+    deck = "\n".join(lines) + "\n"
+    for name, value in slots.items():
+        deck = deck.replace(f"@{name}@", value)
+    left = sorted(set(re.findall(r"@([A-Z_]+)@", deck)))
+    if left:
+        raise ValueError(f"template slots left unfilled: {', '.join(left)}")
+    return deck, own
+
+
 def check_log(path):
     """Raise on an ngspice error, or a failed operating point left to the transient."""
     text = pathlib.Path(path).read_text(errors="replace")

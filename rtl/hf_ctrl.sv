@@ -211,8 +211,11 @@ module hf_ctrl (
             state <= SUB_WAIT;
           end else
             state <= SELECT;
+        // the substitute's first two clocked decisions are not used: it is enabled at count 0,
+        // clocked on the next two rises, and the pick moves to it only at count 2, so the code
+        // reads its third
         SUB_WAIT:
-          if (count == 10'd1) state <= SELECT;
+          if (count == 10'd2) state <= SELECT;
           else                count <= count + 10'd1;
         SELECT: begin
           count <= 10'd0;
@@ -277,7 +280,9 @@ module hf_ctrl (
       case (state)
         START:
           if (count == 10'd2 && level_pick == cur_cand) EN[base + best_other] <= 1'b1;
-        SUB_WAIT, RESTORE_WAIT:
+        SUB_WAIT:
+          if (count == 10'd2) pick[level_index] <= aux;
+        RESTORE_WAIT:
           if (count == 10'd1) pick[level_index] <= aux;
         SELECT: begin
           SEL[cur_slice] <= 1'b1;

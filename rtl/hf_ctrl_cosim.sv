@@ -74,12 +74,13 @@ module hf_ctrl_cosim (
   end
 
 `ifdef HF_PRELOAD
-  // Bench preload for typ and convert: the run starts in the charge phase of slice A of level
-  // PRELOAD_LEVEL, PRELOAD_COUNT counts after CHG rose, with B converting in its place, as the
-  // loop leaves it after substitution, select and discharge. The bench starts every capacitor of
-  // the calibration network at the matching V_C. CHG, DIS, EN, SEL and the picks are held at
-  // their preloaded values through reset, so the discharge switch never acts on the preload, and
-  // every register that the measurement reads is written as the internal reset releases.
+  // Bench preload (typ, convert, make cal): the run starts in the charge phase of one slice of
+  // level PRELOAD_LEVEL, PRELOAD_COUNT counts after CHG rose, with the level's earlier results
+  // ranked and its pick converting, as the loop leaves it after substitution, select and
+  // discharge. The bench starts every capacitor of the calibration network at the matching V_C.
+  // CHG, DIS, EN, SEL and the picks are held at their preloaded values through reset, so the
+  // discharge switch never acts on the preload, and every register that the measurement reads
+  // is written as the internal reset releases.
   `include "hf_preload.svh"
   import hf_pins_pkg::*;
 
@@ -87,6 +88,9 @@ module hf_ctrl_cosim (
   localparam int IDEAL8 = N_IDEAL8[(PRELOAD_LEVEL - 1) * IDEAL_BITS +: IDEAL_BITS];
   localparam int BOUND8 = N_2LSB8[(PRELOAD_LEVEL - 1) * BOUND_BITS +: BOUND_BITS];
   localparam int LATE = N_LATE[(PRELOAD_LEVEL - 1) * COUNTER_BITS +: COUNTER_BITS];
+  // the loop measures A, B, L, H (cur_order 0 to 3); slices run L, A, B, H in index order
+  localparam logic [7:0] ORDER_TO_CAND = 8'b11_00_10_01;
+  localparam int CAND = ORDER_TO_CAND[2 * PRELOAD_ORDER +: 2];
 
   logic [59:0]      preload_en, preload_sel;
   logic [14:0][1:0] preload_pick;
@@ -94,10 +98,10 @@ module hf_ctrl_cosim (
   initial begin
     preload_en  = {LEVELS{4'b0010}};
     preload_sel = '0;
-    preload_en[BASE + 2]  = 1'b1;
-    preload_sel[BASE + 1] = 1'b1;
+    preload_en[BASE +: 4] = 4'(PRELOAD_EN);
+    preload_sel[BASE + CAND] = 1'b1;
     for (int k = 0; k < LEVELS; k++) preload_pick[k] = 2'd1;
-    preload_pick[PRELOAD_LEVEL - 1] = 2'd2;
+    preload_pick[PRELOAD_LEVEL - 1] = 2'(PRELOAD_PICK);
     force logic_core.CHG  = 1'b1;
     force logic_core.DIS  = 1'b0;
     force logic_core.EN   = preload_en;
@@ -118,18 +122,24 @@ module hf_ctrl_cosim (
     logic_core.pick        = preload_pick;
     logic_core.state       = logic_core.CHARGE;
     logic_core.level_index = 4'(PRELOAD_LEVEL - 1);
-    logic_core.cur_order   = 2'd0;
-    logic_core.aux         = 2'd2;
+    logic_core.cur_order   = 2'(PRELOAD_ORDER);
+    logic_core.aux         = 2'(PRELOAD_AUX);
     logic_core.count       = 10'(PRELOAD_COUNT);
     logic_core.err8        = 15'(8 * PRELOAD_COUNT - IDEAL8);
     logic_core.ideal8      = IDEAL_BITS'(IDEAL8);
     logic_core.bound8      = BOUND_BITS'(BOUND8);
     logic_core.neg_bound8  = -15'(BOUND8);
     logic_core.late_count  = 10'(LATE);
-    // keys of an unmeasured level: A and B class 1, L and H class 4
-    logic_core.keys_q      = {12'h800, 12'h200, 12'h200, 12'h800};
-    logic_core.best_any    = 2'd1;
-    logic_core.best_other  = 2'd2;
+    // the level's earlier results; the ranking reads them again after this measurement
+    for (int c = 0; c < 4; c++) begin
+      logic_core.measured[BASE + c]   = PRELOAD_MEASURED[c];
+      logic_core.saturated[BASE + c]  = PRELOAD_SATURATED[c];
+      logic_core.rank_error[BASE + c] = 10'(PRELOAD_ERRORS[10 * c +: 10]);
+    end
+    #0.1;
+    logic_core.keys_q      = logic_core.level_keys;
+    logic_core.best_any    = 2'(PRELOAD_PICK);
+    logic_core.best_other  = 2'(PRELOAD_AUX);
   end
 `endif
 

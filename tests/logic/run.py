@@ -79,6 +79,18 @@ def saturated(k):
     return scenario(f"saturated_level{k}", "plain", k, nominal_thresholds(), measurements)
 
 
+def bounds(k):
+    """Flips on either side of the +-2 LSB bounds: A and B at the last counts inside, L and H at
+    the first counts at or past them (H's is the time-out count)."""
+    ideal8, bound8 = pins.n_ideal8(k), pins.n_2lsb8(k)
+    inside_high = (ideal8 + bound8 - 1) // pins.EIGHTHS
+    inside_low = -(-(ideal8 - bound8 + 1) // pins.EIGHTHS)
+    counts = {rule.A: inside_high, rule.B: inside_low, rule.L: inside_low - 1, rule.H: inside_high + 1}
+    # count n is read for a crossing n - 1 periods after the CHG edge, mid-way through its bin
+    measurements = [(k, c, voltage_at(counts[c] - pins.PIPELINE_COUNTS)) for c in rule.ORDER]
+    return scenario(f"bounds_level{k}", "plain", k, nominal_thresholds(), measurements)
+
+
 def hold(k):
     """CAL_HOLD raised while the second measurement runs."""
     v = params.level_voltage(k)
@@ -87,17 +99,19 @@ def hold(k):
 
 
 def full_loop():
-    """The first pass after reset over all 60 slices, with random offsets (sigma 8 mV), then a
-    ramp with the picks; the bench checks that every slice is ranked and none saturated."""
+    """The first pass after reset over all 60 slices, with random offsets (sigma 8 mV), and the
+    loop's wrap to level 1, then a ramp with the picks; the bench checks that every slice is
+    ranked and none saturated after the first pass."""
     generator = random.Random(SEED)
     thresholds = [v + generator.gauss(0.0, 0.008) for v in nominal_thresholds()]
     measurements = [(k, c, thresholds[params.slice_index(k, rule_name(c))])
-                    for k, c in rule.sequence(range(1, params.LEVELS + 1))]
+                    for k, c in rule.sequence(list(range(1, params.LEVELS + 1)) + [1])]
     return scenario("full_loop", "ramp", 0, thresholds, measurements)
 
 
 def cases():
-    return "".join([phase_sweep(1), phase_sweep(15), phase_sweep(8), twice(7), saturated(4), hold(11), full_loop()])
+    return "".join([phase_sweep(1), phase_sweep(15), phase_sweep(8), twice(7), saturated(4), bounds(1), bounds(15),
+                    hold(11), full_loop()])
 
 
 def main():

@@ -7,6 +7,7 @@ module tb_hf_ctrl;
   localparam real TAU     = 4000.0;
   localparam real TAU_DIS = 10.0;
   localparam int  MAX_REPORTS = 30;
+  localparam int  FIRST_PASS = 60;
 
   // V_C's asymptote with the slice under calibration clocked on VCAL, from hurdleflash.params
   real asymptote;
@@ -43,7 +44,7 @@ module tb_hf_ctrl;
 
   task automatic fail(input string message);
     failures++;
-    if (reports < MAX_REPORTS) $display("FAIL %0t ns: %s", $time, message);
+    if (reports < MAX_REPORTS) $display("FAIL %0t: %s", $time, message);
     reports++;
   endtask
 
@@ -82,6 +83,8 @@ module tb_hf_ctrl;
   // slices: clock gate latched while CLK is low, sample at the rise, decide 3.5 ns later
   logic [59:0] enable_latched = '0;
   logic [59:0] clocked_last = '0, vin_last = '0, q_next;
+  // clocked rises in a row of each slice, up to the last one: 1 on its first after an enable
+  int clocked_run [60];
 
   always @(CLK or EN)
     if (!CLK) enable_latched = EN;
@@ -96,15 +99,20 @@ module tb_hf_ctrl;
         q_next[s]       = ((SEL[s] === 1'b1) ? vcal_now : vin_now) > thr[s];
         clocked_last[s] = 1'b1;
         vin_last[s]     = (SEL[s] === 1'b0);
+        if (clocked_run[s] < 1000) clocked_run[s]++;
       end else begin
         clocked_last[s] = 1'b0;
         vin_last[s]     = 1'b0;
+        clocked_run[s]  = 0;
       end
     Q <= #(Q_DELAY) q_next;
   end
 
-  // invariants, 1 ns after each falling edge
+  // invariants, 1 ns after each falling edge. The code at the next fall reads pick[k] as it
+  // stands now with the decision of the last rise.
   int cycle = 0;
+  logic [29:0] pick_last = '0;
+  logic [59:0] sel_last = '0;
 
   always @(negedge CLK) begin
     cycle++;
@@ -129,8 +137,23 @@ module tb_hf_ctrl;
         s = 4 * k + st_pick[2 * k +: 2];
         if (!clocked_last[s]) fail($sformatf("level %0d picks slice %0d, which was not clocked", k + 1, s));
         else if (!vin_last[s]) fail($sformatf("level %0d picks slice %0d, which sampled VCAL", k + 1, s));
+        else if (clocked_run[s] < 3)
+          fail($sformatf("level %0d reads clocked decision %0d of slice %0d since its enable", k + 1, clocked_run[s], s));
+        // make-before-break: the new pick clocked two cycles before the move, the old one
+        // gated only after it
+        if (EN[s] !== 1'b1) fail($sformatf("level %0d picks slice %0d, which is gated", k + 1, s));
+        if (st_pick[2 * k +: 2] !== pick_last[2 * k +: 2] && clocked_run[s] < 2)
+          fail($sformatf("level %0d moves its pick from slice %0d to slice %0d after %0d clocked cycles of it",
+                         k + 1, 4 * k + pick_last[2 * k +: 2], s, clocked_run[s]));
       end
+      // a slice goes onto VCAL only after its level's pick has moved off it
+      for (int s = 0; s < 60; s++)
+        if (SEL[s] === 1'b1 && sel_last[s] !== 1'b1
+            && (st_pick[2 * (s / 4) +: 2] === 2'(s % 4) || pick_last[2 * (s / 4) +: 2] === 2'(s % 4)))
+          fail($sformatf("slice %0d goes onto VCAL before its level's pick has moved off it", s));
     end
+    pick_last = st_pick;
+    sel_last  = SEL;
   end
 
   // sequencing helpers
@@ -198,6 +221,7 @@ module tb_hf_ctrl;
   initial begin
     string word, name, kind;
     int level, n_meas;
+    $timeformat(-9, 0, " ns", 0);
     if (!$value$plusargs("cases=%s", case_file)) begin
       $display("no +cases= file");
       $finish(1);
@@ -302,13 +326,18 @@ module tb_hf_ctrl;
         fail($sformatf("%s: measurement %0d: slice %0d error8 %0d saturated %0d, expected %0d %0d %0d",
                        name, i, st_slice, st_error, st_saturated, slice[i], error8[i], saturated[i]));
       error_sum += real'(st_error) / 8.0;
-      pass_end = cycle;
+      if (i < FIRST_PASS) pass_end = cycle;
       if (i + 1 < n_meas) thr[slice[i + 1]] = slice_thr[i + 1];
       wait_idle(10);
       for (int k = 0; k < 15; k++)
         if (st_pick[2 * k +: 2] != 2'(picks[15 * i + k]))
           fail($sformatf("%s: after measurement %0d level %0d picks %0d, expected %0d",
                          name, i, k + 1, st_pick[2 * k +: 2], picks[15 * i + k]));
+      if (kind == "ramp" && i == FIRST_PASS - 1) begin
+        // the first pass after reset: every slice ranked, none saturated
+        if (dut.measured !== '1 || dut.saturated !== '0)
+          fail($sformatf("%s: after the first pass measured %h saturated %h", name, dut.measured, dut.saturated));
+      end
       if (kind == "hold" && i == 1) begin
         repeat (1000) begin
           falls(1);
@@ -322,6 +351,8 @@ module tb_hf_ctrl;
     end
 
     CAL_EN = 1'b0;
+    // a measurement that starts before CAL_EN has passed its synchroniser runs to its end
+    falls(3);
     wait_idle(1500);
     if (kind == "phase") begin
       real mean;
@@ -330,9 +361,6 @@ module tb_hf_ctrl;
       if (mean > 0.05 || mean < -0.05) fail($sformatf("%s: mean error %.4f counts", name, mean));
     end
     if (kind == "ramp") begin
-      // the first pass after reset: every slice ranked, none saturated
-      if (dut.measured !== '1 || dut.saturated !== '0)
-        fail($sformatf("%s: after the first pass measured %h saturated %h", name, dut.measured, dut.saturated));
       $display("first_pass_cycles = %0d", pass_end - pass_start);
       for (int k = 0; k < 15; k++) final_picks[k] = picks[15 * (n_meas - 1) + k];
       ramp_check(0.69, 1.11, 1400);
