@@ -57,8 +57,7 @@ def start_count(level, candidate):
 def cal_deck(deck_text, folder, name, vcal_preload, stop_counts, vdd):
     """typ's deck for one measurement: its own preloaded image, V_C and a stop at the result."""
     image = folder / f"{name}.vvp"
-    text, count = re.subn(r"\$ROOT/build/logic/hf_ctrl_preload\.vvp|\S+/build/logic/hf_ctrl_preload\.vvp",
-                          str(image), deck_text)
+    text, count = re.subn(r'(?<=sim_args=\[")[^"]*/build/logic/hf_ctrl_preload\.vvp(?=")', str(image), deck_text)
     if count != 1:
         raise ValueError("the converter deck has no one preloaded logic image")
     text = text.replace("wrdata typ.txt", f"wrdata {name}.txt")

@@ -4,21 +4,22 @@ Icarus, and the model against the transistors on three tiles.
 Block runs, all under the run's own header (corner and mismatch sample) and netlist:
 - the loaded exponential (benches/vcal_draw.sp and vcal_net.sp, as benches/core_run.py --loaded):
   the model's asymptote and tau;
-- benches/noise.sp: the model's input-referred noise;
+- benches/noise.sp without mismatch: the model's input-referred noise;
 - benches/decision.sp at 6 and 60 mV without mismatch: the decision delay against overdrive;
 - for levels 1, 8 and 15, the level's tile with the whole ladder and the calibration network
-  (benches/model_tile.sp), four staircase runs each: VIN and VCAL step together, one slice on
-  VCAL and the other three on VIN, so every slice gets its calibration threshold on VCAL and
-  its conversion threshold on VIN.
+  (benches/model_tile.sp), five staircase runs each: the four slices on VIN (each one's
+  conversion threshold), then each slice on VCAL with its substitute on VIN, as the chip clocks
+  them while it measures that slice (its calibration threshold).
 The other twelve levels' slices take offsets drawn with the measured mean and spread, and the
 measured levels' path offsets interpolated; they serve the sine records only.
 
-The transistor side: each of the twelve slices alone on VCAL, flipping on the run's loaded
-exponential in a window around its threshold (four flip runs a tile). threshold_diff_mv is the
-largest of: each slice's threshold that the logic reads from the model's flip count against the
-transistors' flip window (the two VCAL samples around the flip), and each level's selected
-conversion threshold, the model's pick against the pick that the transistors' counts give.
-The model runs with its noise off for this, and with it on for the sine records.
+The transistor side: each of the twelve slices on VCAL beside its substitute, flipping on the
+run's loaded exponential in a window around its calibration threshold (four flip runs a tile).
+threshold_diff_mv is the largest of: each slice's threshold read from the model's flip count on
+the model's own exponential against the transistors' flip window (VCAL at the samples either
+side of the flip), and each level's selected conversion threshold, the model's pick against the
+pick that the transistors' counts give. The model runs with its noise off for this, and with it
+on for the sine records.
 """
 
 import math
@@ -59,11 +60,12 @@ T_CHG = 20e-9
 SETTLE = 3
 SPAN = 4e-3
 DROPPED = 2
-# VIN while a flip window runs
+# VIN while a flip window runs, and VCAL while the four slices convert
 VIN_PARKED = 0.9
+VCAL_PARKED = 0.5
 # decision delay runs: overdrives of the law's two points
 OVERDRIVES = (6e-3, 60e-3)
-# the staircase deck has three slices on VIN; the chip converts with fifteen
+# the conversion staircase has four slices on VIN; the chip converts with fifteen
 CONVERTING = params.LEVELS
 # discharge: the model needs VCAL back at 0 V within the 100 DIS cycles; the network's
 # discharge switch (about 210 Ohm) on C_ext
@@ -102,13 +104,20 @@ def tile_slots(level, enables, selects, vdd):
 
 
 def staircase_deck(template, level, candidate, fields, supplied, vdd):
-    """The level's staircase run with candidate on VCAL: VIN and the VCAL side of the board
+    """The level's staircase run. With candidate None, the four slices convert on VIN and VCAL
+    stands still; otherwise candidate is on VCAL and its substitute on VIN, the two that the chip
+    clocks in the level while it measures candidate, and VIN and the VCAL side of the board
     network (in place of C_ext) step together."""
     edges, values = staircase(level)
     pwl = f"pwl({vin_pwl(edges, values)})"
-    slots = tile_slots(level, [1, 1, 1, 1], [c == candidate for c in range(4)], vdd)
+    if candidate is None:
+        enables, selects, network = [1, 1, 1, 1], [0, 0, 0, 0], f"VCAL_STAIR vcal_ext 0 {VCAL_PARKED:g}"
+    else:
+        enables = [c in (candidate, substitute_of(candidate)) for c in range(4)]
+        selects, network = [c == candidate for c in range(4)], f"VCAL_STAIR vcal_ext 0 {pwl}"
+    slots = tile_slots(level, enables, selects, vdd)
     slots.update(fields)
-    slots.update({"VIN": pwl, "NETWORK": f"VCAL_STAIR vcal_ext 0 {pwl}", "IC": "",
+    slots.update({"VIN": pwl, "NETWORK": network, "IC": "",
                   "CLK_START": "5n", "TSTOP": f"{(edges[-1] + T) * 1e9:.3f}n"})
     return fill_template(template, slots, supplied)
 
@@ -154,8 +163,8 @@ def nominal(header):
 # ---- reading --------------------------------------------------------------------------------
 
 def staircase_thresholds(path, vdd, level, candidate):
-    """({slice: (low, high)}, mean VIN source less pin) of one staircase run: candidate's
-    interval on VCAL, the others' on VIN, read at the clock pin's rise."""
+    """({slice: (low, high)}, mean VIN source less pin) of one staircase run, read at the clock
+    pin's rise: with candidate None the four slices' intervals on VIN, else candidate's on VCAL."""
     wave = measure.read_wrdata(path)
     t = wave["time"]
     edges, _ = staircase(level)
@@ -164,9 +173,9 @@ def staircase_thresholds(path, vdd, level, candidate):
         raise ValueError(f"{path}: {rises.size} clock edges, {edges.size} expected at the staircase's")
     used = rises[WARMUP:]
     result = {}
-    for c in range(4):
+    for c in (range(4) if candidate is None else [candidate]):
         bits = measure.digital(measure.sample(t, wave[f"q{c}"], used, Q_SETTLED), vdd)
-        node = "vcal" if c == candidate else "vin"
+        node = "vin" if candidate is None else "vcal"
         try:
             low, high, _ = threshold_interval(measure.sample(t, wave[node], used), bits)
         except ValueError as error:
@@ -174,6 +183,14 @@ def staircase_thresholds(path, vdd, level, candidate):
         result[c] = (low, high)
     shift = float(np.mean(measure.sample(t, wave["vin_source"], used) - measure.sample(t, wave["vin"], used)))
     return result, shift
+
+
+def model_read(count, asymptote, tau):
+    """V_C that the model's exponential reaches at count's mean crossing: the threshold that a
+    flip at count stands for, as the pins read it, on the model's own curve."""
+    if count < pins.PIPELINE_COUNTS:
+        raise ValueError(f"count {count} lies before the charge starts")
+    return asymptote * (1 - math.exp(-(count - pins.PIPELINE_COUNTS) * T / tau))
 
 
 def window_distance(value, window):
@@ -318,13 +335,15 @@ def main():
     def exponential():
         return loaded_exponential(folder, header_path, netlist, supplied, vdd)
 
+    # noise and decision delay of the slice without mismatch: a sample's offset latches the
+    # noise deck's frozen StrongARM and moves the decision deck's overdrive
+    (folder / "nominal_header.spice").write_text(nominal(header))
+
     def noise():
-        text, _ = core_deck(ROOT / "benches" / "noise.sp", header_path, netlist, supplied)
+        text, _ = core_deck(ROOT / "benches" / "noise.sp", folder / "nominal_header.spice", netlist, supplied)
         (folder / "noise.sp").write_text(text)
         gated("noise")
         return echo_figure(folder / "noise.log", "vn_mv") * 1e-3
-
-    (folder / "nominal_header.spice").write_text(nominal(header))
 
     def decision(overdrive):
         name = f"decision_{overdrive * 1e3:g}mv"
@@ -338,12 +357,12 @@ def main():
             raise ValueError(f"{name}: wrong decisions at {overdrive * 1e3:g} mV without mismatch")
         return overdrive, echo_figure(folder / f"{name}.log", "delay_ns") * 1e-9
 
-    # staircase runs
+    # staircase runs: the four slices on VIN, then each slice on VCAL
     names = {}
     for k in LEVELS_MEASURED:
         (folder / f"tile{k:02d}_header.spice").write_text(seeded_header(header, None if seed is None else tile_seed(seed, k)))
-        for c in range(4):
-            name = f"stair{k:02d}{params.CANDIDATES[c].lower()}"
+        for c in (None, 0, 1, 2, 3):
+            name = f"stair{k:02d}{'vin' if c is None else params.CANDIDATES[c].lower()}"
             deck, _ = staircase_deck(template, k, c, {"HEADER": str(folder / f"tile{k:02d}_header.spice"),
                                                       "NETLIST": str(netlist), "WRDATA": f"{name}.txt"},
                                      supplied, vdd)
@@ -359,19 +378,20 @@ def main():
             job.result()
         curve, report = curve_job.result()
 
-        thr_vin, thr_cal, vin_reads, shifts = {}, {}, {}, []
+        thr_cal, measured_vin, shift = {}, {}, 0.0
         for (k, c), name in names.items():
-            intervals, shift = staircase_thresholds(folder / f"{name}.txt", vdd, k, c)
-            shifts.append(shift)
-            s = 4 * (k - 1) + c
-            thr_cal[s] = intervals[c]
-            for other, interval in intervals.items():
-                if other != c:
-                    vin_reads.setdefault(4 * (k - 1) + other, []).append(interval)
+            intervals, run_shift = staircase_thresholds(folder / f"{name}.txt", vdd, k, c)
+            for candidate, interval in intervals.items():
+                if c is None:
+                    measured_vin[4 * (k - 1) + candidate] = sum(interval) / 2
+                else:
+                    thr_cal[4 * (k - 1) + candidate] = interval
+            if c is None:
+                shift = max(shift, run_shift, key=abs)
 
         # flip windows on the loaded exponential, around each slice's static threshold
         flips = {}
-        for (k, c) in names:
+        for (k, c) in (key for key in names if key[1] is not None):
             s = 4 * (k - 1) + c
             name = f"flip{k:02d}{params.CANDIDATES[c].lower()}"
             deck, _, first = flip_deck(template, k, c, curve, sum(thr_cal[s]) / 2,
@@ -390,14 +410,14 @@ def main():
                                                          Q_CAPTURE, GATE_OPENS, DROPPED)
 
     # the model's parameters
-    measured_vin = {s: float(np.mean([sum(i) / 2 for i in reads])) for s, reads in vin_reads.items()}
     measured_cal = {s: sum(i) / 2 for s, i in thr_cal.items()}
-    vin_shift = float(np.mean(shifts)) * CONVERTING / 3
+    vin_shift = shift * CONVERTING / 4
     model_vin, model_cal, mean, spread, path = fill_unmeasured(measured_vin, measured_cal, 1000 + (seed or 0))
     parameters = folder / "model_parameters.txt"
     parameters.write_text(model_parameters(curve, noise_v, delay, vin_shift, model_vin, model_cal, cext))
 
     # the model against the transistors, noise off
+    asymptote, tau = curve.fit()
     results, model_picks = parse_model_levels(run_model(folder, parameters, "levels", noise=False))
     diffs = {}
     lines = []
@@ -406,7 +426,7 @@ def main():
         for c in range(4):
             s = 4 * (k - 1) + c
             count = results[s][0]
-            read = pins.count_to_voltage(count)
+            read = model_read(count, asymptote, tau)
             diffs[f"s{s}"] = window_distance(read, windows[s])
             lines.append(f"slice {s:2d} level {k:2d} {params.CANDIDATES[c]}: counts model {count} transistors "
                          f"{counts[s]}, read {read * 1e3:.3f} mV, window {windows[s][0] * 1e3:.3f} to "

@@ -21,6 +21,14 @@ def test_window_distance_inside_and_either_side():
         model_run.window_distance(0.7, (0.701, 0.700))
 
 
+def test_model_read_known_answer():
+    # 400 periods after CHG is tau itself, one pipeline count later
+    assert model_run.model_read(401, 1.5, 4e-6) == pytest.approx(1.5 * (1 - math.exp(-1)), rel=1e-12)
+    assert model_run.model_read(401, 1.5, 2e-6) > model_run.model_read(401, 1.5, 4e-6)
+    with pytest.raises(ValueError):
+        model_run.model_read(0, 1.5, 4e-6)
+
+
 def test_transistor_picks_follow_the_rule_in_either_order():
     k = 1
     ideal = round(pins.n_ideal(k))
