@@ -26,9 +26,11 @@ pins:
 typ: harness layout-draw
 	signoff sim $(CONFIG) typ --corner tt_1v8_27
 
-# four measurements of level LEVEL, one run each on the whole core (about an hour at tt)
+# four measurements of level LEVEL, one run each on the whole core with mismatch seed SEED
+# (about an hour at tt)
+SEED ?= 1
 cal: harness layout-draw
-	LEVEL=$(LEVEL) signoff sim $(CONFIG) cal --corner tt_1v8_27
+	LEVEL=$(LEVEL) SEED=$(SEED) signoff sim $(CONFIG) cal --corner tt_1v8_27
 
 noise: layout-draw
 	signoff sim $(CONFIG) noise --corner $(CORNER)

@@ -9,8 +9,11 @@ stops at the result. The next run's preload takes that result, so the runs go on
 The pick after each result is the logic's rule (hurdleflash/rule.py) on the results so far; each
 run stops before the logic's own pick moves.
 
+The core carries the kit's mismatch with a fixed seed (SEED, default 1), so the four slices
+differ as on a chip; the sign-off's own runs of a bench that no row samples are nominal.
+
 Not in CI: a sign-off bench that no row uses, run by `signoff sim signoff/hurdleflash.toml cal`
-with LEVEL in the environment (make cal LEVEL=7).
+with LEVEL and SEED in the environment (make cal LEVEL=7).
 """
 
 import os
@@ -91,13 +94,26 @@ def result(path, vdd):
     return count, error8, saturated
 
 
+def with_mismatch(header, seed):
+    """The sign-off's nominal header with the kit's mismatch on, drawn from seed."""
+    text, switched = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", header,
+                             flags=re.MULTILINE | re.IGNORECASE)
+    text, seeded = re.subn(r"^\.options?\s+seed\s*=\s*\S+\s*$", f".option seed={seed}", text,
+                           flags=re.MULTILINE | re.IGNORECASE)
+    if switched != 1 or seeded != 1:
+        raise ValueError("the header has no one mismatch switch and seed line")
+    return text
+
+
 def main():
     level = int(os.environ.get("LEVEL", "7"))
+    seed = int(os.environ.get("SEED", "1"))
     if not 1 <= level <= params.LEVELS:
         sys.exit(f"LEVEL must be 1..{params.LEVELS}")
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    header = folder / "mismatch_header.spice"
+    header.write_text(with_mismatch(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(), seed))
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     supplied = subckt_names(netlist.read_text())
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -140,8 +156,8 @@ def main():
 
     end = os.times()
     cpu = (end.children_user + end.children_system) - (start.children_user + start.children_system)
-    print(f"cal: level {level}, {tile} tile, four runs from the bench preload {LEAD} counts ahead of each "
-          "slice's tap crossing on the loaded exponential, a 1 MHz sine on VIN")
+    print(f"cal: level {level}, {tile} tile with mismatch seed {seed}, four runs from the bench preload {LEAD} "
+          "counts ahead of each slice's tap crossing on the loaded exponential, a 1 MHz sine on VIN")
     print("\n".join(lines))
     print(f"pick_slice = {4 * (level - 1) + loop.picks[level - 1]}")
     print(f"cpu_minutes = {cpu / 60:.4g}")
