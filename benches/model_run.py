@@ -7,9 +7,10 @@ Block runs, all under the run's own header (corner and mismatch sample) and netl
 - benches/noise.sp without mismatch: the model's input-referred noise;
 - benches/decision.sp at 6 and 60 mV without mismatch: the decision delay against overdrive;
 - for levels 1, 8 and 15, the level's tile with the whole ladder and the calibration network
-  (benches/model_tile.sp), five staircase runs each: the four slices on VIN (each one's
-  conversion threshold), then each slice on VCAL with its substitute on VIN, as the chip clocks
-  them while it measures that slice (its calibration threshold).
+  (benches/model_tile.sp), five staircase runs each: the four slices on VIN at 1.95 mV a step
+  (each one's conversion threshold), then each slice on VCAL at 0.4 mV a step around its
+  conversion threshold, with its substitute on VIN as the chip clocks them while it measures that
+  slice and VIN parked as in the flip runs (its calibration threshold).
 The other twelve levels' slices take offsets drawn with the measured mean and spread, and the
 measured levels' path offsets interpolated; they serve the sine records only.
 
@@ -48,6 +49,13 @@ MODEL_SOURCES = ["rtl/hf_pins_pkg.sv", "rtl/hf_ctrl_clock_gate.sv", "rtl/hf_ctrl
                  "model/hf_model.sv", "model/tb_model.sv"]
 LEVELS_MEASURED = (1, 8, params.LEVELS)
 T = params.T_CLK
+
+# calibration-threshold staircases: FINE_STEP a cycle over the conversion threshold
+# +- FINE_HALF_STEPS steps, which holds a path offset of up to 8 mV (1.5 to 2.9 mV on the
+# schematic tile, model bench, tt, three samples)
+FINE_STEP = 0.4e-3
+FINE_HALF_STEPS = 20
+FIRST_EDGE = 5e-9
 
 # read instants after the CLK pin's rise: the gate opens (the sampling instant), the logic
 # captures Q before the falling edge, and a static staircase reads Q once it has settled
@@ -103,23 +111,35 @@ def tile_slots(level, enables, selects, vdd):
     }
 
 
-def staircase_deck(template, level, candidate, fields, supplied, vdd):
-    """The level's staircase run. With candidate None, the four slices convert on VIN and VCAL
-    stands still; otherwise candidate is on VCAL and its substitute on VIN, the two that the chip
-    clocks in the level while it measures candidate, and VIN and the VCAL side of the board
-    network (in place of C_ext) step together."""
-    edges, values = staircase(level)
+def fine_staircase(centre):
+    """(edge times, VCAL source value at each edge) of a calibration-threshold run: FINE_STEP a
+    cycle over centre +- FINE_SPAN, warm-up edges included."""
+    steps = np.arange(-FINE_HALF_STEPS, FINE_HALF_STEPS + 1)
+    values = np.concatenate((np.full(WARMUP, steps[0]), steps)) * FINE_STEP + centre
+    return FIRST_EDGE + T * np.arange(values.size), values
+
+
+def staircase_deck(template, level, candidate, fields, supplied, vdd, centre=None):
+    """A staircase run of the level's tile. With candidate None, the four slices convert on
+    select's VIN staircase and VCAL stands still. Otherwise candidate is on VCAL and its
+    substitute on VIN, the two that the chip clocks in the level while it measures candidate, VIN
+    stands where the flip runs park it, and the VCAL side of the board network (in place of C_ext)
+    steps finely around centre. Returns (deck, own cells, edges)."""
+    edges, values = staircase(level) if candidate is None else fine_staircase(centre)
     pwl = f"pwl({vin_pwl(edges, values)})"
     if candidate is None:
-        enables, selects, network = [1, 1, 1, 1], [0, 0, 0, 0], f"VCAL_STAIR vcal_ext 0 {VCAL_PARKED:g}"
+        enables, selects = [1, 1, 1, 1], [0, 0, 0, 0]
+        vin, network = pwl, f"VCAL_STAIR vcal_ext 0 {VCAL_PARKED:g}"
     else:
         enables = [c in (candidate, substitute_of(candidate)) for c in range(4)]
-        selects, network = [c == candidate for c in range(4)], f"VCAL_STAIR vcal_ext 0 {pwl}"
+        selects = [c == candidate for c in range(4)]
+        vin, network = f"{VIN_PARKED:g}", f"VCAL_STAIR vcal_ext 0 {pwl}"
     slots = tile_slots(level, enables, selects, vdd)
     slots.update(fields)
-    slots.update({"VIN": pwl, "NETWORK": network, "IC": "",
-                  "CLK_START": "5n", "TSTOP": f"{(edges[-1] + T) * 1e9:.3f}n"})
-    return fill_template(template, slots, supplied)
+    slots.update({"VIN": vin, "NETWORK": network, "IC": "",
+                  "CLK_START": f"{FIRST_EDGE * 1e9:g}n", "TSTOP": f"{(edges[-1] + T) * 1e9:.3f}n"})
+    deck, own = fill_template(template, slots, supplied)
+    return deck, own, edges
 
 
 def substitute_of(candidate):
@@ -162,12 +182,12 @@ def nominal(header):
 
 # ---- reading --------------------------------------------------------------------------------
 
-def staircase_thresholds(path, vdd, level, candidate):
-    """({slice: (low, high)}, mean VIN source less pin) of one staircase run, read at the clock
-    pin's rise: with candidate None the four slices' intervals on VIN, else candidate's on VCAL."""
+def staircase_thresholds(path, vdd, edges, candidate):
+    """({slice: (low, high)}, mean VIN source less pin) of one staircase run with its clock edges
+    at edges, read at the clock pin's rise: with candidate None the four slices' intervals on
+    VIN, else candidate's on VCAL."""
     wave = measure.read_wrdata(path)
     t = wave["time"]
-    edges, _ = staircase(level)
     rises = measure.edge_times(t, wave["clk"], vdd / 2, "rise")
     if rises.size != edges.size or np.any(np.abs(rises - edges) > 0.5e-9) or t[-1] < edges[-1] + Q_SETTLED:
         raise ValueError(f"{path}: {rises.size} clock edges, {edges.size} expected at the staircase's")
@@ -357,46 +377,58 @@ def main():
             raise ValueError(f"{name}: wrong decisions at {overdrive * 1e3:g} mV without mismatch")
         return overdrive, echo_figure(folder / f"{name}.log", "delay_ns") * 1e-9
 
-    # staircase runs: the four slices on VIN, then each slice on VCAL
-    names = {}
+    def header_of(k):
+        return str(folder / f"tile{k:02d}_header.spice")
+
     for k in LEVELS_MEASURED:
         (folder / f"tile{k:02d}_header.spice").write_text(seeded_header(header, None if seed is None else tile_seed(seed, k)))
-        for c in (None, 0, 1, 2, 3):
-            name = f"stair{k:02d}{'vin' if c is None else params.CANDIDATES[c].lower()}"
-            deck, _ = staircase_deck(template, k, c, {"HEADER": str(folder / f"tile{k:02d}_header.spice"),
-                                                      "NETLIST": str(netlist), "WRDATA": f"{name}.txt"},
-                                     supplied, vdd)
-            (folder / f"{name}.sp").write_text(deck)
-            names[(k, c)] = name
 
-    with ThreadPoolExecutor(max_workers=len(names) + 4) as pool:
+    with ThreadPoolExecutor(max_workers=4 * len(LEVELS_MEASURED) + 4) as pool:
         curve_job = pool.submit(exponential)
         noise_job = pool.submit(noise)
         delay_jobs = [pool.submit(decision, v) for v in OVERDRIVES]
-        stair_jobs = {key: pool.submit(gated, name) for key, name in names.items()}
-        for job in stair_jobs.values():
-            job.result()
-        curve, report = curve_job.result()
 
-        thr_cal, measured_vin, shift = {}, {}, 0.0
-        for (k, c), name in names.items():
-            intervals, run_shift = staircase_thresholds(folder / f"{name}.txt", vdd, k, c)
-            for candidate, interval in intervals.items():
-                if c is None:
-                    measured_vin[4 * (k - 1) + candidate] = sum(interval) / 2
-                else:
-                    thr_cal[4 * (k - 1) + candidate] = interval
-            if c is None:
-                shift = max(shift, run_shift, key=abs)
+        # the four slices of each tile on VIN: conversion thresholds
+        runs = {}
+        for k in LEVELS_MEASURED:
+            name = f"stair{k:02d}vin"
+            deck, _, edges = staircase_deck(template, k, None, {"HEADER": header_of(k), "NETLIST": str(netlist),
+                                                                "WRDATA": f"{name}.txt"}, supplied, vdd)
+            (folder / f"{name}.sp").write_text(deck)
+            runs[k] = (name, edges, pool.submit(gated, name))
+        measured_vin, shift = {}, 0.0
+        for k, (name, edges, job) in runs.items():
+            job.result()
+            intervals, run_shift = staircase_thresholds(folder / f"{name}.txt", vdd, edges, None)
+            for c, interval in intervals.items():
+                measured_vin[4 * (k - 1) + c] = sum(interval) / 2
+            shift = max(shift, run_shift, key=abs)
+
+        # each slice on VCAL, finely around its conversion threshold: calibration thresholds
+        runs = {}
+        for k in LEVELS_MEASURED:
+            for c in range(4):
+                s = 4 * (k - 1) + c
+                name = f"stair{k:02d}{params.CANDIDATES[c].lower()}"
+                deck, _, edges = staircase_deck(template, k, c, {"HEADER": header_of(k), "NETLIST": str(netlist),
+                                                                 "WRDATA": f"{name}.txt"}, supplied, vdd,
+                                                centre=measured_vin[s])
+                (folder / f"{name}.sp").write_text(deck)
+                runs[s] = (name, edges, c, pool.submit(gated, name))
+        thr_cal = {}
+        for s, (name, edges, c, job) in runs.items():
+            job.result()
+            thr_cal[s] = staircase_thresholds(folder / f"{name}.txt", vdd, edges, c)[0][c]
+        curve, report = curve_job.result()
 
         # flip windows on the loaded exponential, around each slice's static threshold
         flips = {}
-        for (k, c) in (key for key in names if key[1] is not None):
-            s = 4 * (k - 1) + c
+        for s in thr_cal:
+            k, c = s // 4 + 1, s % 4
             name = f"flip{k:02d}{params.CANDIDATES[c].lower()}"
             deck, _, first = flip_deck(template, k, c, curve, sum(thr_cal[s]) / 2,
-                                       {"HEADER": str(folder / f"tile{k:02d}_header.spice"),
-                                        "NETLIST": str(netlist), "WRDATA": f"{name}.txt"}, supplied, vdd)
+                                       {"HEADER": header_of(k), "NETLIST": str(netlist), "WRDATA": f"{name}.txt"},
+                                       supplied, vdd)
             (folder / f"{name}.sp").write_text(deck)
             flips[s] = (name, first, pool.submit(gated, name))
         for name, first, job in flips.values():

@@ -2,7 +2,8 @@
 // hf_ctrl around the real-number model of the core, at 100 MHz.
 // +mode=levels: the loop on levels 1, 8 and 15 in turn, four measurements each, printing each
 // result and the level's pick. +mode=sine: the first pass over all 60 slices, then a coherent
-// sine recorded with the calibration held and again with it running.
+// sine recorded with the calibration held and again with it running. +mode=ramp: the first
+// pass, then a slow staircase over the full scale with the calibration held.
 module tb_model;
 
   localparam real PERIOD = 10.0;
@@ -82,6 +83,8 @@ module tb_model;
   // at the next sampling instant
   real amplitude = 0.199, centre = 0.9, sample_delay = 0.3;
   int  record_cycles = 4096, periods = 127;
+  real ramp_low = 0.69, ramp_high = 1.11;
+  int  ramp_steps = 4200;
   bit  sine_on = 1'b0;
 
   always @(negedge CLK)
@@ -132,6 +135,24 @@ module tb_model;
       record({folder, "/codes_hold.txt"});
       CAL_HOLD = 1'b0;
       record({folder, "/codes_run.txt"});
+    end else if (mode == "ramp") begin
+      // a staircase over the full scale with the calibration held, each step held four cycles
+      // and its code read at the last, past the code's two-fall latency
+      int fd;
+      CAL_EN = 1'b1;
+      for (int i = 0; i < 40000 && dut.measured !== '1; i++) falls(1);
+      wait_idle(3000);
+      CAL_HOLD = 1'b1;
+      falls(2);
+      wait_idle(3000);
+      fd = $fopen({folder, "/ramp.txt"}, "w");
+      for (int i = 0; i <= ramp_steps; i++) begin
+        vin = ramp_low + (ramp_high - ramp_low) * i / ramp_steps;
+        falls(4);
+        $fdisplay(fd, "%.7f %0d", vin, D);
+      end
+      $fclose(fd);
+      $display("picks %b", st_pick);
     end else begin
       $display("error: unknown mode %s", mode);
       $finish(1);
