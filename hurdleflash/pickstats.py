@@ -1,7 +1,7 @@
 """Pick statistics: how often a bank misses 0.5 LSB after the chip's own selection.
 
 Each slice's conversion threshold is its tap plus a normal offset. The logic measures it on
-VCAL, where it flips at its conversion threshold less the level's calibration bias, reads a
+VCAL, where it flips at its conversion threshold plus the level's calibration bias, reads a
 flip count from the pins and ranks by the rule (hurdleflash/rule.py, which the logic bench
 holds the RTL to). A bank misses when any level's pick lies more than half an LSB from the
 level's ideal threshold. These are the model's equations in Python, many seeds in seconds,
@@ -30,16 +30,21 @@ def bias_at(k, bias):
     return low + (high - low) * (k - 1) / (params.LEVELS - 1)
 
 
-def bank(generator, sigma, bias):
-    """Worst picked threshold error of one bank, in volts, and the level where it lies."""
+def picked_errors(generator, sigma, bias):
+    """Each level's picked conversion threshold less its ideal threshold, in volts, for one bank."""
     loop = rule.Loop()
     thresholds = [params.tap_voltage(params.slice_tap(s)) + generator.gauss(0.0, sigma)
                   for s in range(4 * params.LEVELS)]
     for k, c in rule.sequence(range(1, params.LEVELS + 1)):
-        flips_at = thresholds[4 * (k - 1) + c] - bias_at(k, bias)
+        flips_at = thresholds[4 * (k - 1) + c] + bias_at(k, bias)
         loop.step(k, c, rule.measure(flips_at, k))
-    errors = [abs(thresholds[4 * (k - 1) + loop.picks[k - 1]] - params.level_voltage(k))
-              for k in range(1, params.LEVELS + 1)]
+    return [thresholds[4 * (k - 1) + loop.picks[k - 1]] - params.level_voltage(k)
+            for k in range(1, params.LEVELS + 1)]
+
+
+def bank(generator, sigma, bias):
+    """Worst picked threshold error of one bank, in volts, and the level where it lies."""
+    errors = [abs(e) for e in picked_errors(generator, sigma, bias)]
     worst = max(errors)
     return worst, errors.index(worst) + 1
 

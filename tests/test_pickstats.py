@@ -33,3 +33,13 @@ def test_bad_inputs_raise():
         pickstats.miss_probability(-0.001, NONE, 10)
     with pytest.raises(ValueError):
         pickstats.miss_probability(0.008, NONE, 0)
+
+
+def test_a_slice_that_reads_high_is_picked_low():
+    import random
+    generator = random.Random(3)
+    errors = [pickstats.picked_errors(generator, 0.008, {1: 0.012, params.LEVELS: -0.012})
+              for _ in range(300)]
+    mean_low = sum(e[0] for e in errors) / len(errors)
+    mean_high = sum(e[-1] for e in errors) / len(errors)
+    assert mean_low < -0.006 and mean_high > 0.006
