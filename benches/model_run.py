@@ -75,8 +75,8 @@ VCAL_PARKED = 0.5
 OVERDRIVES = (6e-3, 60e-3)
 # the conversion staircase has four slices on VIN; the chip converts with fifteen
 CONVERTING = params.LEVELS
-# discharge: the model needs VCAL back at 0 V within the 100 DIS cycles; the network's
-# discharge switch (about 210 Ohm) on C_ext
+# discharge: the model only needs VCAL back at 0 V within the 100 DIS cycles, so its tau_dis is
+# the discharge switch's design resistance on C_ext, not a measured figure
 DISCHARGE_OHM = 210.0
 # coherent sine records of the model
 RECORD_CYCLES = 4096
@@ -113,7 +113,7 @@ def tile_slots(level, enables, selects, vdd):
 
 def fine_staircase(centre):
     """(edge times, VCAL source value at each edge) of a calibration-threshold run: FINE_STEP a
-    cycle over centre +- FINE_SPAN, warm-up edges included."""
+    cycle over centre +- FINE_HALF_STEPS steps, warm-up edges included."""
     steps = np.arange(-FINE_HALF_STEPS, FINE_HALF_STEPS + 1)
     values = np.concatenate((np.full(WARMUP, steps[0]), steps)) * FINE_STEP + centre
     return FIRST_EDGE + T * np.arange(values.size), values

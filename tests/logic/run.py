@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from hurdleflash import params, pins, rule  # noqa: E402
 
-SOURCES = ["rtl/hf_pins_pkg.sv", "rtl/hf_ctrl_clock_gate.sv", "rtl/hf_ctrl.sv", "tests/logic/tb_hf_ctrl.sv"]
+SOURCES = ["rtl/hf_pins_pkg.sv", "rtl/hf_ctrl_clock_gate.sv", "rtl/hf_ctrl.sv", "model/hf_model.sv",
+           "tests/logic/tb_hf_ctrl.sv"]
 SEED = 20261219
 
 
@@ -109,6 +110,17 @@ def full_loop():
     return scenario("full_loop", "ramp", 0, thresholds, measurements)
 
 
+def model_parameters():
+    """The real-number model for this bench: the pins' own exponential, VCAL discharged with
+    10 ns, no noise, every decision 3.49 ns after the rise (the decision budget, inside the half
+    period), sampled 10 ps after it; thresholds are the bench's, written as each case sets them."""
+    lines = [f"asymptote_v {params.VCAL_ASYMPTOTE!r}", f"tau_s {params.TAU!r}", "tau_dis_s 10e-9",
+             "noise_rms_v 0", "delay_ref_s 3.49e-9", "overdrive_ref_v 1", "regen_tau_s 0",
+             "capture_margin_s 0", "sample_delay_s 0.01e-9", "vin_shift_v 0"]
+    lines += [f"slice {s} 2.0 2.0" for s in range(4 * params.LEVELS)]
+    return "\n".join(lines) + "\n"
+
+
 def cases():
     return "".join([phase_sweep(1), phase_sweep(15), phase_sweep(8), twice(7), saturated(4), bounds(1), bounds(15),
                     hold(11), full_loop()])
@@ -132,8 +144,10 @@ def main():
     if compiled.returncode != 0:
         sys.stderr.write(compiled.stdout + compiled.stderr)
         sys.exit("iverilog failed")
-    simulated = subprocess.run(["vvp", "-n", str(binary), f"+cases={case_file}",
-                                f"+asymptote={params.VCAL_ASYMPTOTE!r}"], capture_output=True, text=True)
+    model_file = work / "model_parameters.txt"
+    model_file.write_text(model_parameters())
+    simulated = subprocess.run(["vvp", "-n", str(binary), f"+cases={case_file}", f"+model={model_file}",
+                                "+noise_off"], capture_output=True, text=True)
     log.write_text(simulated.stdout + simulated.stderr)
     figures = dict(re.findall(r"^(failures|unknown_outputs|first_pass_cycles) = (\d+)$",
                               simulated.stdout, re.MULTILINE))

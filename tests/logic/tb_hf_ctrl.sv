@@ -1,16 +1,10 @@
 `timescale 1ns / 1ps
-// Self-checking bench of hf_ctrl around behavioural slices
+// Self-checking bench of hf_ctrl around the real-number model of the core (model/hf_model.sv)
 module tb_hf_ctrl;
 
   localparam real PERIOD  = 10.0;
-  localparam real Q_DELAY = 3.5;
-  localparam real TAU     = 4000.0;
-  localparam real TAU_DIS = 10.0;
   localparam int  MAX_REPORTS = 30;
   localparam int  FIRST_PASS = 60;
-
-  // V_C's asymptote with the slice under calibration clocked on VCAL, from hurdleflash.params
-  real asymptote;
 
   // state values of hf_ctrl, for the swap window and the idle check
   localparam int STATE_IDLE = 0;
@@ -22,7 +16,7 @@ module tb_hf_ctrl;
   logic        CAL_EN = 1'b0;
   logic        CAL_HOLD = 1'b0;
   logic [3:0]  CAL_LEVEL = 4'd0;
-  logic [59:0] Q = '0;
+  logic [59:0] Q;
   logic [59:0] EN, SEL;
   logic        CHG, DIS;
   logic [3:0]  D;
@@ -33,6 +27,11 @@ module tb_hf_ctrl;
   logic        st_valid, st_saturated;
 
   hf_ctrl dut (.*);
+
+  // The model's parameters come from tests/logic/run.py: the pins' exponential, no noise, every
+  // decision 3.5 ns after the rise; this bench writes each slice's thresholds as a case sets them.
+  real vin_drive = 0.9, vcal;
+  hf_model core (.CLK(CLK), .VIN(vin_drive), .EN(EN), .SEL(SEL), .CHG(CHG), .DIS(DIS), .Q(Q), .VCAL(vcal));
 
   always #(PERIOD / 2) CLK = ~CLK;
 
@@ -48,41 +47,27 @@ module tb_hf_ctrl;
     reports++;
   endtask
 
-  // stimulus: VIN and the exponential on VCAL
+  // stimulus: VIN, set at each rise for the model, which samples it just after
   real thr [60];
   real vin_start = 0.9, vin_slope = 0.0;
   realtime vin_time = 0;
-  real t_chg = 0.0;
 
   function automatic real vin_at(input realtime t);
     return vin_start + vin_slope * (t - vin_time);
   endfunction
 
-  int      vcal_mode = 2;
-  real     vcal_from = 0.0;
-  realtime vcal_time = 0;
+  always @(posedge CLK) vin_drive = vin_at($realtime);
 
-  function automatic real vcal_at(input realtime t);
-    if (vcal_mode == 1 && t > vcal_time) return asymptote - (asymptote - vcal_from) * $exp(-(t - vcal_time) / TAU);
-    if (vcal_mode == 2) return vcal_from * $exp(-(t - vcal_time) / TAU_DIS);
-    return vcal_from;
-  endfunction
+  task automatic set_threshold(input int s, input real v);
+    thr[s] = v;
+    core.thr_vin[s] = v;
+    core.thr_cal[s] = v;
+  endtask
 
-  always @(posedge CHG) begin
-    vcal_from = vcal_at($realtime);
-    vcal_time = $realtime + t_chg;
-    vcal_mode = 1;
-  end
-
-  always @(posedge DIS) begin
-    vcal_from = vcal_at($realtime);
-    vcal_time = $realtime;
-    vcal_mode = 2;
-  end
-
-  // slices: clock gate latched while CLK is low, sample at the rise, decide 3.5 ns later
+  // what each slice did at the last rise, for the checks: the clock gate latches EN while CLK
+  // is low, as in the model
   logic [59:0] enable_latched = '0;
-  logic [59:0] clocked_last = '0, vin_last = '0, q_next;
+  logic [59:0] clocked_last = '0, vin_last = '0;
   // clocked rises in a row of each slice, up to the last one: 1 on its first after an enable
   int clocked_run [60];
 
@@ -90,13 +75,8 @@ module tb_hf_ctrl;
     if (!CLK) enable_latched = EN;
 
   always @(posedge CLK) begin
-    real vin_now, vcal_now;
-    vin_now  = vin_at($realtime);
-    vcal_now = vcal_at($realtime);
-    q_next   = Q;
     for (int s = 0; s < 60; s++)
       if (enable_latched[s] === 1'b1) begin
-        q_next[s]       = ((SEL[s] === 1'b1) ? vcal_now : vin_now) > thr[s];
         clocked_last[s] = 1'b1;
         vin_last[s]     = (SEL[s] === 1'b0);
         if (clocked_run[s] < 1000) clocked_run[s]++;
@@ -105,7 +85,6 @@ module tb_hf_ctrl;
         vin_last[s]     = 1'b0;
         clocked_run[s]  = 0;
       end
-    Q <= #(Q_DELAY) q_next;
   end
 
   // invariants, 1 ns after each falling edge. The code at the next fall reads pick[k] as it
@@ -226,16 +205,12 @@ module tb_hf_ctrl;
       $display("no +cases= file");
       $finish(1);
     end
-    if (!$value$plusargs("asymptote=%f", asymptote)) begin
-      $display("no +asymptote= value");
-      $finish(1);
-    end
     fd = $fopen(case_file, "r");
     if (fd == 0) begin
       $display("cannot open %s", case_file);
       $finish(1);
     end
-    for (int s = 0; s < 60; s++) thr[s] = 2.0;
+    for (int s = 0; s < 60; s++) set_threshold(s, 2.0);
 
     // reset test: every output known three falling edges after the release
     RST_N = 1'b0;
@@ -279,7 +254,11 @@ module tb_hf_ctrl;
     logic seen;
 
     void'($fscanf(fd, "%s", word));
-    for (int s = 0; s < 60; s++) void'($fscanf(fd, "%f", thr[s]));
+    for (int s = 0; s < 60; s++) begin
+      real v;
+      void'($fscanf(fd, "%f", v));
+      set_threshold(s, v);
+    end
     slice     = new[n_meas];
     slice_thr = new[n_meas];
     error8    = new[n_meas];
@@ -307,7 +286,7 @@ module tb_hf_ctrl;
     vin_start = 0.9;
     vin_slope = 0.0;
     CAL_LEVEL = 4'(level);
-    thr[slice[0]] = slice_thr[0];
+    set_threshold(slice[0], slice_thr[0]);
     CAL_EN = 1'b1;
 
     for (int i = 0; i < n_meas; i++) begin
@@ -327,7 +306,7 @@ module tb_hf_ctrl;
                        name, i, st_slice, st_error, st_saturated, slice[i], error8[i], saturated[i]));
       error_sum += real'(st_error) / 8.0;
       if (i < FIRST_PASS) pass_end = cycle;
-      if (i + 1 < n_meas) thr[slice[i + 1]] = slice_thr[i + 1];
+      if (i + 1 < n_meas) set_threshold(slice[i + 1], slice_thr[i + 1]);
       wait_idle(10);
       for (int k = 0; k < 15; k++)
         if (st_pick[2 * k +: 2] != 2'(picks[15 * i + k]))
