@@ -62,9 +62,11 @@ items are listed in ``signoff/pending``.
      - The selection statistics ignored three samples and calibration bias.
      - serious
      - The fixed part of the calibration error is budgeted at 1 mV or less; offset sigma 7.22 mV.
-       The residual risk stays on record. A test of the pick statistics with the measured bias is
-       not written yet.
-     - select, three fixed-seed samples.
+       The residual risk stays on record. Open: with calerr's measured bias (about +10 mV at
+       level 1) 66 to 67 % of banks miss 0.5 LSB at 7 to 8 mV, against 2.1 and 5.4 % without it
+       (README); the bias is the cal_error row's.
+     - select, three fixed-seed samples; hurdleflash/pickstats.py over 20,000 seeded banks, with
+       tests/test_pickstats.py (the budget's unbiased figures, the bias's sign).
    * - R7
      - The select bench put all 60 slices on VCAL, unlike the chip's background loop.
      - serious
@@ -128,16 +130,19 @@ items are listed in ``signoff/pending``.
      - The start-up sweep loads VCAL with 60 hold capacitors, so its tau is longer than the
        background loop's.
      - serious
-     - The sweep gets its own pins computed with its own tau (pins.n_ideal_sweep) and the same
-       R_ext. The sweep itself is not built yet.
-     - pending (startup_sweep).
+     - No start-up sweep (E6): after reset the loop's ordinary first pass measures the 60 slices
+       one at a time, so every result is ranked against others taken alike; the sweep's pins are
+       removed.
+     - logic bench (the first pass: every slice ranked, none saturated, 30,294 cycles).
    * - C2
      - Timing sign-off left out the 1.5 ns between decision and capture.
      - serious
-     - Q is constrained as arriving 3.8 ns after the rise, captured at the fall; outputs are due
-       before the next rise. Open: at the slow corner the registers' clock arrives about 4 ns
-       after the CLK pin, so EN and SEL reach the slices late against a pin-clocked slice.
-     - flow bench; pending (logic_output_timing).
+     - Q is constrained as arriving 3.8 ns after the rise, captured at the fall. EN, SEL, CHG and
+       DIS are constrained against a virtual clock at the CLK pin, with no tree latency, so each
+       register's launch counts its real insertion delay, and they are due 1 ns before the next
+       rise at the pin: +0.339 ns at the slow corner (flow run of the committed sources; the
+       level gates are dlclkp_4 with no tree under them).
+     - flow bench (output_slack_ns, and the setup slack that includes it).
    * - C3
      - The corner spread of a 10 pF on-chip MIM alone exceeds the tau budget.
      - serious
@@ -188,10 +193,13 @@ items are listed in ``signoff/pending``.
      - Gated slices never charge their bootstrap capacitors, so a slice's first decisions after
        it is enabled can be wrong.
      - serious
-     - The logic is to drop a newly enabled slice's first two clocked decisions (with the rest of
-       the logic). A block bench gates a slice for 1 ms from power-up and reads its third
-       decision at 6 mV.
-     - benches/blocks/bootstart.sp at ss_1v7_m40 and ff_1v9_85.
+     - The code never reads a newly enabled slice's first two clocked decisions: the pick moves to
+       a substitute or a restored slice at least two clocked cycles after its enable. The logic
+       bench found the substitution reading the second one, and SUB_WAIT now runs one cycle
+       longer (doc/failures.md). A block bench gates a slice for 1 ms from power-up and reads its
+       third decision at 6 mV.
+     - logic bench (clocked decisions counted per slice at every pick move);
+       benches/blocks/bootstart.sp at ss_1v7_m40 and ff_1v9_85.
    * - D5
      - The preload of typ and convert did not survive the bench's reset: DIS discharged VCAL,
        and a counter preloaded alone timed out at once.
@@ -286,9 +294,14 @@ items are listed in ``signoff/pending``.
    * - E9
      - model_agreement can read 0 by construction or fail on noise alone.
      - serious
-     - Open with the model: compare with the model's noise off, slice by slice, and check the
-       worked-out exponential against one transistor window from the CHG edge.
-     - model bench (not built yet).
+     - The model bench compares with the model's noise off, slice by slice: each slice's threshold
+       read from the model's flip count against the transistors' flip window on the run's loaded
+       exponential, and each level's pick; the model's parameters come from static staircases,
+       never from the flip windows. A slice one count off reads half a count outside its window,
+       so a 2 mV shift fails the row at level 15 (about two counts) but not always at level 1
+       (one count of 1.9 mV reads 0.95 mV outside). The windows start on the worked-out
+       exponential a few counts before each crossing; no window runs from the CHG edge.
+     - model bench (model_agreement, three samples).
    * - E10
      - typ's window counts about a third of the stimulus power.
      - minor

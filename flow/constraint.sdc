@@ -32,8 +32,19 @@ set control [get_ports {RST_N CAL_EN CAL_HOLD CAL_LEVEL[*]}]
 set_input_delay {*}$outside -max 2.0 $control
 set_input_delay {*}$outside -min 0.0 $control
 
-# Outputs launch on the fall and must reach the slices' clock-gate latches (EN), the sampling
-# switches (SEL), the charge switch and the host before the next rise: 1 ns of buffer, wire
-# and latch setup is left for outside.
-set_output_delay {*}$outside -max 1.0 [all_outputs]
-set_output_delay {*}$outside -min 0.0 [all_outputs]
+# Outputs launch on the fall and must arrive before the next rise: 1 ns of buffer, wire and
+# latch setup is left for outside. The host's outputs count from the mean clock arrival.
+set slices [get_ports {EN[*] SEL[*] CHG DIS}]
+set host [get_ports {D[*] st_*}]
+set_output_delay {*}$outside -max 1.0 $host
+set_output_delay {*}$outside -min 0.0 $host
+
+# EN, SEL, CHG and DIS reach the slices' clock-gate latches, the sampling switches and the
+# charge switch, which are clocked from the CLK pin through the analog clock buffer, not through
+# this tree: their budget counts from the pin's edges. clk_pin is the pin's clock without the
+# tree's latency, so a register launches at the pin's fall plus its insertion delay.
+create_clock -name clk_pin -period $period -waveform {0 5}
+set_clock_uncertainty -setup 0.2 [get_clocks clk_pin]
+set_clock_uncertainty -hold 0.05 [get_clocks clk_pin]
+set_output_delay -clock clk_pin -max 1.0 $slices
+set_output_delay -clock clk_pin -min 0.0 $slices

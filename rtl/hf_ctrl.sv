@@ -31,10 +31,6 @@ module hf_ctrl (
   localparam logic [1:0] CAND_B = 2'd2;
   localparam logic [1:0] CAND_H = 2'd3;
 
-  typedef enum logic [3:0] {
-    IDLE, START, SUB_WAIT, SELECT, DISCHARGE, CHARGE, RANKED, RESTORE_WAIT, CLEAR
-  } state_t;
-
   // reset release
   logic [1:0] reset_sync;
   logic       rst_n;
@@ -44,11 +40,23 @@ module hf_ctrl (
     else        reset_sync <= {reset_sync[0], 1'b1};
   assign rst_n = reset_sync[1];
 
-  // control input synchronisers
+  // Control input synchronisers, read in IDLE and CLEAR only. They are clocked from RANKED on:
+  // RANKED takes three edges, so both stages have moved twice before a state reads them, and
+  // what they hold is what free-running stages would hold.
+  typedef enum logic [3:0] {
+    IDLE, START, SUB_WAIT, SELECT, DISCHARGE, CHARGE, RANKED, RESTORE_WAIT, CLEAR
+  } state_t;
+  state_t state;
+
   logic [1:0] cal_en_sync, cal_hold_sync;
   logic [3:0] level_meta, level_sync;
+  logic       sync_clk;
 
-  always_ff @(negedge CLK or negedge rst_n)
+  hf_ctrl_clock_gate #(.STRONG(1'b1)) sync_gate (
+    .CLK(CLK), .ENABLE(state == IDLE || state == RANKED || state == RESTORE_WAIT || state == CLEAR),
+    .GCLK(sync_clk));
+
+  always_ff @(posedge sync_clk or negedge rst_n)
     if (!rst_n) begin
       cal_en_sync   <= 2'b00;
       cal_hold_sync <= 2'b00;
@@ -65,13 +73,37 @@ module hf_ctrl (
   assign cal_enabled = cal_en_sync[1];
   assign cal_run     = cal_en_sync[1] & ~cal_hold_sync[1];
 
+  // loop position: written in IDLE and CLEAR only, so it shares the synchronisers' gate
+  logic [3:0] level_index;
+  logic [1:0] cur_order;
+
+  always_ff @(posedge sync_clk or negedge rst_n)
+    if (!rst_n) begin
+      level_index <= 4'd0;
+      cur_order   <= 2'd0;
+    end else if (state == IDLE) begin
+      if (!cal_enabled) begin
+        level_index <= 4'd0;
+        cur_order   <= 2'd0;
+      end else if (cal_run && level_sync != 4'd0 && level_index != level_sync - 4'd1) begin
+        level_index <= level_sync - 4'd1;
+        cur_order   <= 2'd0;
+      end
+    end else if (state == CLEAR) begin
+      if (cur_order == 2'd3) begin
+        cur_order <= 2'd0;
+        if (level_sync != 4'd0)        level_index <= level_sync - 4'd1;
+        else if (level_index == 4'd14) level_index <= 4'd0;
+        else                           level_index <= level_index + 4'd1;
+      end else
+        cur_order <= cur_order + 2'd1;
+    end
+
   // registers
-  state_t           state;
   logic [9:0]       count;
-  logic [3:0]       level_index;
-  logic [1:0]       cur_order;
   logic [1:0]       aux;
-  logic [59:0]      q_cap;
+  logic [14:0]      therm_q;
+  logic [7:0]       flip_q;
   logic [14:0][1:0] pick;
   logic [59:0]      measured, saturated;
   logic [59:0][9:0] rank_error;
@@ -141,9 +173,11 @@ module hf_ctrl (
   logic signed [9:0]            error8;
   logic                         flipped, late, early, result, clipped;
 
-  // an enable on CLK, not a clock gate: the compare against late_count and the bounds sits in
-  // the result's path, which a gated branch's later launch left short of time (flow run)
-  always_ff @(negedge CLK or negedge rst_n)
+  // written in START and RANKED only: behind clock gates
+  logic lvl_clk, late_clk;
+  hf_ctrl_clock_gate lvl_gate (.CLK(CLK), .ENABLE(state == START || state == RANKED), .GCLK(lvl_clk));
+
+  always_ff @(posedge lvl_clk or negedge rst_n)
     if (!rst_n) begin
       keys_q     <= '0;
       best_any   <= CAND_A;
@@ -151,21 +185,34 @@ module hf_ctrl (
       ideal8     <= '0;
       bound8     <= '0;
       neg_bound8 <= '0;
-      late_count <= '0;
-    end else if (state == START || state == RANKED) begin
+      aux        <= CAND_A;
+    end else begin
+      // the substitute in START, the best after a measurement in RANKED
+      if (state == START && count == 10'd2 && level_pick == cur_cand)
+        aux <= best_other;
+      else if (state == RANKED && count == 10'd2 && best_any != level_pick)
+        aux <= best_any;
       keys_q     <= level_keys;
       best_any   <= best_of(keys_q);
       best_other <= best_of(keys_other);
       ideal8     <= N_IDEAL8[level_index * IDEAL_BITS +: IDEAL_BITS];
       bound8     <= N_2LSB8[level_index * BOUND_BITS +: BOUND_BITS];
       neg_bound8 <= -$signed({5'd0, N_2LSB8[level_index * BOUND_BITS +: BOUND_BITS]});
-      late_count <= N_LATE[level_index * COUNTER_BITS +: COUNTER_BITS];
     end
+
+  // late_count starts the compare in the result's path, which behind lvl_gate's tree (3.6 ns at
+  // the slow corner) reached the slice gates 1 ns late: its own gate drives it without a tree
+  hf_ctrl_clock_gate #(.STRONG(1'b1)) late_gate (
+    .CLK(CLK), .ENABLE(state == START || state == RANKED), .GCLK(late_clk));
+
+  always_ff @(posedge late_clk or negedge rst_n)
+    if (!rst_n) late_count <= '0;
+    else        late_count <= N_LATE[level_index * COUNTER_BITS +: COUNTER_BITS];
 
 
   // err8 runs with the count (8 count - ideal8), so no subtractor sits in the result's path
   always_comb begin
-    flipped = q_cap[cur_slice];
+    flipped = |flip_q;
     late    = count >= late_count;
     early   = err8 <= neg_bound8;
     result  = (state == CHARGE) && (count != 10'd0) && (flipped || late);
@@ -180,10 +227,6 @@ module hf_ctrl (
     if (!rst_n) begin
       state     <= IDLE;
       count     <= 10'd0;
-      err8      <= '0;
-      level_index <= 4'd0;
-      cur_order <= 2'd0;
-      aux       <= CAND_A;
       CHG       <= 1'b0;
       DIS       <= 1'b1;
       st_valid  <= 1'b0;
@@ -191,22 +234,14 @@ module hf_ctrl (
       st_valid <= 1'b0;
       case (state)
         IDLE:
-          if (!cal_enabled) begin
-            level_index <= 4'd0;
-            cur_order <= 2'd0;
-          end else if (cal_run) begin
+          if (cal_run) begin
             count <= 10'd0;
-            if (level_sync != 4'd0 && level_index != level_sync - 4'd1) begin
-              level_index <= level_sync - 4'd1;
-              cur_order <= 2'd0;
-            end
             state <= START;
           end
         START:
           if (count != 10'd2)
             count <= count + 10'd1;
           else if (level_pick == cur_cand) begin
-            aux   <= best_other;
             count <= 10'd0;
             state <= SUB_WAIT;
           end else
@@ -226,7 +261,6 @@ module hf_ctrl (
             CHG   <= 1'b1;
             DIS   <= 1'b0;
             count <= 10'd0;
-            err8  <= -$signed({2'b00, ideal8});
             state <= CHARGE;
           end else
             count <= count + 10'd1;
@@ -239,13 +273,11 @@ module hf_ctrl (
             state    <= RANKED;
           end else begin
             count <= count + 10'd1;
-            err8  <= err8 + 15'sd8;
           end
         RANKED:
           if (count != 10'd2)
             count <= count + 10'd1;
           else if (best_any != level_pick) begin
-            aux   <= best_any;
             count <= 10'd0;
             state <= RESTORE_WAIT;
           end else
@@ -253,58 +285,94 @@ module hf_ctrl (
         RESTORE_WAIT:
           if (count == 10'd1) state <= CLEAR;
           else                count <= count + 10'd1;
-        CLEAR: begin
-          if (cur_order == 2'd3) begin
-            cur_order <= 2'd0;
-            if (level_sync != 4'd0)       level_index <= level_sync - 4'd1;
-            else if (level_index == 4'd14) level_index <= 4'd0;
-            else                          level_index <= level_index + 4'd1;
-          end else
-            cur_order <= cur_order + 2'd1;
+        CLEAR:
           state <= IDLE;
-        end
         default: state <= IDLE;
       endcase
     end
 
-  // Slice enables, selects and picks: registers on CLK itself, not behind a clock gate, each
-  // written only in the states below. EN and SEL go to the slices and the picks to the code, so
-  // they launch with the ungated tree's short insertion delay; a gated branch launched them about
-  // 3 ns later at the slow corner (flow run, doc/failures.md).
-  always_ff @(negedge CLK or negedge rst_n)
-    if (!rst_n) begin
-      for (int k = 0; k < LEVELS; k++) pick[k] <= CAND_A;
-      EN  <= {LEVELS{4'b0010}};
-      SEL <= 60'd0;
-    end else
+  // err8 moves only from the last discharge edge through the charge; a tree of its own drew
+  // more than the gate saved
+  logic err_clk;
+  hf_ctrl_clock_gate #(.STRONG(1'b1)) err_gate (
+    .CLK(CLK), .ENABLE(state == CHARGE || (state == DISCHARGE && count == 10'(DIS_CYCLES - 1))),
+    .GCLK(err_clk));
+
+  always_ff @(posedge err_clk or negedge rst_n)
+    if (!rst_n)                  err8 <= '0;
+    else if (state == DISCHARGE) err8 <= -$signed({2'b00, ideal8});
+    else if (!result)            err8 <= err8 + 15'sd8;
+
+  // Slice enables, selects and picks: written a few edges a measurement, always in the level
+  // under calibration. One clock gate a level, whose enable covers every write below; each gate
+  // drives its level's ten registers without a tree of its own (flow/pre_cts.tcl); dlclkp_1 took
+  // 1.4 ns to swing that load at the slow corner and held EN and SEL late at the slices. The levels' blocks write
+  // their own bits of EN, SEL and pick, hence plain always blocks.
+  logic slice_write;
+
+  always_comb
+    case (state)
+      START:        slice_write = count == 10'd2 && level_pick == cur_cand;
+      SUB_WAIT:     slice_write = count == 10'd2;
+      RESTORE_WAIT: slice_write = count == 10'd1;
+      SELECT:       slice_write = 1'b1;
+      CHARGE:       slice_write = result;
+      RANKED:       slice_write = count == 10'd2 && best_any != level_pick;
+      CLEAR:        slice_write = 1'b1;
+      default:      slice_write = 1'b0;
+    endcase
+
+  for (genvar k = 0; k < LEVELS; k++) begin : slice_bank
+    logic slice_clk;
+    hf_ctrl_clock_gate #(.STRONG(1'b1)) slice_gate (
+      .CLK(CLK), .ENABLE(slice_write && level_index == 4'(k)), .GCLK(slice_clk));
+    // each block writes its level's part of EN and SEL as a whole, so that synthesis sees one
+    // driver for each bit
+    logic [3:0] en_next, sel_next;
+
+    always_comb begin
+      en_next  = EN[4 * k +: 4];
+      sel_next = SEL[4 * k +: 4];
       case (state)
         START:
-          if (count == 10'd2 && level_pick == cur_cand) EN[base + best_other] <= 1'b1;
-        SUB_WAIT:
-          if (count == 10'd2) pick[level_index] <= aux;
-        RESTORE_WAIT:
-          if (count == 10'd1) pick[level_index] <= aux;
+          if (count == 10'd2 && level_pick == cur_cand) en_next[best_other] = 1'b1;
         SELECT: begin
-          SEL[cur_slice] <= 1'b1;
-          EN[cur_slice]  <= 1'b1;
+          sel_next[cur_cand] = 1'b1;
+          en_next[cur_cand]  = 1'b1;
         end
         CHARGE:
-          if (result) SEL[cur_slice] <= 1'b0;
+          if (result) sel_next[cur_cand] = 1'b0;
         RANKED:
-          if (count == 10'd2 && best_any != level_pick) EN[base + best_any] <= 1'b1;
+          if (count == 10'd2 && best_any != level_pick) en_next[best_any] = 1'b1;
         CLEAR:
-          for (int c = 0; c < 4; c++) EN[base + c] <= (c[1:0] == level_pick);
+          for (int c = 0; c < 4; c++) en_next[c] = (c[1:0] == level_pick);
         default: ;
       endcase
+    end
 
-  // Ranks: one clock gate a slice, written once a measurement. Each gate's branch holds its
-  // slice's 12 registers, about 2 ns behind the ungated tree at the slow corner (flow run), and
-  // the tree is built without delay chains; one gate for all 720 put a three-level tree (2.9 ns
-  // from the root buffer) behind it, which CTS balanced with 3.9 ns of delay buffers on CLK.
+    always @(posedge slice_clk or negedge rst_n)
+      if (!rst_n) begin
+        pick[k]         <= CAND_A;
+        EN[4 * k +: 4]  <= 4'b0010;
+        SEL[4 * k +: 4] <= 4'b0000;
+      end else begin
+        EN[4 * k +: 4]  <= en_next;
+        SEL[4 * k +: 4] <= sel_next;
+        if ((state == SUB_WAIT && count == 10'd2) || (state == RESTORE_WAIT && count == 10'd1))
+          pick[k] <= aux;
+      end
+  end
+
+  // Ranks: written at a result only. One gate on CLK passes the result's edge; behind it one gate
+  // a slice picks the slice's 12 registers, so the 60 slice gates see a clock edge once a
+  // measurement rather than every cycle.
+  logic result_clk;
+  hf_ctrl_clock_gate result_gate (.CLK(CLK), .ENABLE(result), .GCLK(result_clk));
+
   for (genvar i = 0; i < 60; i++) begin : rank_bank
     logic rank_clk;
-    hf_ctrl_clock_gate rank_gate (.CLK(CLK), .ENABLE(result && cur_slice == 6'(i)),
-                                  .GCLK_FALL(rank_clk));
+    hf_ctrl_clock_gate #(.FALLING(1'b0)) rank_gate (.CLK(result_clk), .ENABLE(cur_slice == 6'(i)),
+                                                    .GCLK(rank_clk));
     always_ff @(posedge rank_clk or negedge rst_n)
       if (!rst_n) begin
         measured[i]   <= 1'b0;
@@ -317,14 +385,18 @@ module hf_ctrl (
       end
   end
 
-  // the status outputs launch from the ungated tree, like EN and SEL
-  always_ff @(negedge CLK or negedge rst_n)
+  // The status port launches from a gate of its own on CLK, not behind the rank bank's tree
+  // (3.3 ns at the slow corner), which left st_count 0.01 ns to the host.
+  logic status_clk;
+  hf_ctrl_clock_gate #(.STRONG(1'b1)) status_gate (.CLK(CLK), .ENABLE(result), .GCLK(status_clk));
+
+  always_ff @(posedge status_clk or negedge rst_n)
     if (!rst_n) begin
       st_slice     <= 6'd0;
       st_count     <= 10'd0;
       st_error     <= 10'sd0;
       st_saturated <= 1'b0;
-    end else if (result) begin
+    end else begin
       st_slice     <= cur_slice;
       st_count     <= count;
       st_error     <= error8;
@@ -341,20 +413,37 @@ module hf_ctrl (
   logic [3:0]  ones;
 
   always_comb begin
-    for (int k = 0; k < LEVELS; k++) therm[k] = q_cap[4 * k + pick[k]];
+    therm    = therm_q;
     ones_low = {1'b0, ones3(therm[2:0])} + {1'b0, ones3(therm[5:3])};
     ones_mid = {1'b0, ones3(therm[8:6])} + {1'b0, ones3(therm[11:9])};
     ones     = ({1'b0, ones_low} + {1'b0, ones_mid}) + {2'b00, ones3(therm[14:12])};
   end
 
-  always_ff @(negedge CLK or negedge rst_n)
+  // Each level's picked decision is captured, and the decision of the slice on VCAL (SEL is
+  // one-hot through a measurement) as the OR of eight groups of eight: 23 registers in place of
+  // all 60 decisions. Q settles 1.2 ns before the fall; a 60-input OR took 2.9 ns. The registers
+  // sit behind gates with no tree of their own (flow/pre_cts.tcl), whose delay is time for the
+  // select: the code's registers see every fall, the flip's the falls of CHARGE, the only state
+  // that reads it.
+  logic        cap_clk, flip_clk;
+  logic [63:0] q_sel;
+  assign q_sel = {4'd0, Q & SEL};
+
+  hf_ctrl_clock_gate #(.STRONG(1'b1)) cap_gate (.CLK(CLK), .ENABLE(1'b1), .GCLK(cap_clk));
+  hf_ctrl_clock_gate #(.STRONG(1'b1)) flip_gate (.CLK(CLK), .ENABLE(state == CHARGE), .GCLK(flip_clk));
+
+  always_ff @(posedge cap_clk or negedge rst_n)
     if (!rst_n) begin
-      q_cap <= 60'd0;
-      D     <= 4'd0;
+      therm_q <= 15'd0;
+      D       <= 4'd0;
     end else begin
-      q_cap <= Q;
-      D     <= ones;
+      for (int k = 0; k < LEVELS; k++) therm_q[k] <= Q[4 * k + pick[k]];
+      D <= ones;
     end
+
+  always_ff @(posedge flip_clk or negedge rst_n)
+    if (!rst_n) flip_q <= 8'd0;
+    else        for (int g = 0; g < 8; g++) flip_q[g] <= |q_sel[8 * g +: 8];
 
   assign st_pick = pick;
 

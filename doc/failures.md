@@ -52,6 +52,12 @@ Each entry is a circuit, logic or bench that missed its budget when first simula
 
 **Logic power of 5.9 mW against 0.6 mW** (flow/run.sh, the flow's default activity). The report assumes the gated banks toggle, and the clock tree balances the gated branches with chains of delay buffers. Open: a power report annotated with the logic bench's activity, and a shallower tree.
 
+*Attempt 2: the report annotated with a bench's activity.* flow/activity/tb_activity.sv runs the routed netlist on the kit's Verilog models with behavioural slices, converting a sine while the loop measures (5,000 cycles of the first pass, about 10 measurements), and flow/power.tcl reads its VCD (14,866 of 14,870 pins annotated). On the committed design it read 4.26 mW against 8.49 mW with the default activity, 1.9 mW of it in 58 clkbuf_16 on CLK, about 1.6 mW in the 390 flops on the ungated clock (about 4.1 uW each at tt whether their data moves or not) and 0.3 mW in the rank gates. Fix: clkbuf_4 and clkbuf_8 on the tree, the 60 decisions captured as the 15 picked ones and one flip bit, one gate ahead of the 60 rank gates, and EN, SEL and the picks behind one gate a level: 1.009 mW (flow run on two threads), but setup -1.58 ns (Q into the 60-input flip AND-OR) and EN's output slack -0.98 ns (a dlclkp_1 drove each level's ten flops without a tree). Two faults on the way: 15 always blocks that each wrote EN[4k + variable] lost every EN and SEL flop in synthesis while the flow printed 0.79 mW, so flow/run.sh now fails when its netlist does not convert and calibrate in the activity bench; and one gate for all 158 EN, SEL and pick registers put EN 3.4 ns behind the pin.
+
+*Attempt 3: gates with no tree.* The flip is the OR of eight groups of eight, taken after the edge, and the capture registers sit behind a gate that passes every fall and has no tree, so its delay adds to Q's budget; the level gates and the capture, flip, time-out, error, synchroniser and status gates are dlclkp_4 with no tree under them (flow/pre_cts.tcl), and CTS adds no dummy loads. Two races met on the way: with clkbuf_4 alone the rank bank's tree put st_count's clock 2.5 ns late, so it took the counter's reset value (hold -1.86 ns), fixed by the status port's own gate; and the time-out count behind its gate's tree fed a ripple compare late into the result path (setup -0.47 ns), fixed by its own gate without a tree. Result (flow run of the committed sources on two threads, 432 s): 0.868 mW annotated (0.952 mW with the default activity), setup +0.309 ns, hold +0.126 ns, EN, SEL, CHG and DIS +0.339 ns against the CLK pin (design review C2), no violations. Open after three attempts (signoff/pending, logic_power).
+
+**The code read a substitute's second clocked decision** (logic bench with its make-before-break and D4 checks, 44 failures, one at every substitution). The substitute was enabled at START's last count and the pick moved to it one SUB_WAIT count later, on the same falling edge at which the decisions were captured, so the code counted the substitute's second clocked decision; a slice's first two decisions after it is enabled may be wrong (its bootstrap capacitor is empty or has leaked, design review D4). Fix: SUB_WAIT runs to count 2 and the pick moves there, so the code reads the third decision; the first pass takes 30,294 cycles against 30,279 (logic bench). The restore is unchanged: its best is always the slice just measured, which has been clocked since its measurement began.
+
 ## Benches and tools
 
 **Whole-core decks took over ten minutes before the first time step.** ngspice's default netlist handling expands the kit's device subcircuits in a time that grows faster than the device count (4 tiles 52 s, 8 tiles 168 s of expansion). Fix: `set ngbehavior=hs`, which expands 4 tiles in 4.4 s with the same iterations and results.
@@ -156,3 +162,11 @@ Out of reach at 30 minutes after three attempts: the whole-core runs alone come 
 **Calibration error of 0.45 to 0.54 LSB, attempt 4** (calerr, signoff sim, extracted tiles, three corners) against 0.2 LSB: 0.4533 LSB at tt_1v8_27 and ff_1v9_85 and 0.5408 LSB at ss_1v7_m40, the worst slice A of level 1 at +11.3 and +13.5 mV. calerr now sees the chip's calibration: each window starts on the loaded exponential of its own corner (`benches/core_run.py --loaded calerr`), the pins take the drawn tile's exponential (A 1.45784 V, tau 4.000 us), and the 11 converting slices are their drawn sampling fronts cut out of the extracted tile (hurdleflash/cut.py), so 15 drawn gates open on VIN. What is left is the path offset, each slice's conversion threshold less its calibration threshold, which calerr now prints: L1 -8.80, A1 -11.60, A15 -0.61 and H15 +1.89 mV at tt, -10.75, -13.55, -3.64 and +2.68 mV at ss, -9.05, -11.82, -5.48 and -5.69 mV at ff (half a count is 0.9 mV at level 1 and 0.5 mV at level 15). The exponential itself leaves at most 0.76 mV (vcal_residual). Cause, in two parts: a lone drawn slice with no other gate on VIN (benches/path_lone.sp) reads its VCAL path below its VIN path by 3.6 to 5.4 mV at level 1 and 10.3 to 12.7 mV at level 15, so its own two paths put its conversion threshold that far below its calibration threshold; the 15 converting gates' kick on VIN, as they open while the measured slice's gate closes, adds the rest, -3.6 to -9.9 mV at level 1 and +6.7 to +14.5 mV at level 15 (calerr less path_lone, slice by slice and corner by corner). The offset moves 2 mV over the corners at level 1 and 5 to 8 mV at level 15, so by the rule that the pins take it only where it holds within 1 mV, it stays out, and the row stays open with its figure (signoff/pending, cal_error and path_offset). Out of reach on this slice: its removal belongs to the slice's next cut (matched source impedance on the two paths, or a kick-compensated sampling front).
 
 **CI took 77.0 minutes and 330 CPU-minutes, with a memory peak of 19,132 MiB** (`.ci/run` on a clean clone of 82cba40, `free -m` every 20 s) against 49.6 minutes, 214 CPU-minutes and 18,410 MiB for 9ff984b. Causes: calerr went from 78 to 142 CPU-minutes over its three corners (its 11 converting slices are drawn fronts with about 700 wiring capacitors each, each ramp has a run of its own, and its loaded exponential comes first), typ and convert each gained about 5 minutes of draw run, and typ, whose draw run comes first, asked the gate after caldist and the converts and ran alone at the end (43.9 minutes' wait). The peak came while the flow ran beside two whole-core runs and the three calerr runs, which hold 2.42 GiB each (ps) against the 2.3 GiB that hurdleflash/gate.py counts for them, so the gate's 5 GiB floor let about 0.4 GiB more through. Tried and not kept: calerr counted at 2.45 GiB with a 5.5 GiB floor (and 5.9 GiB reserved), and the whole-core runs served longest first. A clean-clone run of that change, stopped after 19 minutes, ran one whole-core run beside the three calerr runs where the run of 82cba40 ran two, because the larger floor held the second back while the flow and the small benches ran; its used memory reached 18,809 MiB by then, and with about 118 CPU-minutes of whole-core runs still to go, one at a time until calerr ended, it was estimated to end near 90 minutes (not run to the end). So the memory wants a smaller calerr (fewer gated schematic muxes, or its windows in a deck of their own), not a larger floor. The row stays open (signoff/pending, run_time).
+
+**The model read its slices 4 to 12 mV off the transistors' flip windows** (model bench, first cut, signoff sim, tt, mismatch sample 1, schematic tile: threshold_diff 11.9 mV) against 1.5 mV. Three causes, fixed in turn (model bench, signoff sim, tt, the three samples, schematic tile):
+- The model read each count on the pins' curve, which is the drawn chip's; the schematic slice draws less from VCAL, so this circuit's exponential runs 4 to 11 mV above it at levels 1 to 15. Fix: the model reads a count on its own exponential, the fit of its run's loaded exponential, which is what its flip count stands for; the pins' residual is vcal_residual's concern. 3.90, 0.83 and 1.11 mV.
+- Each calibration threshold came from a staircase with all four slices clocked, two more than the chip clocks while it measures a slice, so the taps sagged differently (the model's counts ran one early at levels 8 and 15), and from 1.95 mV steps, as coarse as two counts at level 15. Fix: the slice runs beside its substitute alone, with VIN parked as in the flip runs, on a 0.4 mV staircase around its conversion threshold. 0.84, 0.00 and 0.37 mV; 34 of the 36 slices read the transistors' own count, and every pick agrees.
+- The noise deck latched its frozen StrongARM under a sample's mismatch ("outputs 68 mV apart"). Fix: noise and the decision delay come from the slice without mismatch.
+
+The cut before it ran the extracted tile, and stopped on initial conditions for latch nodes that the extraction does not have; its tile decks had taken 3 s a cycle against 1.2 s on the schematic, about 45 CPU-minutes a sample, so the bench runs the schematic tile (16 CPU-minutes a sample).
+
