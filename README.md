@@ -61,8 +61,73 @@ above the pins' (1.4841 V and 4.072 us at tt, convert, full) and reads level 1's
 low.
 
 After reset the loop's first pass measures the 60 slices one at a time while the A slices
-convert. The logic bench gives it 30,279 cycles (0.30 ms; logic bench with these pins) and checks
-that every slice then has an unsaturated rank.
+convert. The logic bench gives it 30,294 cycles (0.30 ms; logic bench with these pins) and checks
+that every slice then has an unsaturated rank. A slice that the loop enables (a substitute, or the
+best slice before it becomes the pick) is clocked for two cycles before the code reads it, because
+its first decisions after a gated time can be wrong (design review D4); the logic bench checks
+this at every swap, with the make-before-break order of each substitution and restore.
+
+## The real-number model
+
+model/hf_model.sv is a real-number model of hf_core in SystemVerilog with real ports, and
+model/tb_model.sv runs the real hf_ctrl around it in Icarus. Each of its 60 slices has a
+threshold on VIN and one on VCAL. It samples its input as its gate opens, 0.3 ns after the CLK
+pin's rise, adds input-referred noise from a seeded generator, and decides after
+t_d = t_ref + tau_r ln(v_ref / |dv|), which the logic captures if it comes 0.5 ns before the
+falling edge. VCAL follows A (1 - exp(-t / tau)) from the CHG edge and falls to 0 V while DIS is
+on, and VIN is shifted by the converting gates' draw. The model bench (benches/model_run.py)
+takes every parameter from its own block runs at the same corner and mismatch sample:
+
+| parameter | block run |
+|---|---|
+| A and tau, with the slice under calibration's draw and the off gates' leakage | the loaded exponential: benches/vcal_draw.sp and vcal_net.sp, as for calerr |
+| noise | benches/noise.sp, without mismatch |
+| t_ref and tau_r | benches/decision.sp at 6 and 60 mV, without mismatch |
+| each slice's threshold on VIN | a tile deck (benches/model_tile.sp) with the level's four slices on a VIN staircase of 1.95 mV a cycle |
+| each slice's threshold on VCAL | the same tile with the slice on VCAL and its substitute on VIN, as the chip clocks them in a measurement, on a VCAL staircase of 0.4 mV a cycle around its VIN threshold |
+
+The tiles are those of levels 1, 8 and 15, each with the whole ladder and the calibration
+network; the other levels' slices take offsets drawn from the measured mean and spread. The bench
+runs the schematic tile (on the extracted tile a cycle of these decks cost 3 s against 1.2 s). The
+schematic slice draws less from VCAL than the drawn one, so on this circuit the exponential runs
+above the pins' (1.483 to 1.487 V and 4.07 us at tt, against 1.45784 V and 4.000 us), and the
+logic reads its slices 4 to 11 mV low: the model bench's figures are those of the schematic core
+with the drawn chip's pins.
+
+model_agreement compares the model with the transistors of the same sample. For each of the 12
+slices of the three tiles, a transistor run clocks the slice on VCAL beside its substitute and
+starts it on the run's loaded exponential a few counts before its crossing. Its flip window is
+VCAL at the two samples on either side of its first flip. The model, with its noise off, runs the
+loop on the same three levels with hf_ctrl. The row's figure is the largest of two things. One is
+how far each slice's threshold, read from the model's flip count on the model's own exponential,
+lies outside the transistors' flip window. The other is how far each level's picked conversion
+threshold lies from that of the slice that the transistors' own counts would pick. A slice whose
+model count is one count off reads about half a count outside its window (0.5 mV at level 15,
+0.95 mV at level 1).
+
+With its noise on, the model then runs the first pass over all 60 slices and records a coherent
+sine of 4,096 samples with the calibration held and again with it running: model_enob and
+model_sndr_shift, stretch rows that gate nothing. The bench measures on the three mismatch
+samples at tt only; its runs at the other corners measure nothing and print so (signoff/pending).
+
+The pick statistics (design review R6) come from hurdleflash/pickstats.py, the model's equations
+in Python over many seeded banks (not the SystemVerilog model): each slice's conversion threshold
+is its tap plus a normal offset, the logic reads it on VCAL plus the level's calibration bias and
+ranks by hurdleflash/rule.py, and a bank misses when a level's pick lies over half an LSB from its
+ideal. `python3 -m hurdleflash.pickstats --banks 20000`:
+
+| offset sigma | no calibration bias | the measured bias (about +10.2 mV at level 1, -0.6 mV at level 15) |
+|---|---|---|
+| 7 mV | 2.06 % of banks miss | 65.6 % |
+| 8 mV | 5.36 % | 67.3 % |
+
+The measured bias is calerr's path offset at tt on the extracted tiles (full run of 82cba40,
+the mean of each level's two slices, straight between levels 1 and 15). Without bias the figures
+agree with the selection budget's estimate (2.0 % and 5.1 %). With it, level 1's slices read about
+10 mV high, its picks lie about that far below its ideal, and most banks miss there, so the three samples that select passes
+(threshold_error, ranked from VIN ramps) stand for a chip whose calibration had no bias. That
+bias is the cal_error row's figure, open with its cause (signoff/pending, cal_error and
+path_offset).
 
 ## Layout
 
@@ -161,7 +226,13 @@ offsets, with 15 drawn gates on VIN, are in signoff/pending (path_offset).
 
 `make noise CORNER=ff_1v9_85` prints the input-referred noise, a .noise estimate of the extracted
 tile. `make crossed` runs the block benches at the crossed corners (doc/crossed_corners.md).
-`make cal` is not built yet; it is on the open list (signoff/pending).
+`make cal LEVEL=7` runs the four measurements of level 7 on hf_core with the logic while the rest
+convert a 1 MHz sine (benches/cal_run.py, the extracted tile at tt with the kit's mismatch drawn
+from seed SEED, default 1). Each measurement is a whole-core run of its own from the bench preload
+20 counts before the crossing of the slice's tap, with the level's earlier results ranked and its
+pick converting as the loop leaves them, and it stops 30 ns after the result; the runs go one
+after another, about an hour in all. It prints each flip count, each error in LSB and the pick
+after each result (the logic's rule on the results so far). It is recorded below, not run in CI.
 
 The sign-off tool `signoff` is needed and must be on PATH: `make test` runs
 `signoff run signoff/hf_tile.toml` (the drawn tile alone), `signoff run signoff/hf_crossed.toml`
