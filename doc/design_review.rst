@@ -255,7 +255,8 @@ items are listed in ``signoff/pending``.
        with calerr's drawn converting fronts and every window on its loaded exponential, the run
        of 82cba40 took 77.0 minutes and 330 CPU-minutes with a peak of 19,132 MiB (18.7 GiB,
        20.1 GB), over the 20 GB by the calerr runs' 2.42 GiB against the 2.3 GiB counted (README,
-       doc/failures.md).
+       doc/failures.md). The run of 8ff832b, with the model bench, took 47.5 minutes and 229
+       CPU-minutes with a peak of 18,302 MiB.
        The 30-minute and 150 CPU-minute aim stays open (signoff/pending, run_time) and needs a
        cheaper whole-core cycle (E3); on two cores the run would still take over two hours.
      - README cost table from the last clean-clone run.

@@ -12,20 +12,17 @@ decision_60mv.log, tt without mismatch, and the law that the model takes from th
 import argparse
 import math
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model_run import echo_figure as figure_of  # noqa: E402
+
 CORNERS = ("tt_1v8_27", "ss_1v7_m40", "ff_1v9_85")
 PARTS = (("vn_strongarm_mv", "StrongARM"), ("vn_sampled_mv", "sampled kT/C"),
          ("vn_source_and_ladder_mv", "source and ladder"))
-
-
-def figure_of(log, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", pathlib.Path(log).read_text(), re.MULTILINE)
-    if not found:
-        raise ValueError(f"{log}: no {name}")
-    return float(found[-1])
 
 
 def main():

@@ -17,6 +17,10 @@ after this selection is the main figure of the design.
  CLK -> hf_clkbuf -> 60 latch-based clock gates
 ```
 
+doc/datasheet.md describes the block for a designer who integrates it: pins, operating conditions,
+the calibration's operation and timing, every row with its source and run, the power sum and what
+is not met.
+
 ## Blocks
 
 | block | file | what it is |
@@ -34,6 +38,7 @@ after this selection is the main figure of the design.
 | hf_clkbuf | cells/hf_clkbuf.spice | clock distribution to the 60 gates |
 | hf_core | cells/hf_core.spice | 15 tiles, ladder, hf_calsw, hf_clkbuf, estimated wire loads |
 | hf_ctrl | rtl/hf_ctrl.sv | conversion, background selection loop, status port |
+| hf_model | model/hf_model.sv | real-number model of hf_core, for the model bench and the logic bench |
 
 The pins of the calibration loop (ideal flip counts, kept to 1/8 count) come from
 hurdleflash/pins.py, which writes rtl/hf_pins_pkg.sv (`python3 tools/gen_pins.py`). They use the
@@ -136,9 +141,9 @@ device procedures, wires by hand; one slice drawn once and placed four times, th
 gates as mirror images, the StrongARM's input pair split ABBA with dummies, a 206 Ohm resistor
 on each of the tile's three tap inputs, the ladder's two resistors between dummies) and runs the sign-off's DRC (Magic and KLayout), netgen LVS and C-only
 extraction through signoff/hf_tile.toml. The benches then simulate the extracted tile and ladder
-segment, except convert and select, which use the schematic tile with the extracted ladder
-segment: convert's whole-core ramp at three corners (typ converts on the extracted tile at tt),
-and select's 15 tile decks a sample (its rows are transistor rows). Nothing drawn or extracted
+segment, except convert, select and the model bench, which use the schematic tile with the
+extracted ladder segment: convert's whole-core ramp at three corners (typ converts on the extracted tile at tt),
+select's 15 tile decks a sample (its rows are transistor rows) and the model bench's tile decks. Nothing drawn or extracted
 is committed; CI draws it from the script.
 
 ![tile layout](doc/tile_layout.png)
@@ -148,9 +153,9 @@ doc/tile_layout.png is drawn by `$PYTHON_EXE tools/plot_layout.py` from build/la
 ## Results
 
 "x" marks figures of the extracted tile and ladder segment, "s" of the schematic tile (with the
-extracted ladder segment). "full" is the full sign-off run on a clean clone of commit 82cba40
-at the end of the work (`.ci/run` with an empty HOME, ngspice 45, sky130A, 50 minutes); the
-others are `signoff sim` runs of one bench during the work. Rows that are not met, and parts not
+extracted ladder segment), "m" of the real-number model. "full" is the full sign-off run on a
+clean clone of commit 8ff832b at the end of the work (`.ci/run` with an empty HOME, ngspice 45,
+sky130A, 47.5 minutes); the others are `signoff sim` runs of one bench during the work. Rows that are not met, and parts not
 built, are listed in signoff/pending.
 
 | row | specification | tt_1v8_27 | ss_1v7_m40 | ff_1v9_85 | state |
@@ -166,9 +171,10 @@ built, are listed in signoff/pending.
 | threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.312, 0.390, 0.468 LSB (s, full) | | | met |
 | select_missing_codes | 0 | 0, 0, 0 (s, full) | | | met |
 | threshold_error_before (reported) | none | 1.092, 0.624, 0.546 LSB (s, full) | | | reported |
-| logic_bench, logic_reset (Icarus) | 0, 0 | 0, 0 (full) | | | met |
-| flow: setup and hold slack, violations (slow and fast Liberty) | >= 0, >= 0, 0 | 0.410 ns, 0.122 ns, 0 (full, 30 % utilisation with padding); 0.281 ns, 0.107 ns, 0 (full run of 9ff984b, with the earlier pins) | | | met |
-| model_agreement, model_enob, model_sndr_shift | | | | | not built |
+| logic_bench, logic_reset (Icarus, hf_ctrl around the model) | 0, 0 | 0, 0 (full) | | | met |
+| flow: setup and hold slack, violations (slow and fast Liberty) | >= 0, >= 0, 0 | 0.309 ns, 0.126 ns, 0 (full, with EN, SEL, CHG and DIS due 1 ns before the CLK pin's rise: 0.339 ns at slow); 0.410 ns, 0.122 ns, 0 in the full run of 82cba40, before that constraint | | | met |
+| model_agreement: the model's thresholds and picks against the transistors', 3 mismatch samples | <= 1.5 mV | 0.842, 0.000, 0.373 mV (m against s, full) | | | met |
+| model_enob, model_sndr_shift (stretch): a 4,096-sample sine after the first pass, calibration held and running | >= 3.8 bits, <= 0.1 dB | 3.780, 3.829, 3.782 bits and 0.009, 0.011, 0.089 dB on the three samples (m, schematic parameters, full); the nominal run measures nothing | not measured | not measured | reported |
 | typ_flip (the project's own): unsaturated results with the pick back on A | >= 1 | 1 (x, full; level 1's A reads +0.21 LSB) | | | met |
 | convert_order (the project's own): codes stepping back | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |
 | tile_decision (hf_tile.toml) | <= 3.5 ns | | 3.63 ns (x, full) | | open after three attempts |
@@ -183,14 +189,17 @@ extracted, before) to 0.028 mV (full run of 31c7716; 0.014 to 0.017 mV in the fu
 9ff984b and 82cba40, which read three cycles a run in place of four).
 
 The logic's power is not in the power row, because hf_ctrl runs as RTL in d_cosim and draws no
-current there. The flow reports 5.05 mW for it with its default switching activity (full; 9.82 mW
-in the full run of 9ff984b with the earlier pins, 14.46 mW in the full run of 31c7716 at 25 % utilisation and with a redundant enable term; 4.96 mW before the
-clock tree lost its delay chains), which clocks every gated branch each cycle, against its 0.6 mW
-budget, so the sum with the analog part is not yet shown under 2 mW. The stimulus in the power row
+current there. The flow reports 0.868 mW for it at tt (full), annotated with the switching
+activity of flow/activity/tb_activity.sv: the routed netlist on the kit's Verilog models, with
+behavioural slices converting a sine while the loop measures, 5,000 cycles with 10 measurements,
+14,866 of 14,870 pins annotated. With the flow's default activity, which clocks every gated branch
+each cycle, it reports 0.952 mW (5.05 mW in the full run of 82cba40, before the clock gates lost
+their trees). Against the 0.6 mW budget the logic is open after three attempts (signoff/pending,
+logic_power), and the sum with the analog row is 3.15 mW against 2 mW. The stimulus in the power row
 is what typ's 44-cycle window sees, which lies inside a charge. Averaged over the loop, the
 stimulus takes C V_flip VSTIM a measurement (hurdleflash/stimulus.py, with a unit test of known C,
 V and T), about 81 uW for the 302.6 pF node (C_ext 300 pF, the VCAL pad, snubber and bus) over the
-first pass's 30,279 cycles; typ's window counts its own VSTIM current over the power window.
+first pass's 30,294 cycles; typ's window counts its own VSTIM current over the power window.
 
 ![typ codes](doc/typ_codes.png)
 
@@ -232,7 +241,21 @@ from seed SEED, default 1). Each measurement is a whole-core run of its own from
 20 counts before the crossing of the slice's tap, with the level's earlier results ranked and its
 pick converting as the loop leaves them, and it stops 30 ns after the result; the runs go one
 after another, about an hour in all. It prints each flip count, each error in LSB and the pick
-after each result (the logic's rule on the results so far). It is recorded below, not run in CI.
+after each result (the logic's rule on the results so far). It is recorded here, not run in CI.
+`make cal LEVEL=7` on a clean clone of a350142 (the logic before its power gates, functionally the
+same; x, tt, mismatch seed 1; 41 minutes, 39.7 CPU-minutes):
+
+| slice | preload count | flip count | error | pick after it |
+|---|---|---|---|---|
+| A | 347 | 358 | -9.75 counts, -0.568 LSB | A |
+| B | 347 | 370 | +2.25 counts, +0.131 LSB | B |
+| L | 339 | 348 | -19.75 counts, -1.151 LSB | B |
+| H | 356 | 367 | -0.75 counts, -0.044 LSB | H |
+
+L sits on the tap half an LSB below the level and H on the one above, so a centred L reads
+-0.5 LSB and a centred H +0.5 LSB; this H reads 12 mV below its tap and is picked. The run's own
+loaded exponential, with this sample's draw, lies 0.51 mV and 1.15 mV below the pins' target at
+levels 1 and 15 (the nominal tile gives 0.07 mV, vcal_residual).
 
 The sign-off tool `signoff` is needed and must be on PATH: `make test` runs
 `signoff run signoff/hf_tile.toml` (the drawn tile alone), `signoff run signoff/hf_crossed.toml`
@@ -254,11 +277,11 @@ keeps 5 GiB of the machine available for the benches outside it:
 
 | kind | runs | memory held | served |
 |---|---|---|---|
-| load | the draw runs that work out the loaded exponential of typ, convert and calerr (benches/vcal_draw.sp, three tiles) | 1.05 GiB | first: each large run waits for its own |
+| load | the draw runs that work out the loaded exponential of typ, convert, calerr and the model bench (benches/vcal_draw.sp, three tiles) | 1.05 GiB | first: each large run waits for its own |
 | core | typ, convert and caldist, through benches/core_run.py | 5.1 GiB | two at once first |
 | calerr | calerr, through benches/core_run.py | 2.3 GiB | next, the three corners beside the two whole-core runs |
 | core | the same | 5.1 GiB | a third one as memory frees |
-| tile | select's tile decks | 0.45 GiB | in what is left, at nice 5 |
+| tile | select's and the model bench's tile decks | 0.45 GiB | in what is left, at nice 5 |
 
 The gate starts nothing until 20 s after the first request, by which time the sign-off has asked
 for every run, so the order follows the kinds and not which run asked first. A run that is short
@@ -275,8 +298,9 @@ as follows:
 | calerr | extracted tiles of levels 1 and 15, ladder, calsw, 11 converting fronts cut out of the extracted tile (hurdleflash/cut.py), 41 schematic muxes | two VIN ramps of 2 mV a cycle over the taps +- 20 mV, each from its own operating point; one window a slice over +- 16 mV of its crossing, started on the corner's loaded exponential | 3 corners |
 | path_lone | one extracted tile, slice A alone on VIN and then on VCAL | 10 cycles a run, four runs (levels 1 and 15) | 3 corners by `signoff sim`; the full sign-off leaves it out, as no row takes its figures |
 | select | 15 tile decks a sample, each tile with the whole ladder, at reltol 3e-4 | a VIN staircase of 1.95 mV a cycle over V_2k +- 45 mV | 3 mismatch samples |
+| model | the schematic tiles of levels 1, 8 and 15 with the whole ladder and the calibration network; the loaded exponential; noise and decision decks | a 49-cycle VIN staircase and four 43-cycle VCAL staircases a tile, then a window of 8 to 15 cycles a slice on the loaded exponential; the model in Icarus (about 35,000 cycles of the logic) | 3 mismatch samples; the corner runs measure nothing |
 | noise, decision | the level-1 tile (extracted); with ladder and clock buffer | .noise and a short transient | 3 corners; ss |
-| logic | Icarus | about 63,600 cycles, under a minute | one |
+| logic | Icarus, hf_ctrl around the model | about 63,600 cycles, under a minute | one |
 | flow | ORFS, sky130hd | slow and fast corners | one |
 
 The typ and convert runs start from a bench preload in the d_cosim wrapper of hf_ctrl
@@ -288,28 +312,25 @@ own corner and tile (`benches/core_run.py --loaded preload`). calerr's windows s
 
 CPU-minutes of one run of each bench (one ngspice thread a run unless said, the loaded
 exponential's two runs included) and its wait at the gate, from the full sign-off run on a clean
-clone of 82cba40 at the end of the work, which took 77.0 minutes on eight cores (`.ci/run`,
-4,621 s):
+clone of 8ff832b at the end of the work, which took 47.5 minutes on eight cores (`.ci/run`,
+2,847 s):
 
 | bench | CPU-minutes a run | waited at the gate (minutes) | notes |
 |---|---|---|---|
-| typ | 28.95 | 43.9 | extracted tile; its draw run came first, so it asked after the three caldists and the converts and ran last |
-| convert | 23.96, 24.34, 24.03 (tt, ss, ff) | 25.4, 14.3, 34.9 | schematic tile, reltol 3e-4 |
-| caldist | 14.43, 14.31, 14.12 | 0.3, 15.9, 4.9 | extracted tile |
-| calerr | 47.1, 48.81, 46.58 | 2.2, 0.2, 0.3 | extracted tiles and 11 drawn converting fronts; two ramp runs and four windows |
-| select | 15.33, 14.28, 13.86 a sample | not printed | 15 schematic tile decks a sample, each waiting at the gate |
+| typ | 16.33 | 28.3 | extracted tile; it asked after the caldists and the converts |
+| convert | 13.75, 14.46, 13.09 (tt, ss, ff) | 17.4, 10.8, 23.4 | schematic tile, reltol 3e-4 |
+| caldist | 8.65, 8.65, 8.58 | 11.3, 2.6, 2.6 | extracted tile |
+| calerr | 25.87, 26.85, 25.77 | 2.6, 1.3, 0.6 | extracted tiles and 11 drawn converting fronts; two ramp runs and four windows |
+| select | 7.25, 7.48, 7.20 a sample | not printed | 15 schematic tile decks a sample, each waiting at the gate |
+| model | 14.72, 15.12, 14.99 a sample | not printed | 27 tile decks, the loaded exponential, noise and decision a sample; the corner runs none |
 | noise, decision | about 1 to 2 | none (not gated) | extracted tile |
-| flow | 16 minutes on the clock (956 s), four threads at nice 5 | | ORFS, 30 % utilisation |
+| flow | 7.7 minutes on the clock (461 s), four threads at nice 5, with the activity bench and the power report | | ORFS, 30 % utilisation |
 | hf_tile, hf_crossed | about 1 minute each on the clock | | |
 
-The benches' own figures add to 330 CPU-minutes (214 in the full run of 9ff984b): calerr went
-from 78 to 142 with its drawn converting fronts, its second ramp run and its loaded exponential,
-and each of typ and convert gained about 5 minutes of draw run. The whole-core runs are about 144
-of them, two at a time while the three calerr runs held their memory for about 45 minutes and
-three after, so they set the run's length; typ asked last because its draw run came first, and
-ran alone at the end. The machine's used memory peaked at 19,132 MiB (18.7 GiB, 20.1 GB; `free -m`
-every 20 s, about 0.5 GB of it the idle machine's) while the flow ran beside two whole-core runs
-and the three calerr runs, which held 2.42 GiB each against the 2.3 GiB that the gate counts for
-them (signoff/pending, run_time). CI's 30-minute and 150 CPU-minute aim is open after three
-attempts: it needs a cheaper whole-core cycle, and on two cores the run would take about three
-hours.
+The benches' own figures add to 229 CPU-minutes, 45 of them the model bench, against 330 in the
+full run of 82cba40. The same decks took 30 to 45 % fewer CPU-minutes than in that run (calerr at
+tt 25.9 against 47.1, typ 16.3 against 29.0); not run down. The machine's used memory peaked at
+18,302 MiB (17.9 GiB, 19.2 GB; `free -m` every 20 s) while two whole-core runs and the three
+calerr runs parsed. CI's 30-minute and 150 CPU-minute aim is open after three attempts
+(signoff/pending, run_time): it needs a cheaper whole-core cycle, and on two cores the run would
+take about two hours.

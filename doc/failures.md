@@ -163,6 +163,8 @@ Out of reach at 30 minutes after three attempts: the whole-core runs alone come 
 
 **CI took 77.0 minutes and 330 CPU-minutes, with a memory peak of 19,132 MiB** (`.ci/run` on a clean clone of 82cba40, `free -m` every 20 s) against 49.6 minutes, 214 CPU-minutes and 18,410 MiB for 9ff984b. Causes: calerr went from 78 to 142 CPU-minutes over its three corners (its 11 converting slices are drawn fronts with about 700 wiring capacitors each, each ramp has a run of its own, and its loaded exponential comes first), typ and convert each gained about 5 minutes of draw run, and typ, whose draw run comes first, asked the gate after caldist and the converts and ran alone at the end (43.9 minutes' wait). The peak came while the flow ran beside two whole-core runs and the three calerr runs, which hold 2.42 GiB each (ps) against the 2.3 GiB that hurdleflash/gate.py counts for them, so the gate's 5 GiB floor let about 0.4 GiB more through. Tried and not kept: calerr counted at 2.45 GiB with a 5.5 GiB floor (and 5.9 GiB reserved), and the whole-core runs served longest first. A clean-clone run of that change, stopped after 19 minutes, ran one whole-core run beside the three calerr runs where the run of 82cba40 ran two, because the larger floor held the second back while the flow and the small benches ran; its used memory reached 18,809 MiB by then, and with about 118 CPU-minutes of whole-core runs still to go, one at a time until calerr ended, it was estimated to end near 90 minutes (not run to the end). So the memory wants a smaller calerr (fewer gated schematic muxes, or its windows in a deck of their own), not a larger floor. The row stays open (signoff/pending, run_time).
 
+*The run of 8ff832b, with the model bench* (`.ci/run` on a clean clone, `free -m` every 20 s): 47.5 minutes (2,847 s), 229 CPU-minutes of benches and a memory peak of 18,302 MiB. The model bench added 45 CPU-minutes of tile decks; yet every deck that both runs share took 30 to 45 % fewer CPU-minutes than in the run of 82cba40 (calerr 25.9 against 47.1 at tt, caldist 8.7 against 14.4, select 7.3 against 15.3 a sample, on the same netlists), and the flow 461 s against 956 s with its activity bench added. Not run down: the two runs had the same machine and the same gate. Still open against the 30-minute aim (signoff/pending, run_time).
+
 **The model read its slices 4 to 12 mV off the transistors' flip windows** (model bench, first cut, signoff sim, tt, mismatch sample 1, schematic tile: threshold_diff 11.9 mV) against 1.5 mV. Three causes, fixed in turn (model bench, signoff sim, tt, the three samples, schematic tile):
 - The model read each count on the pins' curve, which is the drawn chip's; the schematic slice draws less from VCAL, so this circuit's exponential runs 4 to 11 mV above it at levels 1 to 15. Fix: the model reads a count on its own exponential, the fit of its run's loaded exponential, which is what its flip count stands for; the pins' residual is vcal_residual's concern. 3.90, 0.83 and 1.11 mV.
 - Each calibration threshold came from a staircase with all four slices clocked, two more than the chip clocks while it measures a slice, so the taps sagged differently (the model's counts ran one early at levels 8 and 15), and from 1.95 mV steps, as coarse as two counts at level 15. Fix: the slice runs beside its substitute alone, with VIN parked as in the flip runs, on a 0.4 mV staircase around its conversion threshold. 0.84, 0.00 and 0.37 mV; 34 of the 36 slices read the transistors' own count, and every pick agrees.
