@@ -257,6 +257,19 @@ L sits on the tap half an LSB below the level and H on the one above, so a centr
 loaded exponential, with this sample's draw, lies 0.51 mV and 1.15 mV below the pins' target at
 levels 1 and 15 (the nominal tile gives 0.07 mV, vcal_residual).
 
+The sign-off plants four faults in copies of the project (tests/faults/, each patch's first lines
+say what it plants) and expects each to fail its row:
+
+| fault | slip | row that catches it |
+|---|---|---|
+| logic_substitute_self | the substitute is the measured slice itself | logic_bench |
+| logic_restore_break | the restore gates the old pick in the cycle that it enables the best | logic_bench |
+| layout_input_pair_crossed | the StrongARM's input pair crossed in the drawn tile | make layout (LVS) |
+| circuit_ladder_top_narrow | the ladder's top end piece at its first cut's 5.73 um width | threshold_error (select) |
+
+The ladder slip also moves the model bench's offsets, which read their thresholds on that ladder
+(a patched copy, signoff sim at tt: the mean offset of the model's measured slices moves from 0.82, -3.57 and -2.92 mV to -3.57, -8.60 and -7.30 mV on the three samples and its ENOB from 3.780, 3.829 and 3.782 to 3.717, 3.650 and 3.634 bits, while model_agreement stays met, as the model and the transistors see the same taps; select reads 0.546 LSB on sample 3). The second circuit fault is not built (signoff/pending).
+
 The sign-off tool `signoff` is needed and must be on PATH: `make test` runs
 `signoff run signoff/hf_tile.toml` (the drawn tile alone), `signoff run signoff/hf_crossed.toml`
 (the sampling gate at the six crossed corners) and `signoff run signoff/hurdleflash.toml`,

@@ -105,10 +105,12 @@ fixed-seed samples at tt.
 | tile_decision (the drawn tile alone) | <= 3.5 ns | | 3.629 ns (x) | | not met |
 | gate_settling, gate_ron, hold_capacitance (project, six crossed corners) | <= 2.5 ns, <= 3 kOhm, >= 100 fF | 2.347 ns, 2455 Ohm, 104.3 fF worst (s) | | | met |
 
-The drawn tile passes DRC (Magic and KLayout), LVS and C-only extraction. Three planted faults
-are caught: two logic slips (a substitute that is the measured slice itself, and a restore that
-gates the old pick before the move) and one layout slip (the input pair crossed). The two circuit
-faults that the specification asks for are not built.
+The drawn tile passes DRC (Magic and KLayout), LVS and C-only extraction. The sign-off plants
+four faults, each a patch applied to a copy (tests/faults/): two logic slips (a substitute that is
+the measured slice itself, and a restore that gates the old pick before the move), one layout slip
+(the input pair crossed) and one circuit slip (the ladder's top end piece left at its first cut's
+width, which moves the taps, select's picks and the model's offsets). The second circuit fault
+that the specification asks for is not built.
 
 ## Power
 
@@ -187,7 +189,7 @@ Each item is on signoff/pending with its reason, and its attempts are in doc/fai
 | logic_power (budget) | 0.868 mW | 0.6 mW |
 | path_offset, calerr_vin, vin_injection, sampling_gate_stress, ladder_power (budget lines) | see signoff/pending | |
 | model_enob, model_sndr_shift | measured on the three samples only | stretch |
-| planted circuit faults | not built (0 of 2) | 2 |
+| planted circuit faults | 1 of 2 built | 2 |
 | CI run time | 47.5 minutes and 229 CPU-minutes | 30 minutes, 150 CPU-minutes |
 
 With calerr's measured calibration bias (about +10 mV at level 1), 66 to 67 % of banks would miss
