@@ -344,6 +344,9 @@ The benches' own figures add to 229 CPU-minutes, 45 of them the model bench, aga
 full run of 82cba40. The same decks took 30 to 45 % fewer CPU-minutes than in that run (calerr at
 tt 25.9 against 47.1, typ 16.3 against 29.0); not run down. The machine's used memory peaked at
 18,302 MiB (17.9 GiB, 19.2 GB; `free -m` every 20 s) while two whole-core runs and the three
-calerr runs parsed. CI's 30-minute and 150 CPU-minute aim is open after three attempts
+calerr runs parsed. The run of 92b6d2e, which adds the fourth planted fault (its check runs
+select's three samples on the patched copy, 224 s), gave the same figures in 51.8 minutes
+(3,109 s), 232 CPU-minutes of benches and a peak of 18,269 MiB. CI's 30-minute and 150
+CPU-minute aim is open after three attempts
 (signoff/pending, run_time): it needs a cheaper whole-core cycle, and on two cores the run would
 take about two hours.

@@ -174,8 +174,9 @@ peak of 18,302 MiB. Its benches' CPU-minutes, a run each:
 | flow (ORFS with the activity bench) | 7.7 minutes on the clock | one |
 | make cal LEVEL=7 (not in CI) | 39.7, 41 minutes on the clock | tt, one sample |
 
-The README's section on simulation cost explains the memory gate that shares the machine among
-the large runs.
+The run of 92b6d2e, with the fourth planted fault, took 51.8 minutes with the same figures. The
+README's section on simulation cost explains the memory gate that shares the machine among the
+large runs.
 
 ## Not met
 
