@@ -190,12 +190,13 @@ def threshold_interval(vin, bits):
     return float(vin[first_one - 1]), float(vin[last_zero + 1]), transitions
 
 
-def selection_figures(low, high):
+def selection_figures(low, high, picks=None):
     """Figures of the selection from the 60 slices' threshold intervals, in slice order.
 
-    The logic ranks on the midpoints; each error is the worse interval end against V_2k.
-    A code is missing when the picked intervals of neighbouring levels meet or cross.
-    Returns (figures, picks).
+    Without picks the logic ranks on the midpoints; with them (one candidate a level) they are
+    the selection. Each error is the worse interval end against V_2k, and error_best_lsb is that
+    of the best of each level's four. A code is missing when the picked intervals of neighbouring
+    levels meet or cross. Returns (figures, picks).
     """
     low = np.asarray(low, dtype=float)
     high = np.asarray(high, dtype=float)
@@ -207,7 +208,10 @@ def selection_figures(low, high):
     if np.any(high < low):
         raise ValueError("a threshold interval whose ends are swapped")
     mid = (low + high) / 2
-    picks = rule.picks_from_thresholds(list(mid))
+    if picks is None:
+        picks = rule.picks_from_thresholds(list(mid))
+    elif len(picks) != params.LEVELS or any(p not in range(4) for p in picks):
+        raise ValueError(f"need one candidate 0..3 a level, got {picks!r}")
     ideal = np.array([params.level_voltage(k) for k in range(1, params.LEVELS + 1)])
     levels = np.arange(params.LEVELS)
 
@@ -217,12 +221,14 @@ def selection_figures(low, high):
 
     after, picked = worst_end(picks)
     before, _ = worst_end([params.CANDIDATES.index("A")] * params.LEVELS)
+    best = np.min([worst_end([c] * params.LEVELS)[0] for c in range(4)], axis=0)
     missing = int(np.sum(high[picked][:-1] >= low[picked][1:]))
     taps = np.array([params.tap_voltage(params.slice_tap(s)) for s in range(count)])
     offsets = (mid - taps) * 1e3
     figures = {
         "error_after_lsb": float(after.max() / params.LSB),
         "error_before_lsb": float(before.max() / params.LSB),
+        "error_best_lsb": float(best.max() / params.LSB),
         "missing_codes": missing,
         # sample standard deviation over the 60 slices
         "raw_offset_sigma_mv": float(np.std(offsets, ddof=1)),

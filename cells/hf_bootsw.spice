@@ -19,9 +19,10 @@ XMC T G VDD W sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps
 XWA W T VDD W sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWB W VDD T W sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* OFF: gate to VSS, cascoded so no device sees more than VDD
-XMK G VDD K VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMG K OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* OFF: gate to VSS, cascoded so no device sees more than VDD; 0.84 each, so the gate falls through
+* the switch's threshold within 0.1 ns of OFF at tt (0.42 took 0.15 ns at ss_1v7_m40)
+XMK G VDD K VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMG K OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * top-plate pfet onto G: its gate X at VDD while OFF, at the bottom plate while ON
 XMT G X T T sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -4,7 +4,7 @@ Design review
 The plan went through a design review before any circuit was drawn. The review had only the
 requirements and the plan, and worked concrete cases by reading and arithmetic; a second review
 of the plan added cases C1 to C5, a review of the changes after the first circuit added D1 to
-D5, and a review of the drawn tile added E1 to E10. The table keeps each finding that held, its fix, and the test
+D5, and a review of the drawn tile added E1 to E10; F1 is the selection on the drawn tile. The table keeps each finding that held, its fix, and the test
 or run that covers it now. "Open" means the run exists and the finding is not closed yet; such
 items are listed in ``signoff/pending``.
 
@@ -310,3 +310,10 @@ items are listed in ``signoff/pending``.
        about 81 uW for the 302.6 pF node over the first pass's 30,279 cycles (logic bench). typ's
        window lies inside a charge and counts its own VSTIM current; the README gives both.
      - tests/test_stimulus.py (known C, V and T).
+   * - F1
+     - Ranked by flip counts on the drawn tile in the converter's loading, the selection missed
+       0.5 LSB.
+     - serious
+     - The sampling gates open before the tail, with matched plate coupling; a four times
+       stiffer ladder.
+     - chipsel (chip_threshold_error, three samples).

@@ -21,12 +21,12 @@ TAU = 4.000e-6
 
 # V_C = VCAL_ASYMPTOTE (1 - exp(-t / TAU)), t from the CHG pin's rise, with the slice under
 # calibration clocked on VCAL: its sampling gate takes charge from VCAL every cycle and dumps it
-# to ground (the drawn slice takes 1.2 fC at 0 V to 28 fC at 1.45 V), which lowers the asymptote
+# to ground (the drawn slice takes 4.6 fC at 0 V to 27.6 fC at 1.45 V), which lowers the asymptote
 # below VSTIM; the other 59 slices' VCAL gates are off. Fitted by hurdleflash/loaded.py to the
 # loaded exponential that `signoff sim signoff/hurdleflash.toml calerr --corner tt_1v8_27` works
-# out first and prints (loaded_asymptote_v, loaded_tau_us), extracted tile, R_ext 13.528 kOhm
+# out first and prints (loaded_asymptote_v, loaded_tau_us), extracted tile, R_ext 13.483 kOhm
 # and C_ext 300 pF (benches/include/calnet.spice).
-VCAL_ASYMPTOTE = 1.45784
+VCAL_ASYMPTOTE = 1.46062
 DIS_CYCLES = 100
 
 # Conversion threshold less calibration threshold of one slice, in volts, at levels 1 and 15,

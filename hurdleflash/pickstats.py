@@ -17,12 +17,12 @@ from hurdleflash import params, rule
 
 LIMIT = params.LSB / 2
 
-# Calibration bias at levels 1 and 15: conversion threshold less calibration threshold of the
-# measured slices (calerr's path offsets, full sign-off run on a clean clone of 82cba40, tt_1v8_27,
-# extracted tiles: L1 -8.80 and A1 -11.60 mV, A15 -0.61 and H15 +1.89 mV), the mean of each
-# level's two. A slice reads this much above its conversion threshold; between the two levels
-# the bias is taken as a straight line.
-MEASURED_BIAS = {1: 0.0102, params.LEVELS: -0.00064}
+# Calibration bias at levels 1 and 15: calibration threshold less conversion threshold of the
+# measured slices (calerr's path offsets, which are conversion less calibration threshold,
+# signoff sim, tt_1v8_27, extracted tiles: L1 +3.63 and A1 +2.77 mV, A15 +2.44 and H15 +2.90 mV),
+# the mean of each level's two, negated. A slice reads this much above its conversion threshold;
+# between the two levels the bias is taken as a straight line.
+MEASURED_BIAS = {1: -0.0032, params.LEVELS: -0.00267}
 
 
 def bias_at(k, bias):

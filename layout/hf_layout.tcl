@@ -235,10 +235,10 @@ set YP 9.4
 proc t {k} { return [expr {3.6 + 0.7 * $k}] }
 
 # inverter column: pfet over nfet, shared gate column, shared drain column
-proc inv {tag x wp wn in outn tin tout {flip 0} {gs 0}} {
+proc inv {tag x wp wn in outn tin tout {flip 0} {gs 0} {l 0.15}} {
     global YN YP LH
-    mos p$tag pfet_01v8 $x $YP $wp 0.15 $flip $gs
-    mos n$tag nfet_01v8 $x $YN $wn 0.15 $flip $gs
+    mos p$tag pfet_01v8 $x $YP $wp $l $flip $gs
+    mos n$tag nfet_01v8 $x $YN $wn $l $flip $gs
     con p$tag S VDD [expr {$LH-0.3}] 1
     con n$tag S VSS 0.3 1
     con p$tag G $in [t $tin]
@@ -250,26 +250,27 @@ proc inv {tag x wp wn in outn tin tout {flip 0} {gs 0}} {
 # ---- hf_tailbuf: CLKS -> C1 -> C2 -> C3 -> CLKD ---------------------------------------
 
 newcell hf_tailbuf
-# sizes as in hf_slice.spice; the last inverter in two columns of 3.0/1.5
+# sizes as in hf_slice.spice; the last inverter in two columns of 3.0/1.5, the second stage's
+# l = 0.3 in a column 1.9 um from its neighbours
 # Gate drops beside the sources: each stage's input runs beside the next stage's output, in
 # phase, and the last two columns share one C3 drop between their sources; no two tracks of
 # one stage's input and output are adjacent. With each gate beside its own drain and the
 # tracks alternating at 2 and 3, CLKS, C1, C2, C3 and CLKD carried 4.8 fF between
 # complements (tile_power bench, extracted).
 inv 1 1.5 0.84 0.42 CLKS C1 3 1 0 1
-inv 2 2.9 1.26 0.63 C1 C2 1 5 0 1
-inv 3 4.3 2.0 1.0 C2 C3 5 0 0 1
-inv 4 5.7 3.0 1.5 C3 CLKD 0 3 0 1
-inv 5 7.1 3.0 1.5 C3 CLKD 0 3 1 1
+inv 2 3.4 1.26 0.63 C1 C2 1 5 0 1 0.3
+inv 3 5.3 2.0 1.0 C2 C3 5 0 0 1
+inv 4 6.7 3.0 1.5 C3 CLKD 0 3 0 1
+inv 5 8.1 3.0 1.5 C3 CLKD 0 3 1 1
 track_add CLKS [t 3] 0.3
-track_add CLKD [t 3] 8.3
-rails 0 8.6 $LH 7.6
+track_add CLKD [t 3] 9.3
+rails 0 9.6 $LH 7.6
 # the 3.0 um pfets' wells reach below the row's: one well under both
-rect nwell 0 7.3 8.6 7.6
-pin VDD m1 4.3 [expr {$LH-0.3}]
-pin VSS m1 4.3 0.3
+rect nwell 0 7.3 9.6 7.6
+pin VDD m1 5.3 [expr {$LH-0.3}]
+pin VSS m1 5.3 0.3
 pin CLKS m3 0.3 [t 3]
-pin CLKD m3 8.3 [t 3]
+pin CLKD m3 9.3 [t 3]
 savecell hf_tailbuf
 
 # ---- hf_srlatch: NAND pair and output inverter ------------------------------------------
@@ -415,7 +416,7 @@ pin OUTN m3 -0.92 8.8
 savecell hf_strongarm
 
 # ---- hf_ladder_seg: two matched half-LSB resistors between dummies, two tap MIMs --------
-# res_high_po bars, w = 10 um, pitch 10.48 um: dummy, R1 (TAPL-TAPM), R2 (TAPM-TAPH), dummy;
+# res_high_po bars, w = 40 um, pitch 40.48 um: dummy, R1 (TAPL-TAPM), R2 (TAPM-TAPH), dummy;
 # the dummies are shorted to VSS.  C1 (TAPM) above, C2 (TAPH) below, bottom plates to VSS.
 
 proc v3 {x y} {
@@ -435,36 +436,36 @@ proc vssrail {x1 y1 y2} {
 }
 
 newcell hf_ladder_seg
-load hf_res_high_po_w10_l1p94 -silent
+load hf_res_high_po_w40_l1p94 -silent
 set p [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] \
-    {w 10 l 1.94 nx 4 guard 0 wmax 10 snake 0}]
+    {w 40 l 1.94 nx 4 guard 0 wmax 40 snake 0}]
 sky130::sky130_fd_pr__res_high_po_5p73_draw $p
 load hf_cap_mim_m3_1_w34_l34 -silent
 set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 34 l 34 wmax 34 lmax 34}]
 sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
 load hf_ladder_seg
 box values 0 0 0 0
-getcell hf_res_high_po_w10_l1p94 child 0 0
+getcell hf_res_high_po_w40_l1p94 child 0 0
 set yc 22.2
 box values 0 [q $yc]um 0 [q $yc]um
 getcell hf_cap_mim_m3_1_w34_l34 child 0 0
 box values 0 [q -$yc]um 0 [q -$yc]um
 getcell hf_cap_mim_m3_1_w34_l34 child 0 0
-# bar contacts: centres x = -15.72 -5.24 5.24 15.72, ends at y = +-2.0 on met1
+# bar contacts: centres x = -60.72 -20.24 20.24 60.72, ends at y = +-2.0 on met1
 # TAPM: R1 and R2 joined at the top
-rect m1 -5.24 1.6 5.24 2.4
+rect m1 -20.24 1.6 20.24 2.4
 # dummies: both ends tied, and to the VSS rails
-foreach {xa xb xr} {-20.6 -19.8 -23.3 19.8 20.6 22.7} {
+foreach {xa xb xr} {-80.6 -79.8 -83.3 79.8 80.6 82.7} {
     rect m1 $xa -2.5 $xb 2.5
     rect m1 [expr {min($xa,$xr)}] -0.4 [expr {max($xb,$xr+0.6)}] 0.4
 }
-vssrail -23.3 -23.0 23.0
-vssrail 22.7 -23.0 23.0
+vssrail -83.3 -23.0 23.0
+vssrail 82.7 -23.0 23.0
 # MIM bottom plates to the rails
 foreach y [list $yc -$yc] {
-    rect m3 -23.2 [expr {$y-0.5}] -17.5 [expr {$y+0.5}]
-    rect m3 17.5 [expr {$y-0.5}] 23.2 [expr {$y+0.5}]
-    foreach xx {-23.0 23.0} { v2 $xx $y; v1 $xx $y }
+    rect m3 -83.2 [expr {$y-0.5}] -17.5 [expr {$y+0.5}]
+    rect m3 17.5 [expr {$y-0.5}] 83.2 [expr {$y+0.5}]
+    foreach xx {-83.0 83.0} { v2 $xx $y; v1 $xx $y }
 }
 # top plates: C1 to TAPM (top of R1), C2 to TAPH (bottom of R2), met4 strap and a via stack
 rect m4 -5.6 2.0 -4.9 [expr {$yc-10}]
@@ -473,17 +474,17 @@ rect m4 4.9 [expr {-$yc+10}] 5.6 -2.0
 v3 5.24 -2.0; v2 5.24 -2.0; v1 5.24 -2.0
 # taps to the west edge, facing the tile, on met2, in the tile's order: TAPL -2, TAPM 2, TAPH 3
 v1 -5.24 -2.0
-rect m2 -23.3 -2.14 0.14 -1.86
-rect m2 -23.3 1.86 -5.1 2.14
+rect m2 -83.3 -2.14 0.14 -1.86
+rect m2 -83.3 1.86 -5.1 2.14
 m2v 5.24 -2.0 3.0
-rect m2 -23.3 2.86 5.38 3.14
+rect m2 -83.3 2.86 5.38 3.14
 # string through x = 0: TAPL to the south edge, TAPH to the north, so segments stack
 m2v 0 -2.0 -39.4
 m2v 0 3.0 39.4
-pin TAPL m2 -23.1 -2.0
-pin TAPM m2 -23.1 2.0
-pin TAPH m2 -23.1 3.0
-pin VSS m1 -23.0 0
+pin TAPL m2 -83.1 -2.0
+pin TAPM m2 -83.1 2.0
+pin TAPH m2 -83.1 3.0
+pin VSS m1 -83.0 0
 savecell hf_ladder_seg
 
 # ---- sampling gates: hf_bootsw, hf_tgmux (signal side) and hf_tgtap (tap side) ----------
@@ -548,7 +549,7 @@ newcell hf_bootsw
 # beside their drains ON carried 1.1 fF of X and OFF 1.4 fF of B, each a complement of it at
 # the gate's edges (tile_power bench, extracted)
 foreach {n tp xx w} {MY nfet_01v8 0.9 0.42  MB nfet_01v8_lvt 3.3 0.42  MS nfet_01v8 4.7 0.7
-                     MK nfet_01v8 6.1 0.42  MG nfet_01v8 10.6 0.42  MD nfet_01v8 12.0 0.42} {
+                     MK nfet_01v8 6.1 0.84  MG nfet_01v8 10.6 0.84  MD nfet_01v8 12.0 0.42} {
     mos $n $tp $xx $GYN $w 0.15 1 [expr {$n eq "MY" || $n eq "MD"}]
 }
 foreach {n xx} {MP 0.9  MC 3.3  WA 4.7  WB 6.1  MT 10.6} {
@@ -672,9 +673,9 @@ newcell hf_tgmux
 # gate drops beside the sources: each column's gate runs beside the next column's drain,
 # quiet or in phase (CLKS beside GINB), never beside its own complement; beside their own
 # drains CLKS-GIN and GIN-GINB carried 1.9 and 1.4 fF (tile_power bench, extracted)
-foreach {i pn nn wp wn} {0 MPS MNS 0.42 0.42  1 MP1 MN2 0.84 0.42  2 MP2 MN1 0.84 0.42
-                         3 MP3 MN3 0.42 0.84  4 MP4 MN5 0.84 0.42  5 MP5 MN4 0.84 0.42
-                         6 MP6 MN6 0.42 0.84} {
+foreach {i pn nn wp wn} {0 MPS MNS 0.42 0.42  1 MP1 MN2 0.84 0.42  2 MP2 MN1 0.84 1.26
+                         3 MP3 MN3 2.0 0.84  4 MP4 MN5 0.84 0.42  5 MP5 MN4 0.84 1.26
+                         6 MP6 MN6 2.0 0.84} {
     mos $pn pfet_01v8 [gc $i] $GYP $wp 0.15 0 1
     mos $nn nfet_01v8 [gc $i] $GYN $wn 0.15 0 1
 }
@@ -705,6 +706,12 @@ gate2 GIN GINB VIN
 bootsw $XB2 2.4
 track_add SEL [k 0] 0.3;  track_add VIN $YIN 0.3;  track_add VCAL [k 7] 0.3
 holdcap [expr {$XB2 + 13.0}] 7.7 2.4
+# OUT runs on under the whole of the VCAL gate's bootstrap plate, as it runs under the VIN
+# gate's: the plate falls from the input to VSS after its gate opens, and with OUT stopping at
+# the VCAL gate's drop it took 0.16 fF of that edge against the VIN gate's 0.57, so the VCAL path
+# read 2.5 mV (level 1) to 3.9 mV (level 15) below the VIN path (path_lone, tt, extracted); now
+# 0.38 against 0.57 fF (Magic, hf_tgmux alone), the rest of the VIN gate's from the hold MIM
+track_add OUT 2.4 [expr {$XB1 + 0.8}]
 rails 0 $GW $GH 12.9
 rect nwell 0 9.4 10.9 12.95
 pin VDD m1 6.0 $VD
@@ -720,7 +727,7 @@ newcell hf_tgtap
 # sizes as in hf_tgtap.spice; columns c0 and c4-c6 stay empty, so the gate, OUT and the
 # MIM sit where hf_tgmux has them
 # gate drops beside the sources, as in hf_tgmux; CLKS reaches its pin at 3.6 on its track
-foreach {i pn nn wp wn} {1 MP1 MN2 0.84 0.42  2 MP2 MN1 0.84 0.42  3 MP3 MN3 0.42 0.84} {
+foreach {i pn nn wp wn} {1 MP1 MN2 0.84 0.42  2 MP2 MN1 0.84 1.26  3 MP3 MN3 2.0 0.84} {
     mos $pn pfet_01v8 [gc $i] $GYP $wp 0.15 0 1
     mos $nn nfet_01v8 [gc $i] $GYN $wn 0.15 0 1
 }
@@ -797,7 +804,7 @@ place hf_tailbuf 16.0 0
 # the latch centred under the strongarm, so OUTN and OUTP reach SN and RN as mirror images
 set XSR [expr {$SXA - 2.9}]
 place hf_srlatch $XSR 0
-rails 24.6 $XSR $LH 7.6
+rails 25.6 $XSR $LH 7.6
 place hf_tgmux 0 $LH v 0 $GH
 place hf_strongarm $SXA $LH v 0 $GH
 place hf_tgtap $SW $LH 180 0 $GH
@@ -811,7 +818,7 @@ v3s [expr {$SW - 3.6}] 7.9; m4v [expr {$SW - 3.6}] 7.9 [U [k 0]]; v3s [expr {$SW
 # CLKD: tailbuf to the strongarm's clock, 1.4 um above OUTN and OUTP's run and clear of
 # their verticals: their clock coupling sets an offset (a first route beside OUTN put 0.6 fF
 # more clock on it than on OUTP and flipped 6 mV decisions; decision bench, extracted)
-hop 23.1 [t 3] 11.4 [expr {$SXA - 4.8}] [U 10.9]
+hop 24.1 [t 3] 11.4 [expr {$SXA - 4.8}] [U 10.9]
 # OUTN to SN, OUTP to RN: mirror images about the strongarm's axis, straight down on met4
 # onto the latch's top track, crossing none of the latch's tracks
 foreach {xo yo} [list [expr {$SXA - 1.6}] [U 8.8] [expr {$SXA + 1.6}] [U 9.5]] {
@@ -842,7 +849,7 @@ vstack -4.5 0.3; vstack -2.5 $LH
 # the two rows' strips filled with the same implant
 rect nsd 0.2 [expr {$LH - 0.07}] [expr {$XSR + 8.2}] [expr {$LH + 0.07}]
 rect psd 0.1 [expr {$SH - 0.07}] [expr {$XSR + 8.3}] [expr {$SH + 0.07}]
-foreach b [list 16.0 24.6 $XSR] {
+foreach b [list 16.0 25.6 $XSR] {
     rect nsd [expr {$b-0.25}] [expr {$LH - 0.53}] [expr {$b+0.25}] [expr {$LH - 0.07}]
     rect psd [expr {$b-0.2}] 0.07 [expr {$b+0.2}] 0.53
 }

@@ -9,10 +9,10 @@ package hf_pins_pkg;
 
   // tau 4.000 us, T 10 ns, t_chg 0 ns, pipeline 1 count
   // ideal flip count, eighths of a count, level 1 in bits 0 up
-  localparam logic [15*13-1:0] N_IDEAL8 = {13'd4287, 13'd4084, 13'd3894, 13'd3714, 13'd3544, 13'd3383, 13'd3229, 13'd3082, 13'd2942, 13'd2807, 13'd2678, 13'd2554, 13'd2435, 13'd2320, 13'd2209};
+  localparam logic [15*13-1:0] N_IDEAL8 = {13'd4270, 13'd4069, 13'd3880, 13'd3701, 13'd3532, 13'd3371, 13'd3218, 13'd3072, 13'd2933, 13'd2799, 13'd2670, 13'd2547, 13'd2428, 13'd2314, 13'd2203};
   // saturation bound (2 LSB), eighths of a count
-  localparam logic [15*10-1:0] N_2LSB8 = {10'd418, 10'd392, 10'd370, 10'd349, 10'd331, 10'd315, 10'd300, 10'd287, 10'd275, 10'd263, 10'd253, 10'd243, 10'd234, 10'd226, 10'd218};
+  localparam logic [15*10-1:0] N_2LSB8 = {10'd415, 10'd390, 10'd367, 10'd347, 10'd329, 10'd313, 10'd299, 10'd285, 10'd273, 10'd262, 10'd252, 10'd242, 10'd233, 10'd225, 10'd218};
   // time-out: first count at the saturation bound
-  localparam logic [15*10-1:0] N_LATE = {10'd589, 10'd560, 10'd533, 10'd508, 10'd485, 10'd463, 10'd442, 10'd422, 10'd403, 10'd384, 10'd367, 10'd350, 10'd334, 10'd319, 10'd304};
+  localparam logic [15*10-1:0] N_LATE = {10'd586, 10'd558, 10'd531, 10'd506, 10'd483, 10'd461, 10'd440, 10'd420, 10'd401, 10'd383, 10'd366, 10'd349, 10'd333, 10'd318, 10'd303};
 
 endpackage

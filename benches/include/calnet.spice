@@ -1,5 +1,5 @@
 * hf_calnet: board-side calibration RC and the VCAL and RCHG pads
-.subckt hf_calnet VCAL RCHG VCAL_EXT VSS rext=13.528k cext=300p
+.subckt hf_calnet VCAL RCHG VCAL_EXT VSS rext=13.483k cext=300p
 
 * chip pads and bond wires
 CPAD_VCAL VCAL VSS 1p
@@ -16,7 +16,7 @@ LBOND_RCHG RCHG_EXT RCHG 1n
 * runs with a six-level draw table) against pins refitted at tt leave 0.06, -0.40 and 0.76 mV at
 * level 1 (tt, ss_1v7_m40, ff_1v9_85), against 0.10, -0.47 and 1.06 mV with 200 pF and
 * 20.455 kOhm; 2 times stiffer leaves 0.62 mV at ff.
-* rext sets tau = 4.000 us at tt (3.99987 us fitted at 13.528 kOhm) with the slice under
+* rext sets tau = 4.000 us at tt (4.00034 us fitted at 13.483 kOhm) with the slice under
 * calibration clocked on VCAL, the other 59 slices' VCAL gates off, the switches and the 10 Ohm
 * VSTIM source. The discharge switch, saturating near 2.2 mA, empties 300 pF from 1.1 V in
 * about 0.15 us and then with 210 Ohm x 300 pF = 63 ns, inside the 1 us of DIS.

@@ -42,7 +42,7 @@ is not met.
 
 The pins of the calibration loop (ideal flip counts, kept to 1/8 count) come from
 hurdleflash/pins.py, which writes rtl/hf_pins_pkg.sv (`python3 tools/gen_pins.py`). They use the
-drawn chip's own exponential: the asymptote 1.45784 V and tau 4.000 us that hurdleflash/loaded.py
+drawn chip's own exponential: the asymptote 1.46062 V and tau 4.000 us that hurdleflash/loaded.py
 fits to the loaded exponential at tt on the extracted tile (the run and its command are named in
 hurdleflash/params.py). Every bench whose windows start part-way through an exponential (calerr,
 typ, convert) works out the loaded exponential of its own corner and tile first, through
@@ -60,7 +60,7 @@ The bench prints the draws, the fitted asymptote and tau, and the residual: the 
 exponential less the pins' target at the time the pins give levels 1 and 15. The project's row
 vcal_residual holds it within 1 mV. With the board's network at 200 pF and 20.5 kOhm, ff_1v9_85
 left 1.06 mV at level 1 (doc/failures.md); the network is now 1.5 times stiffer, C_ext 300 pF and
-R_ext 13.528 kOhm, for the same tau (benches/include/calnet.spice). The schematic slice draws less
+R_ext 13.483 kOhm, for the same tau (benches/include/calnet.spice). The schematic slice draws less
 (8.6 fC a cycle at 0.9 V), so convert, which runs the schematic tile, starts from an exponential
 above the pins' (1.4841 V and 4.072 us at tt, convert, full) and reads level 1's A 0.23 LSB
 low.
@@ -71,6 +71,36 @@ that every slice then has an unsaturated rank. A slice that the loop enables (a 
 best slice before it becomes the pick) is clocked for two cycles before the code reads it, because
 its first decisions after a gated time can be wrong (design review D4); the logic bench checks
 this at every swap, with the make-before-break order of each substitution and restore.
+
+## Selection as the chip makes it
+
+The chip ranks each level's four slices by their flip counts on VCAL, with the converter's other
+levels converting and loading VIN and the ladder. benches/chipsel_run.py (bench "chipsel") does
+the same on the drawn tile, one deck a level (benches/chipsel_tile.sp):
+
+- the level's extracted tile on the whole ladder, with the clock buffer and the calibration
+  network's pads and bond wires;
+- the other 14 levels' converting slices as loads: on VIN, this tile's VIN current mirrored 14
+  times (their gates sit on the same node and open at the same instants); on each other level's
+  own tap, the mean tap current of this tile's clocked slices, scaled to that tap's voltage by
+  the drawn slice's charge law;
+- four phases, each with a slice on VCAL and another converting beside it, as the chip clocks a
+  level while it measures a slice (A beside B, B beside A; L and H beside each other, where the
+  chip has the pick beside them, so that each slice also converts once). Two
+  successive-approximation searches follow the two slices' decisions as the logic captures them:
+  VIN's 200 Ohm source for the converting slice (its conversion threshold, referred to the
+  source) and VCAL behind its bond wire for the measured one (its calibration threshold), seven
+  decisions each, the last step 0.31 mV.
+
+Each conversion threshold is then raised by what the measured slice's tap draw beside it takes
+off its tap (that draw times the ladder's transfer resistance, and the tap resistor where the two
+share a tap input); the bench prints each correction (up to about 1 mV). Each calibration
+threshold becomes the flip count at which the run's own loaded exponential first reaches it at a
+sampling instant, the logic's rule (hurdleflash/rule.py) ranks the four counts in the first
+pass's order, and the figures are taken on the picks' conversion thresholds as select takes
+them. The project's rows chip_threshold_error and chip_missing_codes hold them on the three
+mismatch samples at tt; its corner runs measure nothing. select keeps the specification's
+threshold_error on the schematic tile, ranked by VIN thresholds.
 
 ## The real-number model
 
@@ -121,27 +151,26 @@ is its tap plus a normal offset, the logic reads it on VCAL plus the level's cal
 ranks by hurdleflash/rule.py, and a bank misses when a level's pick lies over half an LSB from its
 ideal. `python3 -m hurdleflash.pickstats --banks 20000`:
 
-| offset sigma | no calibration bias | the measured bias (about +10.2 mV at level 1, -0.6 mV at level 15) |
+| offset sigma | no calibration bias | the measured bias (about -3.2 mV at level 1, -2.7 mV at level 15) |
 |---|---|---|
-| 7 mV | 2.06 % of banks miss | 65.6 % |
-| 8 mV | 5.36 % | 67.3 % |
+| 7 mV | 2.05 % of banks miss | 7.95 % |
+| 8 mV | 5.36 % | 13.78 % |
 
-The measured bias is calerr's path offset at tt on the extracted tiles (full run of 82cba40,
-the mean of each level's two slices, straight between levels 1 and 15). Without bias the figures
-agree with the selection budget's estimate (2.0 % and 5.1 %). With it, level 1's slices read about
-10 mV high, its picks lie about that far below its ideal, and most banks miss there, so the three samples that select passes
-(threshold_error, ranked from VIN ramps) stand for a chip whose calibration had no bias. That
-bias is the cal_error row's figure, open with its cause (signoff/pending, cal_error and
-path_offset).
+The measured bias is calerr's path offset at tt on the extracted tiles (signoff sim, the mean of
+each level's two slices, straight between levels 1 and 15; a slice reads that much below its
+conversion threshold, so its picks lie about that far above their ideal). Without bias the
+figures agree with the selection budget's estimate (2.0 % and 5.1 %). The path offset moves over
+the corners (signoff/pending, cal_error and path_offset); chipsel measures the selection itself.
 
 ## Layout
 
 `make layout` draws hf_tile and hf_ladder_seg from layout/hf_layout.tcl in Magic (the kit's
 device procedures, wires by hand; one slice drawn once and placed four times, the signal and tap
 gates as mirror images, the StrongARM's input pair split ABBA with dummies, a 206 Ohm resistor
-on each of the tile's three tap inputs, the ladder's two resistors between dummies) and runs the sign-off's DRC (Magic and KLayout), netgen LVS and C-only
+on each of the tile's three tap inputs, the ladder's two 40 um wide resistors between dummies,
+13,137 um^2 a segment) and runs the sign-off's DRC (Magic and KLayout), netgen LVS and C-only
 extraction through signoff/hf_tile.toml. The benches then simulate the extracted tile and ladder
-segment, except convert, select and the model bench, which use the schematic tile with the
+segment (chipsel among them), except convert, select and the model bench, which use the schematic tile with the
 extracted ladder segment: convert's whole-core ramp at three corners (typ converts on the extracted tile at tt),
 select's 15 tile decks a sample (its rows are transistor rows) and the model bench's tile decks. Nothing drawn or extracted
 is committed; CI draws it from the script.
@@ -168,7 +197,7 @@ built, are listed in signoff/pending.
 | cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.017 mV (x, full) | 0.0049 mV (x, full) | 0.020 mV (x, full) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x, full) | 0.267 mV (x, full) | 0.481 mV (x, full) | met |
 | decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 3.63 ns (x, full); 1.67 ns (s, an earlier cut) | | open after three attempts |
-| threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.312, 0.390, 0.468 LSB (s, full) | | | met |
+| threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.312, 0.390, 0.468 LSB (s, full: the schematic tile ranked by its VIN thresholds, without calibration bias) | | | fails on the drawn tile when the slices are ranked by their calibration readings, as the chip ranks them |
 | select_missing_codes | 0 | 0, 0, 0 (s, full) | | | met |
 | threshold_error_before (reported) | none | 1.092, 0.624, 0.546 LSB (s, full) | | | reported |
 | logic_bench, logic_reset (Icarus, hf_ctrl around the model) | 0, 0 | 0, 0 (full) | | | met |
@@ -265,10 +294,12 @@ say what it plants) and expects each to fail its row:
 | logic_substitute_self | the substitute is the measured slice itself | logic_bench |
 | logic_restore_break | the restore gates the old pick in the cycle that it enables the best | logic_bench |
 | layout_input_pair_crossed | the StrongARM's input pair crossed in the drawn tile | make layout (LVS) |
-| circuit_ladder_top_narrow | the ladder's top end piece at its first cut's 5.73 um width | threshold_error (select) |
+| circuit_ladder_top_narrow | the ladder's top end piece at its first cut's 10 um width, where it is 64.5 um | threshold_error (select) |
 
-The ladder slip also moves the model bench's offsets, which read their thresholds on that ladder
-(a patched copy, signoff sim at tt: the mean offset of the model's measured slices moves from 0.82, -3.57 and -2.92 mV to -3.57, -8.60 and -7.30 mV on the three samples and its ENOB from 3.780, 3.829 and 3.782 to 3.717, 3.650 and 3.634 bits, while model_agreement stays met, as the model and the transistors see the same taps; select reads 0.546 LSB on sample 3). The second circuit fault is not built (signoff/pending).
+The ladder slip also moves the model bench's offsets, which read their thresholds on that ladder;
+with the first cut's ladder (118 uA, a 5.73 um top end piece, a patched copy, signoff sim at tt)
+they moved by -4.4 to -5.0 mV while model_agreement stayed met, as the model and the transistors
+see the same taps. The second circuit fault is not built (signoff/pending).
 
 The sign-off tool `signoff` is needed and must be on PATH: `make test` runs
 `signoff run signoff/hf_tile.toml` (the drawn tile alone), `signoff run signoff/hf_crossed.toml`
@@ -294,7 +325,7 @@ keeps 5 GiB of the machine available for the benches outside it:
 | core | typ, convert and caldist, through benches/core_run.py | 5.1 GiB | two at once first |
 | calerr | calerr, through benches/core_run.py | 2.3 GiB | next, the three corners beside the two whole-core runs |
 | core | the same | 5.1 GiB | a third one as memory frees |
-| tile | select's and the model bench's tile decks | 0.45 GiB | in what is left, at nice 5 |
+| tile | select's, chipsel's and the model bench's tile decks | 0.45 GiB | in what is left, at nice 5 |
 
 The gate starts nothing until 20 s after the first request, by which time the sign-off has asked
 for every run, so the order follows the kinds and not which run asked first. A run that is short
@@ -311,6 +342,7 @@ as follows:
 | calerr | extracted tiles of levels 1 and 15, ladder, calsw, 11 converting fronts cut out of the extracted tile (hurdleflash/cut.py), 41 schematic muxes | two VIN ramps of 2 mV a cycle over the taps +- 20 mV, each from its own operating point; one window a slice over +- 16 mV of its crossing, started on the corner's loaded exponential | 3 corners |
 | path_lone | one extracted tile, slice A alone on VIN and then on VCAL | 10 cycles a run, four runs (levels 1 and 15) | 3 corners by `signoff sim`; the full sign-off leaves it out, as no row takes its figures |
 | select | 15 tile decks a sample, each tile with the whole ladder, at reltol 3e-4 | a VIN staircase of 1.95 mV a cycle over V_2k +- 45 mV | 3 mismatch samples |
+| chipsel | the extracted tile of each level with the whole ladder, the clock buffer and the calibration pads; the other levels' converting gates as mirrored loads | 40 cycles: four phases of two warm-up cycles (five in the first) and seven decisions | 3 mismatch samples; the corner runs measure nothing |
 | model | the schematic tiles of levels 1, 8 and 15 with the whole ladder and the calibration network; the loaded exponential; noise and decision decks | a 49-cycle VIN staircase and four 43-cycle VCAL staircases a tile, then a window of 8 to 15 cycles a slice on the loaded exponential; the model in Icarus (about 35,000 cycles of the logic) | 3 mismatch samples; the corner runs measure nothing |
 | noise, decision | the level-1 tile (extracted); with ladder and clock buffer | .noise and a short transient | 3 corners; ss |
 | logic | Icarus, hf_ctrl around the model | about 63,600 cycles, under a minute | one |

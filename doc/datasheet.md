@@ -20,7 +20,7 @@ bench.
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | VIN | analog in | signal, 0.7 to 1.1 V full scale; the benches drive it through 200 Ohm |
-| VREFP, VREFN | analog in | ladder ends, 1.1 V and 0.7 V; about 118 uA flows between them |
+| VREFP, VREFN | analog in | ladder ends, 1.1 V and 0.7 V; about 464 uA flows between them |
 | VSTIM | analog in | calibration reference, 1.5 V; it charges C_ext through the charge switch and R_ext |
 | RCHG | analog out | charge switch output, to R_ext |
 | VCAL | analog in | calibration node: C_ext to VSS, R_ext from RCHG |
@@ -42,13 +42,22 @@ Inside the IP, hf_ctrl drives EN[59:0], SEL[59:0], CHG and DIS of hf_core and re
 | temperature | -40 to 85 C |
 | corners simulated | tt_1v8_27, ss_1v7_m40 (res and cap high), ff_1v9_85 (res and cap low) |
 | clock | 100 MHz, edges of 50 ps through 50 Ohm at the pin |
-| C_ext, R_ext | 300 pF and 13.528 kOhm within 0.3 %, for tau = 4.000 us at tt |
+| C_ext, R_ext | 300 pF and 13.483 kOhm within 0.3 %, for tau = 4.000 us at tt |
+| VSTIM | 1.5 V within 0.09 % of its nominal ratio to VREFP and VREFN (derive all three from one reference) |
 | signal source | 200 Ohm |
+| reference sources | 10 Ohm at VREFP and at VREFN, which the ladder's end pieces take in; each Ohm more or less moves the end taps by 0.46 mV |
+
+Each ideal flip count times the exponential charged from VSTIM (Calibration, below) to the level's
+threshold V_2k, a fraction of VREFP - VREFN above VREFN, so a VSTIM error d against the
+references reads every slice about d V_2k off (7 mV at level 1 and 11 mV at level 15 for 1 %),
+and one that scales with them moves no count. The calibration's error budget holds its fixed
+part (tau and pins) to 1 mV, and 1 mV at level 15's 1.075 V is 0.093 %.
 
 ## Conversion
 
-A slice samples VIN as its gate opens about 0.3 ns after the CLK pin rises, and its StrongARM
-decides while CLK is high. Its NAND latch holds the decision through the low phase. The logic
+A slice samples VIN as its gate opens about 0.7 ns after the CLK pin rises (tt, drawn tile;
+path_lone's slice A), 0.19 ns before its StrongARM's tail turns on, and the StrongARM decides
+while CLK is high. Its NAND latch holds the decision through the low phase. The logic
 captures the 15 picked decisions on the falling edge and counts the ones to D on the next one,
 so D follows the sample by two falling edges. The encoder is a plain ones count, so a bubble
 costs at most one code.
@@ -72,7 +81,7 @@ going over every level. A measurement of slice c of level k runs as follows:
    pick is gated.
 
 A measurement of level 1 takes about 390 cycles and one of level 15 about 650. N_ideal comes
-from the pins (hurdleflash/pins.py, rtl/hf_pins_pkg.sv): V_C = 1.45784 V (1 - exp(-t / 4.000 us)),
+from the pins (hurdleflash/pins.py, rtl/hf_pins_pkg.sv): V_C = 1.46062 V (1 - exp(-t / 4.000 us)),
 the drawn chip's exponential with the slice under calibration clocked on VCAL.
 
 ## Specification
@@ -90,7 +99,7 @@ fixed-seed samples at tt.
 | cal_disturbance: VIN at 0.7 and 1.1 V | <= 2.5 mV | 0.017 mV (x) | 0.0049 mV (x) | 0.020 mV (x) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x) | 0.267 mV (x) | 0.481 mV (x) | met |
 | decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 3.627 ns (x) | | not met |
-| threshold_error after selection, 3 samples | <= 0.5 LSB | 0.312, 0.390, 0.468 LSB (s) | | | met |
+| threshold_error after selection, 3 samples | <= 0.5 LSB | 0.312, 0.390, 0.468 LSB (s, ranked by VIN thresholds, without calibration bias) | | | not met on the drawn tile with the slices ranked by their calibration readings, as the chip ranks them |
 | select_missing_codes, 3 samples | 0 | 0, 0, 0 (s) | | | met |
 | threshold_error_before, 3 samples (reported) | none | 1.092, 0.624, 0.546 LSB (s) | | | reported |
 | power: VDD and references, converting with calibration running | <= 2 mW | 2.280 mW (x) | | | not met |
@@ -195,5 +204,4 @@ Each item is on signoff/pending with its reason, and its attempts are in doc/fai
 
 With calerr's measured calibration bias (about +10 mV at level 1), 66 to 67 % of banks would miss
 0.5 LSB after selection at an offset sigma of 7 to 8 mV, against 2.1 and 5.4 % without it
-(hurdleflash/pickstats.py, the model's equations over 20,000 seeded banks); the three samples
-that threshold_error passes are ranked from VIN ramps, without that bias.
+(hurdleflash/pickstats.py, the model's equations over 20,000 seeded banks).

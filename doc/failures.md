@@ -36,6 +36,45 @@ Each entry is a circuit, logic or bench that missed its budget when first simula
 
 **Clock on VCAL and the gates' OFF nets on VIN in the drawn tile** (hf_tile extraction of make layout, per tile). The west margin's met4 buses ran VSS, VDD, VIN, VCAL, CLK, so CLK beside VCAL put 8.16 fF of clock on VCAL (caldist, extracted tile: 0.374 mV against 0.039 mV on the schematic) and VCAL beside VIN 14.4 fF. In each gate cell VIN ran beside the VIN gate's OFF net (tracks 5 and 6, the risers, the lines at 11.6 and 12.3, the feeds, and IN beside OFF in hf_bootsw): 3.67 fF of OFF and 0.64 fF of ON on VIN a slice, TAP likewise in hf_tgtap, so VIN moved by 3.7 mV as 15 gates opened (tile bench, extracted) against 1 mV. Fix, with no device moved: buses VIN, VSS, VCAL, VDD, CLK; VIN and TAP on a line of their own at 13.0 behind VDD shields on 12.3 and on track 6, fed west of OFF and ON; in hf_bootsw IN on 3.6 under a VSS run, with K east of it on the same track (on 4.3 beside OFF it cost 2.1 fC a cycle, tile_power, tt, extracted). Now, extracted: CLK on VCAL 0.30 fF, VCAL on VIN 1.21 fF, OFF on VIN 0.38 fF and ON 0.21 fF a slice, OFF on TAP 0.44 fF; wiring on VIN 63.8 to 49.0 fF, VCAL 45.3 to 41.6, CLK 46.6 to 46.6, the tile 1477 to 1506 fF, the increase to the supplies. Decision (signoff sim, ss_1v7_m40, extracted) 3.62 ns against 3.69; tile_power (tt, extracted) 602.5 fC of VDD and 123.2 fC of CLK a cycle, 130.6 uW, against 601.9 fC, 123.1 fC and 130.5 uW. caldist has not been rerun on it.
 
+**Selection on the drawn tile, ranked by flip counts as the chip ranks, missed half an LSB.**
+benches/chipsel_run.py puts each level's extracted tile in the converter's loading (the other 14
+levels' converting gates mirrored on VIN and on their own taps) and ranks each level's four slices
+by flip counts on the run's loaded exponential. Two causes, each in the drawn tile only:
+
+- *The calibration path read each slice off its conversion threshold* (path offset, conversion
+  less calibration threshold: -7 to -12 mV at level 1, -2 to -7 mV at level 8; chipsel harness
+  run, tt, sample 1, on the tile as it was with a 4 times stiffer string). Cause, from the gates' waveforms (a lone slice, benches/path_lone.sp, tt,
+  extracted): the sampling gates opened after the StrongARM's tail had turned on, the VCAL gate at
+  0.93 ns and the VIN gate at 1.13 ns after the CLK pin against the tail at 0.80 ns (the schematic
+  opened at 0.50 ns against 0.53). The drawn ON and OFF nets carry 7 to 15 fF of wire, and the
+  NOR and inverter that drive them were 0.42 um wide. So each held input kept a part of the pair's
+  kick that followed its own gate's edge, and the lone slice's VCAL path read 4.92 mV (level 1) and
+  12.62 mV (level 15) above its VIN path. Attempt 1: CLKS's pull-down in each gate's NOR 1.26 um,
+  OFF's pull-up 2.0 um, the bootstrap's gate pull-down pair 0.84 um, and the tail chain's second
+  stage at l = 0.3, which turns the tail on 0.19 ns (tt) to 0.26 ns (ss_1v7_m40) after the last
+  gate opens. What was left, +2.5 and +3.9 mV the other way, came from the VCAL gate's bootstrap
+  plate, which falls from the input to VSS after its gate opens: it coupled 0.16 fF onto the hold
+  node against the VIN gate's 0.57 fF (Magic on hf_tgmux alone), and 0.41 fF added to the extracted
+  netlist by hand left +0.42 and +0.75 mV. Fix: the hold node's met3 line runs under the VCAL
+  gate's plate as it runs under the VIN gate's (0.38 against 0.57 fF). The lone path offset is now
+  +1.13 and +1.84 mV at tt and +0.92 and +1.60 mV at ss_1v7_m40 (path_lone, signoff sim). The
+  decision at 6 mV takes 4.10 ns at ss_1v7_m40 against 3.63 (decision, signoff sim, extracted;
+  4.27 ns with the tail stage at l = 0.5).
+- *The taps sagged under the slices' draw.* A converting drawn slice takes about 2.2 uA from its
+  tap (22 fC a cycle at 100 MHz), and the 118 uA string's taps sat up to 13 mV low in mid-ladder
+  with one slice a level clocked. With attempt 1 alone the selection read 0.577 LSB on sample 1,
+  and so did the best of each level's four slices (chipsel harness run, tt, sample 1, extracted
+  tile with attempt 1's gates at l = 0.5, schematic ladder). Attempt 2: the string's resistors
+  w = 40 um, about 464 uA: 0.406 LSB, the best pick's figure, with the taps within 6 mV of their ideal
+  (the same run with the 4 times stiffer string). The 10 Ohm reference pins then moved the end taps 4.6 mV
+  inward, and select (schematic tile, ranked by VIN thresholds) read 0.546 LSB on sample 3 against
+  0.468 before; with the end pieces taking in a 10 Ohm source it still read 0.546 LSB, with the
+  previous cut's slice too (level 12's deck), because the slices read 2.8 mV above their taps on
+  the mean (2.8 +- 0.6 mV over its 180 slices), which the old string's sag in select's decks had
+  about cancelled. The end pieces now also lower every tap by 2.8 mV (10.4 and 22.2 Ohm at the
+  bottom and top): select 0.390 to 0.468 LSB (signoff sim, three samples). The string costs about
+  0.14 mW more at tt (0.4 V times 346 uA more, arithmetic) and 13,137 um^2 a segment against 3,681.
+
 ## Logic
 
 **Level select and compare in one cycle** (flow, slow corner): about 15 ns. Fix: the level's rank keys and best pick are registered through a short gated pipeline, compared as a tournament.
@@ -164,6 +203,21 @@ Out of reach at 30 minutes after three attempts: the whole-core runs alone come 
 **CI took 77.0 minutes and 330 CPU-minutes, with a memory peak of 19,132 MiB** (`.ci/run` on a clean clone of 82cba40, `free -m` every 20 s) against 49.6 minutes, 214 CPU-minutes and 18,410 MiB for 9ff984b. Causes: calerr went from 78 to 142 CPU-minutes over its three corners (its 11 converting slices are drawn fronts with about 700 wiring capacitors each, each ramp has a run of its own, and its loaded exponential comes first), typ and convert each gained about 5 minutes of draw run, and typ, whose draw run comes first, asked the gate after caldist and the converts and ran alone at the end (43.9 minutes' wait). The peak came while the flow ran beside two whole-core runs and the three calerr runs, which hold 2.42 GiB each (ps) against the 2.3 GiB that hurdleflash/gate.py counts for them, so the gate's 5 GiB floor let about 0.4 GiB more through. Tried and not kept: calerr counted at 2.45 GiB with a 5.5 GiB floor (and 5.9 GiB reserved), and the whole-core runs served longest first. A clean-clone run of that change, stopped after 19 minutes, ran one whole-core run beside the three calerr runs where the run of 82cba40 ran two, because the larger floor held the second back while the flow and the small benches ran; its used memory reached 18,809 MiB by then, and with about 118 CPU-minutes of whole-core runs still to go, one at a time until calerr ended, it was estimated to end near 90 minutes (not run to the end). So the memory wants a smaller calerr (fewer gated schematic muxes, or its windows in a deck of their own), not a larger floor. The row stays open (signoff/pending, run_time).
 
 *The run of 8ff832b, with the model bench* (`.ci/run` on a clean clone, `free -m` every 20 s): 47.5 minutes (2,847 s), 229 CPU-minutes of benches and a memory peak of 18,302 MiB. The model bench added 45 CPU-minutes of tile decks; yet every deck that both runs share took 30 to 45 % fewer CPU-minutes than in the run of 82cba40 (calerr 25.9 against 47.1 at tt, caldist 8.7 against 14.4, select 7.3 against 15.3 a sample, on the same netlists), and the flow 461 s against 956 s with its activity bench added. Not run down: the two runs had the same machine and the same gate. Still open against the 30-minute aim (signoff/pending, run_time).
+
+**Calibration error of 0.29 LSB at ff_1v9_85, attempt 5** (calerr, signoff sim, extracted tiles,
+three corners) against 0.2 LSB: with the sampling gates opening ahead of the tail and the matched
+plate coupling (the entry on selection above), 0.1509 LSB at tt_1v8_27 and 0.1816 LSB at
+ss_1v7_m40, met, and 0.2883 LSB at ff_1v9_85 (0.4533, 0.5408 and 0.4533 LSB in attempt 4). The
+path offsets are now L1 +3.63, A1 +2.77, A15 +2.44 and H15 +2.90 mV at tt, +1.60, -1.36, -1.35
+and -4.67 mV at ss and +2.98, +2.05, +6.21 and +6.74 mV at ff; a lone slice gives +1.1 to +2.0 mV
+(path_lone). At level 15 they move 11 mV over the corners, so no value that the pins could take
+holds all three corners within 5 mV, and PATH_OFFSET stays zero. Open (signoff/pending).
+
+**chipsel's first extracted tile deck stopped on a step too small at its first rise** (chipsel
+harness run, tt, sample 1, level 1). The operating point left each SR latch balanced, and the
+first decision regenerated from exact balance. Fix: the deck starts the latches reset (.ic on Q).
+With reltol 1e-3 in place of 3e-4 a deck ran 31 % faster, but one calibration search ended 1.6 mV
+away (level 8, slice H), so it stays at 3e-4.
 
 **The model read its slices 4 to 12 mV off the transistors' flip windows** (model bench, first cut, signoff sim, tt, mismatch sample 1, schematic tile: threshold_diff 11.9 mV) against 1.5 mV. Three causes, fixed in turn (model bench, signoff sim, tt, the three samples, schematic tile):
 - The model read each count on the pins' curve, which is the drawn chip's; the schematic slice draws less from VCAL, so this circuit's exponential runs 4 to 11 mV above it at levels 1 to 15. Fix: the model reads a count on its own exponential, the fit of its run's loaded exponential, which is what its flip count stands for; the pins' residual is vcal_residual's concern. 3.90, 0.83 and 1.11 mV.
