@@ -66,7 +66,7 @@ above the pins' (1.4841 V and 4.072 us at tt, convert, full) and reads level 1's
 low.
 
 After reset the loop's first pass measures the 60 slices one at a time while the A slices
-convert. The logic bench gives it 30,294 cycles (0.30 ms; logic bench with these pins) and checks
+convert. The logic bench gives it 30,214 cycles (0.30 ms; logic bench with these pins) and checks
 that every slice then has an unsaturated rank. A slice that the loop enables (a substitute, or the
 best slice before it becomes the pick) is clocked for two cycles before the code reads it, because
 its first decisions after a gated time can be wrong (design review D4); the logic bench checks
@@ -183,30 +183,35 @@ doc/tile_layout.png is drawn by `$PYTHON_EXE tools/plot_layout.py` from build/la
 
 "x" marks figures of the extracted tile and ladder segment, "s" of the schematic tile (with the
 extracted ladder segment), "m" of the real-number model. "full" is the full sign-off run on a
-clean clone of commit 8ff832b at the end of the work (`.ci/run` with an empty HOME, ngspice 45,
-sky130A, 47.5 minutes); the others are `signoff sim` runs of one bench during the work. Rows that are not met, and parts not
+clean clone of commit 8ff832b (`.ci/run` with an empty HOME, ngspice 45, sky130A, 47.5 minutes),
+which had the sampling gates' small drivers and the 118 uA string; "sim" marks `signoff sim` runs
+of the work tree of 5e6d308, which has this tile and ladder, of the benches that its changes
+touch (typ, calerr at three corners, select, chipsel, convert at ss_1v7_m40, decision at
+ss_1v7_m40, path_lone, and signoff run of hf_tile.toml and hf_crossed.toml). Rows that are not met, and parts not
 built, are listed in signoff/pending.
 
 | row | specification | tt_1v8_27 | ss_1v7_m40 | ff_1v9_85 | state |
 |---|---|---|---|---|---|
 | convert_typ: missing codes, 1 MHz sine with the logic | 0 | 0 (x, full; and x, sim) | | | met |
 | convert_corners: missing codes, full-scale ramp with the logic | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |
-| power: VDD and references, with the logic converting | <= 2 mW | 2.28 mW (x, full); 0.93 mW (s, convert, full) | | | open after three attempts |
-| cal_error: levels 1 and 15, against the slow ramp on VIN | <= 0.2 LSB | 0.4533 LSB (x, full) | 0.5408 LSB (x, full) | 0.4533 LSB (x, full) | open after four attempts |
-| vcal_residual (the project's own): the corner's loaded exponential against the pins', levels 1 and 15 | <= 1 mV | 0.074 mV (x, full) | 0.438 mV (x, full) | 0.759 mV (x, full) | met |
+| power: VDD and references, with the logic converting | <= 2 mW | 2.50 mW (x, sim) | | | open after three attempts |
+| cal_error: levels 1 and 15, against the slow ramp on VIN | <= 0.2 LSB | 0.1509 LSB (x, sim) | 0.1816 LSB (x, sim) | 0.2883 LSB (x, sim) | met at tt and ss; open at ff after five attempts |
+| vcal_residual (the project's own): the corner's loaded exponential against the pins', levels 1 and 15 | <= 1 mV | 0.032 mV (x, sim) | 0.571 mV (x, sim) | 0.770 mV (x, sim) | met |
 | cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.017 mV (x, full) | 0.0049 mV (x, full) | 0.020 mV (x, full) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x, full) | 0.267 mV (x, full) | 0.481 mV (x, full) | met |
-| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 3.63 ns (x, full); 1.67 ns (s, an earlier cut) | | open after three attempts |
-| threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.312, 0.390, 0.468 LSB (s, full: the schematic tile ranked by its VIN thresholds, without calibration bias) | | | fails on the drawn tile when the slices are ranked by their calibration readings, as the chip ranks them |
-| select_missing_codes | 0 | 0, 0, 0 (s, full) | | | met |
-| threshold_error_before (reported) | none | 1.092, 0.624, 0.546 LSB (s, full) | | | reported |
+| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.10 ns (x, sim) | | open after three attempts |
+| threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.390, 0.468, 0.468 LSB (s, sim: the schematic tile ranked by its VIN thresholds) | | | met |
+| select_missing_codes | 0 | 0, 0, 0 (s, sim, sim) | | | met |
+| chip_threshold_error (the project's own): after selection on the drawn tile, ranked by flip counts as the chip ranks, in the converter's loading, 3 mismatch samples | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, sim; the best of each level's four: 0.372, 0.176, 0.412) | | | met |
+| chip_missing_codes (the project's own) | 0 | 0, 0, 0 (x, sim) | | | met |
+| threshold_error_before (reported) | none | 1.092, 0.624, 0.546 LSB (s, sim, sim) | | | reported |
 | logic_bench, logic_reset (Icarus, hf_ctrl around the model) | 0, 0 | 0, 0 (full) | | | met |
 | flow: setup and hold slack, violations (slow and fast Liberty) | >= 0, >= 0, 0 | 0.309 ns, 0.126 ns, 0 (full, with EN, SEL, CHG and DIS due 1 ns before the CLK pin's rise: 0.339 ns at slow); 0.410 ns, 0.122 ns, 0 in the full run of 82cba40, before that constraint | | | met |
 | model_agreement: the model's thresholds and picks against the transistors', 3 mismatch samples | <= 1.5 mV | 0.842, 0.000, 0.373 mV (m against s, full) | | | met |
 | model_enob, model_sndr_shift (stretch): a 4,096-sample sine after the first pass, calibration held and running | >= 3.8 bits, <= 0.1 dB | 3.780, 3.829, 3.782 bits and 0.009, 0.011, 0.089 dB on the three samples (m, schematic parameters, full); the nominal run measures nothing | not measured | not measured | reported |
-| typ_flip (the project's own): unsaturated results with the pick back on A | >= 1 | 1 (x, full; level 1's A reads +0.21 LSB) | | | met |
+| typ_flip (the project's own): unsaturated results with the pick back on A | >= 1 | 1 (x, sim; level 1's A reads +0.27 LSB) | | | met |
 | convert_order (the project's own): codes stepping back | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |
-| tile_decision (hf_tile.toml) | <= 3.5 ns | | 3.63 ns (x, full) | | open after three attempts |
+| tile_decision (hf_tile.toml) | <= 3.5 ns | | 4.30 ns (x, sim) | | open after three attempts |
 | gate_settling, gate_ron, hold_capacitance (hf_crossed.toml, the project's own) at the six crossed corners | <= 2.5 ns, <= 3 kOhm, >= 100 fF | worst 2.347 ns and 2455 ohm at fs_1v7_85, 104.3 fF at ss_1v7_m40_rclow (s, full) | | | met |
 
 convert reads level 1's A at -0.23 LSB at each corner from its flip count (s, full: the schematic
@@ -228,7 +233,7 @@ logic_power), and the sum with the analog row is 3.15 mW against 2 mW. The stimu
 is what typ's 44-cycle window sees, which lies inside a charge. Averaged over the loop, the
 stimulus takes C V_flip VSTIM a measurement (hurdleflash/stimulus.py, with a unit test of known C,
 V and T), about 81 uW for the 302.6 pF node (C_ext 300 pF, the VCAL pad, snubber and bus) over the
-first pass's 30,294 cycles; typ's window counts its own VSTIM current over the power window.
+first pass's 30,214 cycles; typ's window counts its own VSTIM current over the power window.
 
 ![typ codes](doc/typ_codes.png)
 
@@ -239,22 +244,27 @@ fed the same sine. Drawn from the full run's typ (tt, extracted tile), whose win
 
 Block figures (schematic): sampling gate Ron 1.5 to 2.5 kOhm at every corner and crossing, its
 worst device voltage 2.07 V and junction forward bias 0.26 V against 1.9 V and reverse bias
-(tgmux.sp, open), 8.6 fC drawn from its input a cycle at tt; the worst tap moves
-6.5 mV with the chip's 16 tap gates clocked (ladder_load.sp, tt); the third decision right after
+(tgmux.sp, open; run on the gate before its drivers were enlarged), 8.6 fC drawn from its input
+a cycle at tt; the third decision right after
 1 ms gated (bootstart.sp, tt, ss and ff); the VIN path reads 10.2 mV above the VCAL path at
 level 1 and 9.2 mV at level 15 with the 45 gated slices' loads left out (path_offset.sp, tt);
 clock edge 92 ps and skew 9.6 ps at ss (clkbuf.sp); ladder current 118 uA and worst Thevenin
-844 ohm at tt (ladder.sp). The crossed corners are in doc/crossed_corners.md.
+844 ohm at tt for the first cut's 10 um string (ladder.sp; the 40 um string carries about 475 uA,
+a quarter of that Thevenin resistance by arithmetic). The crossed corners are in
+doc/crossed_corners.md; their gate rows are of the present gate (hf_crossed, full).
 
 Block figures (extracted tile, calerr's loaded exponential, full, each corner): the slice
-under calibration takes 1.24, 10.76, 17.33, 20.77, 23.88, 26.26 and 28.08 fC a cycle from VCAL
-at 0, 0.35, 0.7, 0.9, 1.1, 1.3 and 1.45 V at tt (17.34 and 20.21 fC at 0.7 and 0.9 V at
-ss_1v7_m40, 17.25 and 20.68 fC at ff_1v9_85), and the 59 off gates take under 1.2 nA at tt and
-up to 5.1 nA at ff_1v9_85. The loaded exponential is 1.45784 V and 3.9999 us at tt, 1.45995 V and
-4.0125 us at ss_1v7_m40, 1.45738 V and 3.9928 us at ff_1v9_85. A lone drawn slice with no other
-gate on VIN (path_lone.sp, signoff sim) reads its VCAL path 4.92, 3.64 and 5.42 mV below its VIN
-path at level 1 and 12.62, 10.32 and 12.72 mV below at level 15 (tt, ss, ff); calerr's path
-offsets, with 15 drawn gates on VIN, are in signoff/pending (path_offset).
+under calibration takes 4.61, 11.37, 17.02, 20.11, 23.07, 25.61 and 27.60 fC a cycle from VCAL
+at 0, 0.35, 0.7, 0.9, 1.1, 1.3 and 1.45 V at tt, and the 59 off gates take under 1 nA at tt. The
+loaded exponential is 1.46062 V and 4.0003 us at tt. A lone drawn slice with no other gate on
+VIN (path_lone.sp, signoff sim) holds its VCAL path 1.13, 0.92 and 1.23 mV above its VIN path
+at level 1 and 1.84, 1.60 and 2.02 mV above at level 15 (tt, ss, ff; 4.92 to 12.72 mV below
+before its sampling gates opened ahead of the StrongARM's tail, doc/failures.md); calerr's path
+offsets, with 15 drawn gates on VIN, are in signoff/pending (path_offset). The gates open 0.67
+(VCAL) and 0.72 ns (VIN) after the CLK pin at tt, 0.19 ns before the tail turns on, and 0.87
+and 0.94 ns at ss_1v7_m40, 0.26 ns before it (path_lone's slice A at level 15, extracted).
+chipsel prints the taps with the converter's loading: within about 7 mV of their ideal, 2.8 mV
+of it the end pieces' shift (cells/hf_ladder_bot.spice gives its reason).
 
 ## Use
 
@@ -271,7 +281,8 @@ from seed SEED, default 1). Each measurement is a whole-core run of its own from
 pick converting as the loop leaves them, and it stops 30 ns after the result; the runs go one
 after another, about an hour in all. It prints each flip count, each error in LSB and the pick
 after each result (the logic's rule on the results so far). It is recorded here, not run in CI.
-`make cal LEVEL=7` on a clean clone of a350142 (the logic before its power gates, functionally the
+`make cal LEVEL=7` on a clean clone of a350142 (the tile and ladder before the sampling gates'
+drivers and the stiffer string; the logic before its power gates, functionally the
 same; x, tt, mismatch seed 1; 41 minutes, 39.7 CPU-minutes):
 
 | slice | preload count | flip count | error | pick after it |
@@ -294,7 +305,7 @@ say what it plants) and expects each to fail its row:
 | logic_substitute_self | the substitute is the measured slice itself | logic_bench |
 | logic_restore_break | the restore gates the old pick in the cycle that it enables the best | logic_bench |
 | layout_input_pair_crossed | the StrongARM's input pair crossed in the drawn tile | make layout (LVS) |
-| circuit_ladder_top_narrow | the ladder's top end piece at its first cut's 10 um width, where it is 64.5 um | threshold_error (select) |
+| circuit_ladder_top_narrow | the ladder's top end piece at its first cut's 10 um width, where it is 47.4 um | threshold_error (select) |
 
 The ladder slip also moves the model bench's offsets, which read their thresholds on that ladder;
 with the first cut's ladder (118 uA, a 5.73 um top end piece, a patched copy, signoff sim at tt)

@@ -66,7 +66,7 @@ costs at most one code.
 
 After reset, with CAL_EN high, the loop measures the 60 slices one at a time in the order A, B,
 L, H of level 1, then level 2, and so on. The A slices convert meanwhile. The first pass takes
-30,294 cycles (0.30 ms, logic bench), and after it every slice holds a rank. The loop then keeps
+30,214 cycles (0.30 ms, logic bench), and after it every slice holds a rank. The loop then keeps
 going over every level. A measurement of slice c of level k runs as follows:
 
 1. If c is the level's pick, its substitute (the best other slice of the level) is enabled, and
@@ -84,10 +84,18 @@ A measurement of level 1 takes about 390 cycles and one of level 15 about 650. N
 from the pins (hurdleflash/pins.py, rtl/hf_pins_pkg.sv): V_C = 1.46062 V (1 - exp(-t / 4.000 us)),
 the drawn chip's exponential with the slice under calibration clocked on VCAL.
 
+The selection itself is measured on the drawn tile as the chip makes it (chipsel, x, tt, three
+samples): each level's tile in the converter's loading, its four slices ranked by their flip
+counts, 0.372, 0.240 and 0.412 LSB after selection with no missing code. Each slice's conversion
+threshold there lies about 3 mV above its calibration threshold at tt (path_offset), so the picks
+lean that way; the figure includes it.
+
 ## Specification
 
 Every row of the specification (signoff/hurdleflash.limits.toml) and the project's own rows,
-from the full sign-off run on a clean clone of 8ff832b (47.5 minutes, `.ci/run`). The
+from the full sign-off run on a clean clone of 8ff832b (47.5 minutes, `.ci/run`), whose tile had
+the sampling gates' small drivers and whose ladder carried 118 uA, except the rows marked "sim",
+which are `signoff sim` runs of the present tile and ladder (the work tree of 5e6d308). The
 specification's figures are held at every corner unless a row names one; mismatch rows use three
 fixed-seed samples at tt.
 
@@ -95,23 +103,25 @@ fixed-seed samples at tt.
 |---|---|---|---|---|---|
 | convert_typ: missing codes, 1 MHz sine with the logic | 0 | 0 (x) | | | met |
 | convert_corners: missing codes, full-scale ramp with the logic | 0 | 0 (s) | 0 (s) | 0 (s) | met |
-| cal_error: levels 1 and 15 against the slow ramp | <= 0.2 LSB | 0.4533 LSB (x) | 0.5408 LSB (x) | 0.4533 LSB (x) | not met |
+| cal_error: levels 1 and 15 against the slow ramp | <= 0.2 LSB | 0.1509 LSB (x, sim) | 0.1816 LSB (x, sim) | 0.2883 LSB (x, sim) | met at tt and ss; not met at ff |
 | cal_disturbance: VIN at 0.7 and 1.1 V | <= 2.5 mV | 0.017 mV (x) | 0.0049 mV (x) | 0.020 mV (x) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x) | 0.267 mV (x) | 0.481 mV (x) | met |
-| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 3.627 ns (x) | | not met |
-| threshold_error after selection, 3 samples | <= 0.5 LSB | 0.312, 0.390, 0.468 LSB (s, ranked by VIN thresholds, without calibration bias) | | | not met on the drawn tile with the slices ranked by their calibration readings, as the chip ranks them |
-| select_missing_codes, 3 samples | 0 | 0, 0, 0 (s) | | | met |
-| threshold_error_before, 3 samples (reported) | none | 1.092, 0.624, 0.546 LSB (s) | | | reported |
-| power: VDD and references, converting with calibration running | <= 2 mW | 2.280 mW (x) | | | not met |
+| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.10 ns (x, sim) | | not met |
+| threshold_error after selection, 3 samples | <= 0.5 LSB | 0.390, 0.468, 0.468 LSB (s, sim, ranked by VIN thresholds) | | | met |
+| select_missing_codes, 3 samples | 0 | 0, 0, 0 (s, sim, sim) | | | met |
+| chip_threshold_error (project): after selection on the drawn tile, ranked by flip counts as the chip ranks, in the converter's loading, 3 samples | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, sim) | | | met |
+| chip_missing_codes (project), 3 samples | 0 | 0, 0, 0 (x, sim) | | | met |
+| threshold_error_before, 3 samples (reported) | none | 1.092, 0.624, 0.546 LSB (s, sim, sim) | | | reported |
+| power: VDD and references, converting with calibration running | <= 2 mW | 2.498 mW (x, sim) | | | not met |
 | model_agreement, 3 samples | <= 1.5 mV | 0.842, 0.000, 0.373 mV (m against s) | | | met |
 | model_enob (stretch) | >= 3.8 bits | 3.780, 3.829, 3.782 bits on the samples (m); not measured at the corners | | | reported |
 | model_sndr_shift (stretch) | <= 0.1 dB | 0.009, 0.011, 0.089 dB on the samples (m); not measured at the corners | | | reported |
 | logic_bench, logic_reset (Icarus) | 0, 0 | 0, 0 | | | met |
 | flow: setup slack, hold slack, violations (slow and fast Liberty, 5 % derate) | >= 0, >= 0, 0 | +0.309 ns, +0.126 ns, 0 | | | met |
 | convert_order (project): codes stepping back on the ramp | 0 | 0 (s) | 0 (s) | 0 (s) | met |
-| typ_flip (project): unsaturated measurements with the pick back | >= 1 | 1 (x; level 1's A at +0.211 LSB) | | | met |
-| vcal_residual (project): the corner's loaded exponential against the pins | <= 1 mV | 0.074 mV (x) | 0.438 mV (x) | 0.759 mV (x) | met |
-| tile_decision (the drawn tile alone) | <= 3.5 ns | | 3.629 ns (x) | | not met |
+| typ_flip (project): unsaturated measurements with the pick back | >= 1 | 1 (x, sim; level 1's A at +0.267 LSB) | | | met |
+| vcal_residual (project): the corner's loaded exponential against the pins | <= 1 mV | 0.032 mV (x, sim) | 0.571 mV (x, sim) | 0.770 mV (x, sim) | met |
+| tile_decision (the drawn tile alone) | <= 3.5 ns | | 4.30 ns (x, sim) | | not met |
 | gate_settling, gate_ron, hold_capacitance (project, six crossed corners) | <= 2.5 ns, <= 3 kOhm, >= 100 fF | 2.347 ns, 2455 Ohm, 104.3 fF worst (s) | | | met |
 
 The drawn tile passes DRC (Magic and KLayout), LVS and C-only extraction. The sign-off plants
@@ -125,13 +135,14 @@ that the specification asks for is not built.
 
 | part | figure | source |
 |---|---|---|
-| analog: VDD, VREFP, VREFN and VSTIM in typ's 44-cycle window | 2.280 mW | typ, x, tt, full |
-| of which the stimulus, averaged over the loop instead of typ's window | about 0.081 mW | hurdleflash/stimulus.py, 302.6 pF over the first pass's 30,294 cycles |
+| analog: VDD, VREFP, VREFN and VSTIM in typ's 44-cycle window | 2.498 mW | typ, x, tt, full |
+| of which the stimulus, averaged over the loop instead of typ's window | about 0.081 mW | hurdleflash/stimulus.py, 302.6 pF over the first pass's 30,214 cycles |
 | logic: hf_ctrl, annotated with a converting and calibrating bench's activity | 0.868 mW | flow, tt Liberty, full (0.952 mW with the flow's default activity) |
-| sum | 3.15 mW | against 2 mW: not met |
+| sum | 3.37 mW | against 2 mW: not met |
 
 The schematic tile's analog power is 0.81 to 1.13 mW over the corners (convert, s, full); the
-drawn tile's wiring capacitance on its clocked nets takes it to 2.28 mW at tt.
+drawn tile's wiring capacitance on its clocked nets, the 475 uA ladder (about 0.19 mW) and the
+sampling gates' drivers take it to 2.50 mW at tt.
 
 ## The real-number model
 
@@ -193,15 +204,16 @@ Each item is on signoff/pending with its reason, and its attempts are in doc/fai
 
 | item | figure | limit |
 |---|---|---|
-| cal_error | 0.4533, 0.5408, 0.4533 LSB (x, tt, ss, ff): each slice's conversion threshold lies 9 to 14 mV below its calibration threshold at level 1 (path_offset) | 0.2 LSB |
-| decision, tile_decision | 3.63 ns at ss_1v7_m40 (x): the drawn slice's wiring | 3.5 ns |
-| power | 2.28 mW analog and 0.868 mW logic at tt | 2 mW |
+| cal_error | 0.2883 LSB at ff_1v9_85 (x; met at tt and ss, 0.1509 and 0.1816 LSB): at level 15 the conversion threshold lies 6.2 to 6.7 mV above the calibration threshold at ff, -4.7 to +2.9 mV at the other corners (path_offset) | 0.2 LSB |
+| decision, tile_decision | 4.10 and 4.30 ns at ss_1v7_m40 (x): the drawn slice's wiring and the tail delay that lets the sampling gates open first | 3.5 ns |
+| power | 2.50 mW analog and 0.868 mW logic at tt | 2 mW |
 | logic_power (budget) | 0.868 mW | 0.6 mW |
 | path_offset, calerr_vin, vin_injection, sampling_gate_stress, ladder_power (budget lines) | see signoff/pending | |
 | model_enob, model_sndr_shift | measured on the three samples only | stretch |
 | planted circuit faults | 1 of 2 built | 2 |
 | CI run time | 47.5 minutes and 229 CPU-minutes | 30 minutes, 150 CPU-minutes |
 
-With calerr's measured calibration bias (about +10 mV at level 1), 66 to 67 % of banks would miss
-0.5 LSB after selection at an offset sigma of 7 to 8 mV, against 2.1 and 5.4 % without it
-(hurdleflash/pickstats.py, the model's equations over 20,000 seeded banks).
+With calerr's measured calibration bias at tt (about -3 mV at levels 1 and 15), 8.0 and 13.8 % of
+banks would miss 0.5 LSB after selection at an offset sigma of 7 and 8 mV, against 2.1 and 5.4 %
+without it (hurdleflash/pickstats.py, the model's equations over 20,000 seeded banks); chipsel's
+three samples on the drawn tile pass.
