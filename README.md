@@ -195,11 +195,11 @@ built, are listed in signoff/pending.
 | convert_typ: missing codes, 1 MHz sine with the logic | 0 | 0 (x, full; and x, sim) | | | met |
 | convert_corners: missing codes, full-scale ramp with the logic | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |
 | power: VDD and references, with the logic converting | <= 2 mW | 2.50 mW (x, sim) | | | open after three attempts |
-| cal_error: levels 1 and 15, against the slow ramp on VIN | <= 0.2 LSB | 0.1509 LSB (x, sim) | 0.1816 LSB (x, sim) | 0.2883 LSB (x, sim) | met at tt and ss; open at ff after five attempts |
+| cal_error: levels 1 and 15, against the slow ramp on VIN | <= 0.2 LSB | 0.2091 LSB (x, CI run of 5e6d308); 0.1509 LSB (x, sim, before the end pieces lowered the taps 2.8 mV) | 0.1816 LSB (x, sim, before that shift) | 0.3218 LSB (x, CI run of 5e6d308); 0.2883 (x, sim, before that shift) | open after five attempts |
 | vcal_residual (the project's own): the corner's loaded exponential against the pins', levels 1 and 15 | <= 1 mV | 0.032 mV (x, sim) | 0.571 mV (x, sim) | 0.770 mV (x, sim) | met |
 | cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.017 mV (x, full) | 0.0049 mV (x, full) | 0.020 mV (x, full) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x, full) | 0.267 mV (x, full) | 0.481 mV (x, full) | met |
-| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.10 ns (x, sim) | | open after three attempts |
+| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.30 ns (x, CI run of 5e6d308); 4.10 ns (x, sim, before the ladder's last change) | | open after three attempts |
 | threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.390, 0.468, 0.468 LSB (s, sim: the schematic tile ranked by its VIN thresholds) | | | met |
 | select_missing_codes | 0 | 0, 0, 0 (s, sim, sim) | | | met |
 | chip_threshold_error (the project's own): after selection on the drawn tile, ranked by flip counts as the chip ranks, in the converter's loading, 3 mismatch samples | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, sim; the best of each level's four: 0.372, 0.176, 0.412) | | | met |

@@ -103,10 +103,10 @@ fixed-seed samples at tt.
 |---|---|---|---|---|---|
 | convert_typ: missing codes, 1 MHz sine with the logic | 0 | 0 (x) | | | met |
 | convert_corners: missing codes, full-scale ramp with the logic | 0 | 0 (s) | 0 (s) | 0 (s) | met |
-| cal_error: levels 1 and 15 against the slow ramp | <= 0.2 LSB | 0.1509 LSB (x, sim) | 0.1816 LSB (x, sim) | 0.2883 LSB (x, sim) | met at tt and ss; not met at ff |
+| cal_error: levels 1 and 15 against the slow ramp | <= 0.2 LSB | 0.2091 LSB (x, CI run of 5e6d308) | 0.1816 LSB (x, sim, before the end pieces' 2.8 mV shift) | 0.3218 LSB (x, CI run of 5e6d308) | not met |
 | cal_disturbance: VIN at 0.7 and 1.1 V | <= 2.5 mV | 0.017 mV (x) | 0.0049 mV (x) | 0.020 mV (x) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x) | 0.267 mV (x) | 0.481 mV (x) | met |
-| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.10 ns (x, sim) | | not met |
+| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.30 ns (x, CI run of 5e6d308) | | not met |
 | threshold_error after selection, 3 samples | <= 0.5 LSB | 0.390, 0.468, 0.468 LSB (s, sim, ranked by VIN thresholds) | | | met |
 | select_missing_codes, 3 samples | 0 | 0, 0, 0 (s, sim, sim) | | | met |
 | chip_threshold_error (project): after selection on the drawn tile, ranked by flip counts as the chip ranks, in the converter's loading, 3 samples | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, sim) | | | met |
@@ -204,8 +204,8 @@ Each item is on signoff/pending with its reason, and its attempts are in doc/fai
 
 | item | figure | limit |
 |---|---|---|
-| cal_error | 0.2883 LSB at ff_1v9_85 (x; met at tt and ss, 0.1509 and 0.1816 LSB): at level 15 the conversion threshold lies 6.2 to 6.7 mV above the calibration threshold at ff, -4.7 to +2.9 mV at the other corners (path_offset) | 0.2 LSB |
-| decision, tile_decision | 4.10 and 4.30 ns at ss_1v7_m40 (x): the drawn slice's wiring and the tail delay that lets the sampling gates open first | 3.5 ns |
+| cal_error | 0.2091 and 0.3218 LSB at tt and ff (x, CI run of 5e6d308): the conversion threshold lies 4 to 5 mV above the calibration threshold at level 1 and 1 to 7.6 mV at level 15 (path_offset) | 0.2 LSB |
+| decision, tile_decision | 4.30 ns at ss_1v7_m40 (x): the drawn slice's wiring and the tail delay that lets the sampling gates open first | 3.5 ns |
 | power | 2.50 mW analog and 0.868 mW logic at tt | 2 mW |
 | logic_power (budget) | 0.868 mW | 0.6 mW |
 | path_offset, calerr_vin, vin_injection, sampling_gate_stress, ladder_power (budget lines) | see signoff/pending | |

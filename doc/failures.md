@@ -211,7 +211,7 @@ ss_1v7_m40, met, and 0.2883 LSB at ff_1v9_85 (0.4533, 0.5408 and 0.4533 LSB in a
 path offsets are now L1 +3.63, A1 +2.77, A15 +2.44 and H15 +2.90 mV at tt, +1.60, -1.36, -1.35
 and -4.67 mV at ss and +2.98, +2.05, +6.21 and +6.74 mV at ff; a lone slice gives +1.1 to +2.0 mV
 (path_lone). At level 15 they move 11 mV over the corners, so no value that the pins could take
-holds all three corners within 5 mV, and PATH_OFFSET stays zero. Open (signoff/pending).
+holds all three corners within 5 mV, and PATH_OFFSET stays zero. Then the end pieces lowered every tap by 2.8 mV (the entry above), and calerr in the CI run of 5e6d308 read 0.2091 LSB at tt and 0.3218 LSB at ff, with L1 +5.04, A1 +4.06, A15 +1.47 and H15 +1.02 mV at tt: the shift moved level 1's ramp threshold 6 mV and its flip counts 4 to 5, not run down (calerr's ramp steps 2 mV). Open (signoff/pending).
 
 **chipsel's first extracted tile deck stopped on a step too small at its first rise** (chipsel
 harness run, tt, sample 1, level 1). The operating point left each SR latch balanced, and the
