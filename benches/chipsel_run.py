@@ -126,7 +126,8 @@ def held(levels, starts):
 
 
 def slice_tap(level, c):
-    return 2 * level + params.TAP_OFFSET[params.CANDIDATES[c]]
+    """Ladder tap of candidate c of level (hurdleflash.params.slice_tap by level and candidate)."""
+    return params.slice_tap(4 * (level - 1) + c)
 
 
 def slots(level, vdd):
