@@ -3,9 +3,9 @@ PYTHON ?= python3
 CONFIG := signoff/hurdleflash.toml
 CORNER ?= tt_1v8_27
 LEVEL ?= 7
-# The sign-off starts all of its runs at once (19 in hurdleflash.toml): the large ones wait at the
-# machine's gate (hurdleflash/gate.py), which shares the memory and the cores among them, so no
-# run holds a sign-off job while it waits. The small decks and the flow start at once.
+# The sign-off starts all of its runs at once: the large ones wait at the machine's gate
+# (hurdleflash/gate.py), which shares the memory and the cores among them, so no run holds a
+# sign-off job while it waits. The small decks and the flow start at once.
 SIGNOFF_JOBS ?= 24
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

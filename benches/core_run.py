@@ -1,6 +1,6 @@
 """A large deck as a sign-off command bench, within the machine's memory.
 
-    python3 benches/core_run.py [--kind KIND] [--loaded WINDOWS] DECK -- POST [ARGUMENTS]
+    python3 benches/core_run.py [--kind KIND] [--loaded WINDOWS] [--split] DECK -- POST [ARGUMENTS]
 
 Runs DECK (benches/typ.sp, convert.sp, caldist.sp, calerr.sp) in $SIGNOFF_DIR under
 $SIGNOFF_HEADER's corner, with the leaf cells that the bench's `cell` list has the sign-off supply
@@ -21,12 +21,17 @@ run first works out that exponential at its own corner and with its own tile (hu
 benches/vcal_draw.sp through the gate as a load run, then benches/vcal_net.sp) and prints it.
 WINDOWS names what the deck takes from it: calerr (V_C at each measured slice's window start,
 vstart_NAME) or preload (V_C at the logic's preloaded count, vcal_preload).
+
+With --split, a deck whose control block runs several analyses one after another (calerr's two
+ramps and four exponentials) runs as one deck an analysis, all asking the gate at once, so that
+they run side by side; each keeps the parameters that the whole deck gave its analysis.
 """
 
 import os
 import pathlib
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -61,12 +66,52 @@ def window_params(windows, curve):
     raise ValueError(f"unknown windows {windows!r}: calerr or preload")
 
 
+def draw_decks(text, levels=loaded.LEVELS):
+    """The draw deck's text cut into one deck a VCAL level: {name: text}. Each keeps the deck's
+    loop over its one level, so its file is the one that the whole loop writes."""
+    loop = "foreach level " + " ".join(f"{level:g}" for level in levels)
+    if text.count(loop + "\n") != 1:
+        raise ValueError(f"the draw deck has no single line '{loop}'")
+    return {f"vcal_draw_{level:g}": text.replace(loop + "\n", f"foreach level {level:g}\n") for level in levels}
+
+
+def split_analyses(text):
+    """A deck whose control block runs several analyses one after another, each ending in
+    'destroy all', cut into one deck each: [text, ...] in order. Each keeps every alterparam
+    line that came before its analysis, so it runs with the parameters that the whole deck gave
+    that analysis; what the control block sets up first is in each."""
+    head, control = text.split("\n.control\n", 1)
+    body, tail = control.split("\n.endc", 1)
+    lines = body.split("\n")
+    ends = [i for i, line in enumerate(lines) if line.strip() == "destroy all"]
+    if len(ends) < 2 or lines[ends[-1] + 1:] and any(l.strip() for l in lines[ends[-1] + 1:]):
+        raise ValueError("no two analyses that each end in 'destroy all', or lines after the last")
+    first = next(i for i, line in enumerate(lines) if line.strip().startswith(("save", "tran", "run", "alterparam", "*")))
+    setup, decks, start, altered = lines[:first], [], first, []
+    for end in ends:
+        block = lines[start:end + 1]
+        decks.append("\n".join([head, ".control"] + setup + altered + block) + "\n.endc" + tail)
+        altered += [line for line in block if line.strip().startswith("alterparam")]
+        start = end + 1
+    return decks
+
+
 def loaded_exponential(folder, header, netlist, supplied, vdd):
-    """Runs the draw and network decks in folder; returns the curve and its report lines."""
+    """Runs the draw decks (one a VCAL level, in parallel, each through the gate as a load run)
+    and then the network deck in folder; returns the curve and its report lines."""
     text, _ = core_deck(ROOT / "benches" / "vcal_draw.sp", header, netlist, supplied)
     (folder / "vcal_draw.sp").write_text(text)
-    with gate.share("load"):
-        run_deck(folder, "vcal_draw")
+    decks = draw_decks(text)
+    for name, deck in decks.items():
+        (folder / f"{name}.sp").write_text(deck)
+
+    def draw(name):
+        with gate.share("load"):
+            run_deck(folder, name)
+
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        for job in [pool.submit(draw, name) for name in decks]:
+            job.result()
     table = loaded.load_table(folder, vdd)
     lines, _ = inline_includes(ROOT / "benches" / "vcal_net.sp", supplied)
     body = [lines[0], f".include {header}", f".include {netlist}", loaded.load_source(table)] + lines[1:]
@@ -78,12 +123,16 @@ def loaded_exponential(folder, header, netlist, supplied, vdd):
 
 def main(arguments):
     options = {"--kind": "core", "--loaded": None}
-    while arguments[:1] and arguments[0] in options and len(arguments) > 1:
-        options[arguments[0]], arguments = arguments[1], arguments[2:]
+    split = False
+    while arguments[:1] and (arguments[0] in options and len(arguments) > 1 or arguments[0] == "--split"):
+        if arguments[0] == "--split":
+            split, arguments = True, arguments[1:]
+        else:
+            options[arguments[0]], arguments = arguments[1], arguments[2:]
     kind, windows = options["--kind"], options["--loaded"]
     if ("--" not in arguments or arguments.index("--") != 1 or len(arguments) < 3 or kind not in gate.GIB
             or windows not in (None, "calerr", "preload")):
-        sys.exit(f"usage: core_run.py [--kind {'|'.join(gate.GIB)}] [--loaded calerr|preload] "
+        sys.exit(f"usage: core_run.py [--kind {'|'.join(gate.GIB)}] [--loaded calerr|preload] [--split] "
                  "DECK -- POST [ARGUMENTS]")
     deck = pathlib.Path(arguments[0])
     post = arguments[2:]
@@ -110,8 +159,25 @@ def main(arguments):
     tile = "extracted" if "hf_tile" in supplied else "schematic"
     name = deck.stem
     (folder / f"{name}.sp").write_text(text)
-    with gate.share(kind) as waited:
-        run_deck(folder, name)
+    if split:
+        # each analysis in a deck of its own, all at the gate together
+        parts = split_analyses(text)
+        for i, part in enumerate(parts, start=1):
+            (folder / f"{name}_{i}.sp").write_text(part)
+        waits = []
+
+        def part_run(i):
+            with gate.share(kind) as part_wait:
+                run_deck(folder, f"{name}_{i}")
+            waits.append(part_wait)
+
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            for job in [pool.submit(part_run, i) for i in range(1, len(parts) + 1)]:
+                job.result()
+        waited = max(waits)
+    else:
+        with gate.share(kind) as waited:
+            run_deck(folder, name)
     end = os.times()
     cpu = (end.children_user + end.children_system) - (start.children_user + start.children_system)
 

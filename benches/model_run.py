@@ -39,7 +39,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from core_run import core_deck, loaded_exponential  # noqa: E402
-from select_run import WARMUP, staircase, threshold_interval, tile_seed, vin_pwl  # noqa: E402
+from hurdleflash.selection import WARMUP, staircase, threshold_interval, tile_seed, vin_pwl  # noqa: E402
 from hurdleflash import gate, measure, params, pins, rule  # noqa: E402
 from hurdleflash.spicerun import SPICEINIT, fill_template, run_deck, seeded_header, subckt_names  # noqa: E402
 

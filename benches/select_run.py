@@ -1,22 +1,33 @@
-"""Selection: every slice's threshold from tile-sized decks, the picks by the logic's rule.
+"""Selection bench: the chip's selection, on the drawn tile in the converter's loading, ranked by flip counts.
 
 One deck a level (benches/select_tile.sp): the level's tile with the whole ladder, the clock
-buffer and a 100 MHz clock, every slice enabled on VIN, and VIN a staircase through 200 Ohm
-over the tile's taps' window. Each slice's threshold is the interval [last VIN sample with
-Q = 0, first with Q = 1]; the four slices of a level are ranked by the logic's rule on the
-midpoints, and the errors are taken on the interval ends.
+buffer and the calibration network's pads and bond wires. The converter's other 14 levels are
+there as loads: on VIN, this tile's VIN current mirrored 14 times (the converting gates of the
+other levels, on the same node at the same instants); on each other level's own tap, the mean
+tap current of this tile's clocked slices, scaled to that tap's voltage by the drawn slice's
+charge law. The run has four phases, each with one slice on VCAL and another converting on VIN
+beside it, the two that the chip clocks in a level while it measures the first: A on VCAL beside B,
+B beside A (each other's substitutes in the first pass), L beside H and H beside L, so each slice
+is measured once on each path. The converting slice's conversion threshold is VIN's 200 Ohm source
+at its balance (referred to the source); the measured slice's calibration threshold is VCAL at its
+balance, behind the bond wire.
 
-Left out by the tile decks, and printed with the figures:
-- the other 14 tiles' gates on the ladder taps: this deck clocks 4 slices on the ladder where
-  the chip clocks 15 picks (plus one under calibration); the ladder bench bounds the tap move;
-- the VIN shift of 15 converting slices: this deck has 4 on VIN, and the threshold is read
-  against the VIN pin node at the sampling instant, so the tile's own shift drops out too.
-Each deck draws its own ladder, so neighbouring levels' taps are not one ladder's.
+In each phase a successive-approximation search on each path moves its source once a cycle after
+the logic's capture instant: down after a 1, up after a 0, by steps that halve. Each threshold
+is the interval [highest value that read 0, lowest that read 1]; a search whose reads are not
+ordered by their values widens the interval over them, and one whose reads are all alike lies
+outside its range and raises.
+
+Each calibration threshold becomes the flip count at which the run's own loaded exponential
+(benches/core_run.py's loaded_exponential, this sample's draw) first reaches it at a sampling
+instant; the logic's rule (hurdleflash/rule.py) ranks the four counts of each level in the first
+pass's order, and the figures are taken on the picks' conversion thresholds
+(hurdleflash/selection.py).
 """
 
+import math
 import os
 import pathlib
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -24,242 +35,238 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tests" / "logic"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from build_harness import with_junctions  # noqa: E402
+from core_run import loaded_exponential  # noqa: E402
+from model_run import Q_CAPTURE, calnet_values, transistor_picks  # noqa: E402,F401
+from hurdleflash.selection import FIRST_EDGE, WARMUP, selection_figures, tile_seed  # noqa: E402,F401
 from hurdleflash import gate, measure, params, rule  # noqa: E402
-from hurdleflash.spicerun import SPICEINIT, check_log, fill_template, run_deck, seeded_header, subckt_names  # noqa: E402,F401
+from hurdleflash.spicerun import SPICEINIT, fill_template, run_deck, seeded_header, subckt_names  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "select_tile.sp"
-KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LOAD_CELLS = ["sky130_fd_sc_hd__buf_1"]
-SLICES = ("l", "a", "b", "h")
+T = params.T_CLK
+L, A, B, H = rule.L, rule.A, rule.B, rule.H
 
-# staircase: 47 steps of 1.95 mV span V_2k +- 44.85 mV, the three taps and 32 mV of offset
-STEP = 1.95e-3
-HALF_STEPS = 23
-# a newly clocked slice's first two decisions are not used, as in the logic
-WARMUP = 2
-FIRST_EDGE = 5e-9
-# VIN moves this long after a rising edge, while the gates hold
-MOVE_AT = 2.5e-9
-MOVE_TIME = 0.1e-9
-# Q is read this long after the sampling instant, before the next edge's decision
-Q_READ = 8e-9
-# no sampled step may exceed this, so each clean interval is at most 2 mV wide
-MAX_STEP = 2e-3
+# (slice on VCAL, slice converting beside it): A and B each other's substitutes, as in the first
+# pass; L and H beside each other, where the chip has the pick (A or B) beside them, so that each
+# slice converts in one phase
+PHASES = ((A, B), (B, A), (L, H), (H, L))
+# cycles clocked before a phase's first decision: the first phase lets the taps take up the
+# load from the operating point (the ladder's slowest mode is under a cycle); later phases wait
+# WARMUP (hurdleflash/selection.py), as a newly clocked slice's first two decisions are not used in the logic
+FIRST_WARMUP = 5
+# decisions a search: steps of STEP0, STEP0/2, ... reach STEP0/2^(DECISIONS-1), 0.31 mV, and the
+# range is the centre +- 2 STEP0, which holds a 5-sigma offset of the slice (7 to 9 mV) beside
+# the taps' sag; a decision cycle of the extracted tile costs about 4.5 s
+DECISIONS = 7
+STEP0 = 20e-3
+# Q is read at the model bench's Q_CAPTURE after the CLK pin's rise, as the logic captures it;
+# the drawn gates open 0.67 (VCAL) to 0.72 ns (VIN) after the CLK pin at tt (path_lone's slice A)
+GATE_OPENS = 0.7e-9
+# the pump's window after each decision's capture, before the falling edge
+PUMP_START = 4.6e-9
+PUMP_WIDTH = 0.25e-9
+PWL_EDGE = 10e-12
+# a phase's gating, centres and reset change this long after the previous phase's last rise
+PHASE_CHANGE = 6e-9
+RESET_WIDTH = 1e-9
+# the converter's other converting levels
+OTHERS = params.LEVELS - 1
+# charge a converting slice's gate takes from its input a cycle, q(V) = Q0 + Q1 V: the straight
+# line through the drawn slice's draws at 0.7 and 1.1 V (17.02 and 23.07 fC, tt, nominal,
+# benches/vcal_draw.sp, the run that hurdleflash/params.py's exponential comes from); only its
+# ratio between two taps enters the loads
+Q1 = (23.07e-15 - 17.02e-15) / 0.4
+Q0 = 17.02e-15 - Q1 * 0.7
+# the tile's tap resistor (cells/hf_tile.spice, 206 Ohm design value) and the reference pins'
+# source resistance (benches/select_tile.sp)
+TAP_RESISTOR = 206.0
+REFERENCE_OHM = 10.0
 
-# Every tile deck of a sample asks the machine's gate (hurdleflash/gate.py) for its memory and a
-# core, so all fifteen wait there and the gate decides how many run beside the other benches.
+# the 15 decks of a sample wait at the machine's gate (hurdleflash/gate.py)
 JOBS = params.LEVELS
 
-# Tap move that the other 14 tiles' clocked gates would add, which these decks leave out, as
-# the ladder load bench bounds it. It includes the tile's own gates, so it bounds from above.
-OTHER_TILES_TAP_MOVE_MV = 6.5
-OTHER_TILES_TAP_MOVE_SOURCE = ("worst tap move with the chip's 16 tap gates clocked against none, "
-                               "benches/blocks/ladder_load.sp, tt_1v8_27, schematic")
+
+# ---- the run's plan ---------------------------------------------------------------------------
+
+def plan():
+    """(first edge index, decision edge indices) of each phase, and the run's edge count."""
+    phases, edge = [], 0
+    for p in range(len(PHASES)):
+        warm = FIRST_WARMUP if p == 0 else WARMUP
+        phases.append((edge, list(range(edge + warm, edge + warm + DECISIONS))))
+        edge += warm + DECISIONS
+    return phases, edge
 
 
-
-# ---- decks ----------------------------------------------------------------------------------
-
-def tile_seed(sample_seed, level):
-    """Mismatch seed of level's deck: distinct for every level and sample, the same every run."""
-    if not isinstance(sample_seed, int) or sample_seed < 0:
-        raise ValueError(f"sample seed must be a non-negative integer, not {sample_seed!r}")
-    if level not in range(1, params.LEVELS + 1):
-        raise ValueError(f"level must be 1..{params.LEVELS}, not {level!r}")
-    return 1000 * sample_seed + level
+def edge_time(index):
+    return FIRST_EDGE + index * T
 
 
-def staircase(level):
-    """(edge times, VIN source value at each edge) of level's deck, warm-up edges included."""
-    centre = params.level_voltage(level)
-    steps = np.arange(-HALF_STEPS, HALF_STEPS + 1)
-    values = np.concatenate((np.full(WARMUP, steps[0]), steps)) * STEP + centre
-    edges = FIRST_EDGE + params.T_CLK * np.arange(values.size)
-    return edges, values
+def phase_start(first_edge):
+    """When a phase's gating takes effect: after the previous cycle's capture and pump."""
+    return 0.0 if first_edge == 0 else edge_time(first_edge - 1) + PHASE_CHANGE
 
 
-def vin_pwl(edges, values):
-    """PWL points that hold each value over its edge and move after it, while CLK is high."""
-    points = [(0.0, values[0])]
-    for i in range(1, values.size):
-        if values[i] != values[i - 1]:
-            t = edges[i - 1] + MOVE_AT
-            points += [(t, values[i - 1]), (t + MOVE_TIME, values[i])]
-    return " ".join(f"{t * 1e9:.4f}n {v:.6f}" for t, v in points)
+def steps(n):
+    """The search's step after decision n = 0..DECISIONS-1."""
+    return STEP0 / 2 ** n
 
 
-def kit_cells(names, kit=KIT_CELLS):
-    """The kit's standard cells by name, with estimated junction areas, as one netlist."""
-    lines = pathlib.Path(kit).read_text().splitlines()
-    text = [f"* {', '.join(names)} from {kit}, junction areas estimated"]
-    for cell in names:
-        start = next((i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]), None)
-        if start is None:
-            raise ValueError(f"{cell} not found in {kit}")
-        end = next(i for i in range(start, len(lines)) if lines[i].startswith(".ends"))
-        text += [with_junctions(line) for line in lines[start:end + 1]]
-    return "\n".join(text) + "\n"
+def pwl_text(points):
+    return " ".join(f"{t * 1e9:.5f}n {v:.6g}" for t, v in points)
 
 
-def tile_deck(template, level, fields, supplied):
-    """Level's deck from the template.
+def held(levels, starts):
+    """PWL points of a piecewise-constant signal: levels[i] from starts[i] on."""
+    points = [(0.0, levels[0])]
+    for value, start in zip(levels[1:], starts[1:]):
+        points += [(start - PWL_EDGE, points[-1][1]), (start, value)]
+    return points
 
-    fields fills the @NAME@ slots (HEADER, NETLIST, LOADS, WRDATA, VDD); the level's taps, the
-    staircase and the stop time are added here. A leaf include whose cell is in supplied (the
-    subcircuits of $SIGNOFF_NETLIST) is dropped; other relative includes resolve in ROOT.
-    Returns (deck, cells taken from the deck's own includes).
-    """
-    edges, values = staircase(level)
-    slots = dict(fields)
-    slots.update({
-        "LEVEL": str(level),
+
+def slice_tap(level, c):
+    """Ladder tap of candidate c of level (hurdleflash.params.slice_tap by level and candidate)."""
+    return params.slice_tap(4 * (level - 1) + c)
+
+
+def slots(level, vdd):
+    """The template's slots for level, except the deck's file names."""
+    phases, edges = plan()
+    starts = [phase_start(first) for first, _ in phases]
+    pump = [(0.0, 0.0)]
+    for _, decisions in phases:
+        for n, edge in enumerate(decisions[:-1]):
+            start = edge_time(edge) + PUMP_START
+            pump += [(start - PWL_EDGE, 0.0), (start, steps(n)), (start + PUMP_WIDTH, steps(n)),
+                     (start + PUMP_WIDTH + PWL_EDGE, 0.0)]
+    reset = [(0.0, 0.0)]
+    for start in starts[1:]:
+        reset += [(start - PWL_EDGE, 0.0), (start, 1.0), (start + RESET_WIDTH, 1.0),
+                  (start + RESET_WIDTH + PWL_EDGE, 0.0)]
+    fields = {
+        "LEVEL": str(level), "STEP0": f"{STEP0:g}",
         "TAPL": f"tap{2 * level - 1}", "TAPM": f"tap{2 * level}", "TAPH": f"tap{2 * level + 1}",
-        "STEP_MV": f"{STEP * 1e3:g}", "WARMUP": str(WARMUP),
-        "VIN_LOW": f"{values[0]:.5f}", "VIN_HIGH": f"{values[-1]:.5f}",
-        "VIN_PWL": vin_pwl(edges, values),
-        "TSTOP": f"{(edges[-1] + params.T_CLK) * 1e9:.3f}n",
-    })
-    return fill_template(template, slots, supplied)
+        "CLK_START": f"{FIRST_EDGE * 1e9:g}n", "TSTOP": f"{(edge_time(edges - 1) + T) * 1e9:.3f}n",
+        "RESET_PWL": pwl_text(reset), "STEPV_PWL": pwl_text(pump), "STEPC_PWL": pwl_text(pump),
+        "PUMP_WIDTH": f"{PUMP_WIDTH:g}", "OTHERS": str(OTHERS),
+        "CENTV_PWL": pwl_text(held([params.tap_voltage(slice_tap(level, s)) for _, s in PHASES], starts)),
+        "CENTC_PWL": pwl_text(held([params.tap_voltage(slice_tap(level, x)) for x, _ in PHASES], starts)),
+        "REXT": f"{calnet_values()[0]:g}", "Q0": f"{Q0:.4g}", "Q1": f"{Q1:.4g}",
+    }
+    for c in range(4):
+        fields[f"FV{c}_PWL"] = pwl_text(held([float(s == c) for _, s in PHASES], starts))
+        fields[f"FC{c}_PWL"] = pwl_text(held([float(x == c) for x, _ in PHASES], starts))
+        fields[f"EN{c}_PWL"] = pwl_text(held([vdd if c in phase else 0.0 for phase in PHASES], starts))
+        fields[f"SEL{c}_PWL"] = pwl_text(held([vdd if x == c else 0.0 for x, _ in PHASES], starts))
+    fields["LOADS"] = "\n".join(tap_loads(level))
+    return fields
 
 
-# ---- thresholds -----------------------------------------------------------------------------
-
-def read_tile(path, vdd, level):
-    """VIN pin and source at each used sampling instant, and the four slices' decisions.
-
-    VIN is read as the clock pin rises, just before the gates open (each slice's CLKS rises
-    about 0.3 ns later): VIN has then settled from the tracking phase, and the gates' own kick,
-    which follows, is part of each slice's offset. Each slice must have been clocked on every
-    edge. Returns (vin, vin_source, bits), bits of shape (n, 4) in L A B H order.
-    """
-    wave = measure.read_wrdata(path)
-    t = wave["time"]
-    edges, _ = staircase(level)
-    if t[-1] < edges[-1] + Q_READ:
-        raise ValueError(f"{path}: the run ends at {t[-1]:g} s, before the last decision is read")
-    rises = measure.edge_times(t, wave["clk"], vdd / 2, "rise")
-    if rises.size != edges.size or np.any(np.abs(rises - edges) > 0.5e-9):
-        raise ValueError(f"{path}: {rises.size} clock edges, {edges.size} expected at the staircase's")
-    used = rises[WARMUP:]
-    bits = []
-    for c, name in enumerate(SLICES):
-        key = next((k for k in wave if k.lower() == f"xtile.x{name}.clks"), None)
-        if key is None:
-            raise KeyError(f"{path}: no gated clock of slice {name.upper()}")
-        gated = measure.edge_times(t, wave[key], vdd / 2, "rise")
-        if gated.size != edges.size or np.any((gated < rises) | (gated > rises + 2e-9)):
-            raise ValueError(f"{path}: slice {name.upper()} was not clocked on every edge")
-        bits.append(measure.digital(measure.sample(t, wave[f"q{c}"], used, Q_READ), vdd))
-    vin = measure.sample(t, wave["vin"], used)
-    source = measure.sample(t, wave["vin_source"], used)
-    return vin, source, np.column_stack(bits)
+def tap_loads(level):
+    """One behavioural load a converting level on its own tap, all levels but this one."""
+    lines = []
+    for j in range(1, params.LEVELS + 1):
+        if j != level:
+            tap = f"tap{2 * j}"
+            lines.append(f"BLOAD{j} {tap} 0 I = 1e-6 * v(imean) * ({Q0:.5g} + {Q1:.5g} * v({tap})) / "
+                         f"({Q0:.5g} + {Q1:.5g} * v(tap{2 * level}))")
+    return lines
 
 
-def threshold_interval(vin, bits):
-    """[last VIN sample with Q = 0, first with Q = 1] of one slice on a rising staircase.
+# ---- reading ----------------------------------------------------------------------------------
 
-    Where the decisions chatter (0 1 0 1), the interval spans every transition: from the
-    sample before the first 1 to the sample after the last 0, each end the last (first)
-    sample beyond which the decisions are all 0 (all 1). Also returns the number of 0-1
-    transitions. A threshold outside the staircase (Q = 1 at its first sample, or never 1)
-    raises.
-    """
-    vin = np.asarray(vin, dtype=float)
+def search_interval(values, bits):
+    """[highest value that read 0, lowest that read 1] of one search, and whether its reads
+    were out of order (a 1 at or below a 0), in which case the interval spans them."""
+    values = np.asarray(values, dtype=float)
     bits = np.asarray(bits)
-    if vin.ndim != 1 or vin.shape != bits.shape or vin.size < 2:
-        raise ValueError(f"{vin.size} VIN samples for {bits.size} decisions")
-    if not np.all(np.isfinite(vin)):
-        raise ValueError("VIN samples that are not finite")
+    if values.ndim != 1 or values.shape != bits.shape or values.size < 2:
+        raise ValueError(f"{values.size} values for {bits.size} decisions")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("search values that are not finite")
     if not np.all((bits == 0) | (bits == 1)):
         raise ValueError("decisions must be 0 or 1")
-    steps = np.diff(vin)
-    if not np.all(steps > 0):
-        raise ValueError(f"VIN steps back by {-steps.min() * 1e3:.3g} mV: not a rising staircase")
-    if steps.max() > MAX_STEP:
-        raise ValueError(f"a VIN step of {steps.max() * 1e3:.3g} mV, over {MAX_STEP * 1e3:g} mV")
-    if bits[0] == 1:
-        raise ValueError(f"threshold below the staircase: Q = 1 at its first sample, {vin[0]:.4f} V")
-    if bits[-1] == 0:
-        raise ValueError(f"threshold above the staircase: Q = 0 at its last sample, {vin[-1]:.4f} V")
-    first_one = int(np.flatnonzero(bits == 1)[0])
-    last_zero = int(np.flatnonzero(bits == 0)[-1])
-    transitions = int(np.sum((bits[:-1] == 0) & (bits[1:] == 1)))
-    return float(vin[first_one - 1]), float(vin[last_zero + 1]), transitions
+    if not bits.any():
+        raise ValueError(f"every decision read 0, up to {values.max():.4f} V: the threshold lies above the search")
+    if bits.all():
+        raise ValueError(f"every decision read 1, down to {values.min():.4f} V: the threshold lies below the search")
+    low, high = float(values[bits == 0].max()), float(values[bits == 1].min())
+    if high > low:
+        return low, high, False
+    return high, low, True
 
 
-def selection_figures(low, high, picks=None):
-    """Figures of the selection from the 60 slices' threshold intervals, in slice order.
-
-    Without picks the logic ranks on the midpoints; with them (one candidate a level) they are
-    the selection. Each error is the worse interval end against V_2k, and error_best_lsb is that
-    of the best of each level's four. A code is missing when the picked intervals of neighbouring
-    levels meet or cross. Returns (figures, picks).
-    """
-    low = np.asarray(low, dtype=float)
-    high = np.asarray(high, dtype=float)
-    count = 4 * params.LEVELS
-    if low.shape != (count,) or high.shape != (count,):
-        raise ValueError(f"need {count} threshold intervals, got {low.shape} and {high.shape}")
-    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
-        raise ValueError("threshold interval ends that are not finite")
-    if np.any(high < low):
-        raise ValueError("a threshold interval whose ends are swapped")
-    mid = (low + high) / 2
-    if picks is None:
-        picks = rule.picks_from_thresholds(list(mid))
-    elif len(picks) != params.LEVELS or any(p not in range(4) for p in picks):
-        raise ValueError(f"need one candidate 0..3 a level, got {picks!r}")
-    ideal = np.array([params.level_voltage(k) for k in range(1, params.LEVELS + 1)])
-    levels = np.arange(params.LEVELS)
-
-    def worst_end(choice):
-        index = 4 * levels + np.asarray(choice)
-        return np.maximum(np.abs(low[index] - ideal), np.abs(high[index] - ideal)), index
-
-    after, picked = worst_end(picks)
-    before, _ = worst_end([params.CANDIDATES.index("A")] * params.LEVELS)
-    best = np.min([worst_end([c] * params.LEVELS)[0] for c in range(4)], axis=0)
-    missing = int(np.sum(high[picked][:-1] >= low[picked][1:]))
-    taps = np.array([params.tap_voltage(params.slice_tap(s)) for s in range(count)])
-    offsets = (mid - taps) * 1e3
-    figures = {
-        "error_after_lsb": float(after.max() / params.LSB),
-        "error_before_lsb": float(before.max() / params.LSB),
-        "error_best_lsb": float(best.max() / params.LSB),
-        "missing_codes": missing,
-        # sample standard deviation over the 60 slices
-        "raw_offset_sigma_mv": float(np.std(offsets, ddof=1)),
-        "raw_offset_mean_mv": float(np.mean(offsets)),
-        "worst_after_level": int(np.argmax(after)) + 1,
-        "worst_before_level": int(np.argmax(before)) + 1,
-    }
-    return figures, picks
+def ladder_transfer(segment, taps=params.TAPS, end=REFERENCE_OHM):
+    """Transfer resistances between the ladder's inner taps 1..taps-1: a unit current drawn at
+    tap j lowers tap i by R[i-1, j-1]. A string of equal segments between two pins of source
+    resistance end."""
+    if not segment > 0 or not end >= 0:
+        raise ValueError(f"segment {segment!r} and end {end!r} must be positive")
+    n = taps - 1
+    g = np.zeros((n, n))
+    for i in range(n):
+        g[i, i] = 2 / segment
+        if i > 0:
+            g[i, i - 1] = g[i - 1, i] = -1 / segment
+    for i in (0, n - 1):
+        g[i, i] += 1 / (segment + end) - 1 / segment
+    return np.linalg.inv(g)
 
 
-def slice_table(low, high, transitions, picks):
-    """One line a slice: interval, its width, its offset from its tap, and the picks."""
-    lines = ["# select bench (benches/select_run.py), schematic: slice thresholds as intervals",
-             "# slice level candidate tap low_V high_V width_mV offset_mV transitions picked"]
-    for s in range(4 * params.LEVELS):
-        k, c = s // 4 + 1, s % 4
-        tap = params.slice_tap(s)
-        mid = (low[s] + high[s]) / 2
-        lines.append(f"{s:2d} {k:2d} {params.CANDIDATES[c]} {tap:2d} {low[s]:.6f} {high[s]:.6f} "
-                     f"{(high[s] - low[s]) * 1e3:.3f} {(mid - params.tap_voltage(tap)) * 1e3:+.3f} "
-                     f"{transitions[s]} {'*' if picks[k - 1] == c else '-'}")
-    return "\n".join(lines) + "\n"
+def read_run(path, vdd, level):
+    """Per phase: the converting slice's VIN interval and the measured slice's VCAL interval
+    (low, high, out of order), the mean tap current of one clocked slice, and the taps' mean at
+    the decisions' rises; and the ladder's mean current."""
+    wave = measure.read_wrdata(path)
+    t = wave["time"]
+    phases, edges = plan()
+    rises = measure.edge_times(t, wave["clk"], vdd / 2, "rise")
+    expected = np.array([edge_time(i) for i in range(edges)])
+    if rises.size != edges or np.any(np.abs(rises - expected) > 0.5e-9) or t[-1] < rises[-1] + Q_CAPTURE:
+        raise ValueError(f"{path}: {rises.size} clock edges, {edges} expected")
+    columns = {k.lower(): k for k in wave}
+    pins = [columns.get(f"i({name})", columns.get(f"{name}#branch")) for name in ("vrefn_source", "vrefp_source")]
+    if None in pins or "imean" not in wave:
+        raise KeyError(f"{path}: no reference currents or imean column")
+    taps = [f"tap{2 * level + d}" for d in (-1, 0, 1)]
+    result = []
+    for (x, s), (_, decisions) in zip(PHASES, phases):
+        at = rises[decisions]
+        found = {}
+        for kind, c, node in (("conv", s, "vin_source"), ("cal", x, "vcal")):
+            values = measure.sample(t, wave[node], at)
+            bits = measure.digital(measure.sample(t, wave[f"q{c}"], at, Q_CAPTURE), vdd, strict=False)
+            try:
+                found[kind] = search_interval(values, bits)
+            except ValueError as error:
+                raise ValueError(f"{path}: {kind} search of slice {params.CANDIDATES[c]}: {error}") from None
+        window = (at[0], at[-1])
+        draw = measure.supply_power(t, -wave["imean"], 1.0, window) * 1e-6
+        tap_means = tuple(float(np.mean(measure.sample(t, wave[tap], at))) for tap in taps)
+        result.append((found["conv"], found["cal"], draw, tap_means))
+    # the mean of the current that VREFP sources and VREFN sinks: the loads take the difference
+    ladder = np.mean([abs(measure.supply_power(t, wave[pin], 1.0, (rises[0], rises[-1]))) for pin in pins])
+    return result, float(ladder)
 
 
-# ---- runs -----------------------------------------------------------------------------------
+def beside_correction(level, converting, measured, draw, segment):
+    """How much higher the converting slice's threshold would read without the measured slice's
+    tap draw beside it: that draw times the ladder's transfer resistance between their taps, plus
+    the tile's tap resistor when they share a tap input."""
+    transfer = ladder_transfer(segment)
+    tc, tm = slice_tap(level, converting), slice_tap(level, measured)
+    return draw * (transfer[tc - 1, tm - 1] + (TAP_RESISTOR if tc == tm else 0.0))
 
-def run_gated(folder, name):
-    # the tile decks fill the cores that the whole-core and calerr runs leave, at a lower priority
-    with gate.share("tile"):
-        run_deck(folder, name, nice=5)
 
+def flip_count(curve, threshold):
+    """The first count whose sample on the loaded exponential reaches threshold: count n samples
+    V_C as its gate opens, GATE_OPENS after the rise at (n - 1/2) T from the CHG pin's rise."""
+    crossing = curve.crossing(threshold)
+    return max(1, math.ceil((crossing - GATE_OPENS) / T + 0.5))
+
+
+# ---- runs -------------------------------------------------------------------------------------
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -267,70 +274,88 @@ def main():
     for name, value in (("VREFN", params.VREFN), ("VREFP", params.VREFP)):
         given = float(os.environ.get(f"SIGNOFF_{name}", value))
         if abs(given - value) > 1e-9:
-            raise ValueError(f"SIGNOFF_{name} = {given}, but the bench's window assumes {value}")
+            raise ValueError(f"SIGNOFF_{name} = {given}, but the bench's searches assume {value}")
     seed = os.environ.get("SIGNOFF_SEED")
     seed = int(seed) if seed not in (None, "") else None
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if seed is None:
+        # the selection rows are mismatch-sample rows at tt
+        print("select: measured on the mismatch samples at tt_1v8_27 only; this corner run measures nothing")
+        return
+    levels = [int(k) for k in os.environ.get("SELECT_LEVELS", "").split()] or list(range(1, params.LEVELS + 1))
+    header_path = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    header = header_path.read_text()
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     supplied = subckt_names(netlist.read_text())
+    if "hf_tile" not in supplied:
+        raise ValueError("select simulates the drawn tile: $SIGNOFF_NETLIST has no hf_tile")
     template = TEMPLATE.read_text()
-
-    # the project's [spice] init, and one thread a run
     (folder / ".spiceinit").write_text(SPICEINIT)
-    loads = folder / "select_loads.spice"
-    loads.write_text(kit_cells(LOAD_CELLS))
-
-    names = []
-    own = set()
-    for k in range(1, params.LEVELS + 1):
-        name = f"tile{k:02d}"
-        level_seed = None if seed is None else tile_seed(seed, k)
-        (folder / f"{name}_header.spice").write_text(seeded_header(header, level_seed))
-        deck, cells = tile_deck(template, k, {
-            "HEADER": str(folder / f"{name}_header.spice"), "NETLIST": str(netlist),
-            "LOADS": str(loads), "WRDATA": f"{name}.txt", "VDD": f"{vdd:g}"}, supplied)
-        own.update(cells)
-        (folder / f"{name}.sp").write_text(deck)
-        names.append(name)
-
     start = os.times()
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        for future in [pool.submit(run_gated, folder, name) for name in names]:
-            future.result()
+
+    def run_level(k):
+        name = f"chip{k:02d}"
+        (folder / f"{name}_header.spice").write_text(seeded_header(header, tile_seed(seed, k)))
+        fields = slots(k, vdd)
+        fields.update({"HEADER": str(folder / f"{name}_header.spice"), "NETLIST": str(netlist),
+                       "WRDATA": f"{name}.txt"})
+        deck, _ = fill_template(template, fields, supplied)
+        (folder / f"{name}.sp").write_text(deck)
+        with gate.share("tile"):
+            run_deck(folder, name, nice=5)
+        return read_run(folder / f"{name}.txt", vdd, k)
+
+    with ThreadPoolExecutor(max_workers=JOBS + 1) as pool:
+        curve_job = pool.submit(loaded_exponential, folder, header_path, netlist, supplied, vdd)
+        jobs = {k: pool.submit(run_level, k) for k in levels}
+        results = {k: job.result() for k, job in jobs.items()}
+        curve, report = curve_job.result()
     end = os.times()
     cpu = (end.children_user + end.children_system) - (start.children_user + start.children_system)
 
-    low, high, transitions, shift = [], [], [], []
-    for k, name in enumerate(names, start=1):
-        vin, source, bits = read_tile(folder / f"{name}.txt", vdd, k)
+    conv, cal, counts, picks, lines = {}, {}, {}, {}, []
+    ambiguous = disorder = 0
+    for k in levels:
+        phases, ladder = results[k]
+        segment = ((params.VREFP - params.VREFN) / ladder - 2 * REFERENCE_OHM) / params.TAPS
+        counts[k] = {}
+        for (x, s), (vin_found, vcal_found, draw, taps) in zip(PHASES, phases):
+            shift = beside_correction(k, s, x, draw, segment)
+            conv[4 * (k - 1) + s] = (vin_found[0] + shift, vin_found[1] + shift)
+            cal[4 * (k - 1) + x] = vcal_found[:2]
+            disorder += vin_found[2] + vcal_found[2]
+            counts[k][x] = flip_count(curve, sum(vcal_found[:2]) / 2)
+            ambiguous += flip_count(curve, vcal_found[0]) != flip_count(curve, vcal_found[1])
+            lines.append(f"{k:2d} {params.CANDIDATES[s]} converting beside {params.CANDIDATES[x]}: "
+                         f"taps {' '.join(f'{(v - params.tap_voltage(2 * k + d)) * 1e3:+.3f}' for v, d in zip(taps, (-1, 0, 1)))} mV "
+                         f"from ideal, {draw * 1e6:.3f} uA a slice, its threshold +{shift * 1e3:.3f} mV without "
+                         f"{params.CANDIDATES[x]}")
+        picks[k] = transistor_picks(k, counts[k])
         for c in range(4):
-            try:
-                lo, hi, n = threshold_interval(vin, bits[:, c])
-            except ValueError as error:
-                raise ValueError(f"level {k} slice {params.CANDIDATES[c]}: {error}") from None
-            low.append(lo)
-            high.append(hi)
-            transitions.append(n)
-        shift.append(float(np.mean(source - vin)))
-    low, high = np.array(low), np.array(high)
-    figures, picks = selection_figures(low, high)
-    (folder / "select_slices.txt").write_text(slice_table(low, high, transitions, picks))
+            sl = 4 * (k - 1) + c
+            mid_conv, mid_cal = sum(conv[sl]) / 2, sum(cal[sl]) / 2
+            lines.append(f"{k:2d} {params.CANDIDATES[c]} conv {conv[sl][0]:.6f} {conv[sl][1]:.6f} "
+                         f"({(mid_conv - params.tap_voltage(slice_tap(k, c))) * 1e3:+.3f} mV from its tap) "
+                         f"cal {cal[sl][0]:.6f} {cal[sl][1]:.6f} path {(mid_conv - mid_cal) * 1e3:+.3f} mV "
+                         f"count {counts[k][c]} error8 {rule.error8(counts[k][c], k).error8:+d}"
+                         f"{' picked' if picks[k] == c else ''}")
 
-    print("select: 15 tile decks (one level's tile, whole ladder, 4 slices clocked on VIN), "
-          f"VIN staircase of {STEP * 1e3:g} mV a cycle through 200 Ohm, read as the clock pin rises")
-    print("left out: the other 14 tiles' clocked gates on the ladder taps; "
-          + (f"ladder bench bound {OTHER_TILES_TAP_MOVE_MV} mV ({OTHER_TILES_TAP_MOVE_SOURCE})"
-             if OTHER_TILES_TAP_MOVE_MV is not None else "ladder bench bound: not yet entered"))
-    print("left out: the VIN shift of 15 converting slices (thresholds read on the VIN pin node)")
-    if own:
-        print(f"cells from the deck's own schematic includes: {', '.join(sorted(own))}")
-    print("picks: " + "".join(params.CANDIDATES[p] for p in picks))
+    print("select: the drawn tile of each level in the converter's loading (14 levels' converting "
+          "gates mirrored on VIN and on their taps), ranked by flip counts on this run's loaded exponential")
+    print("\n".join(report))
+    print("\n".join(lines))
+    print(f"ambiguous_counts = {ambiguous}")
+    print(f"out_of_order_searches = {disorder}")
+    if levels != list(range(1, params.LEVELS + 1)):
+        print(f"levels {levels} only (SELECT_LEVELS): no selection figures")
+        print(f"cpu_minutes = {cpu / 60:.4g}")
+        return
+    low = np.array([conv[s][0] for s in range(4 * params.LEVELS)])
+    high = np.array([conv[s][1] for s in range(4 * params.LEVELS)])
+    chosen = [picks[k] for k in range(1, params.LEVELS + 1)]
+    figures, _ = selection_figures(low, high, chosen)
+    print("picks: " + "".join(params.CANDIDATES[p] for p in chosen))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"chattering_slices = {sum(n > 1 for n in transitions)}")
-    print(f"widest_interval_mv = {float(np.max(high - low)) * 1e3:.4g}")
-    # mean VIN source minus pin at the sampling instants: the tile's own 4 slices' draw
-    print(f"tile_vin_shift_mv = {max(shift, key=abs) * 1e3:.4g}")
     print(f"cpu_minutes = {cpu / 60:.4g}")
 
 

@@ -1,13 +1,14 @@
 """The machine's memory and cores, shared by the large simulations of one sign-off run.
 
 The sign-off starts every bench at once, and each large ngspice run first asks this gate for its
-memory and one core under its kind. Whole-core runs hold about 5.1 GiB each, almost all of it the
-kit's binned device models copied for every instance, so memory, not the cores, decides how many
-run together. The kinds are served in the order of ORDER, each up to its count: the small draw runs
-that work out a bench's loaded exponential first (each large run waits for its own), then two
-whole-core runs, so that the longest chain of runs starts at once, then the three calerr corners beside them,
-then more whole-core runs as memory frees, then select's tile decks in what is left. Within a kind
-the runs go in the order they asked.
+memory and one core under its kind. With the kit's FET models pruned to the bins that a deck
+uses (hurdleflash/bins.py) a whole-core run holds about 1.1 GiB, so the cores, not the memory,
+decide how many run together. The kinds are served in the order of ORDER, each up to its count:
+the whole-core runs first, since each is one long run and the longest take about half an hour;
+then the small draw runs that work out a bench's loaded exponential (each whole-core and calerr
+run that needs one waits for its own); then calerr's windows, a deck each; then the tile decks
+of select and the model bench, the shortest, which fill the cores to the end. Within a kind the
+runs go in the order they asked.
 
 The budget counts only the runs at the gate. The small decks and the flow outside it take memory
 too, mostly in the first minutes, so a run also starts only while the machine keeps FLOOR_GIB
@@ -34,13 +35,13 @@ import time
 
 FOLDER = pathlib.Path(tempfile.gettempdir()) / "hurdleflash_gate"
 
-# resident size of one run at tt: whole core 4.84 GiB (caldist, extracted tile, /usr/bin/time -v)
-# to 5.09 GiB (typ with the logic); calerr 2.24 GiB and a select tile deck 0.33 GiB (ps, while
-# running); a loaded-exponential draw run (benches/vcal_draw.sp, three extracted tiles) 0.99 GiB
-# (/usr/bin/time -v, tt)
-GIB = {"load": 1.05, "core": 5.1, "calerr": 2.3, "tile": 0.45}
-# the draw runs come first: each whole-core and calerr run waits for its own
-ORDER = (("load", None), ("core", 2), ("calerr", None), ("core", None), ("tile", None))
+# resident size of one run at tt with the pruned FET models (/usr/bin/time -v): typ's whole core
+# with the logic 1.12 GiB (5.09 GiB with every bin), a calerr deck 0.54 GiB (2.42), a select tile
+# deck 0.10 GiB (0.36), a loaded-exponential draw run (benches/vcal_draw.sp at one level, three
+# extracted tiles) 0.22 GiB (0.99); each counted with some room to grow
+GIB = {"core": 1.3, "load": 0.3, "calerr": 0.65, "tile": 0.15}
+# the long whole-core runs first, the short tile decks last
+ORDER = (("core", None), ("load", None), ("calerr", None), ("tile", None))
 # kept free for the benches outside the gate (the flow, noise, decision, the sign-off itself)
 # and the system
 RESERVE_GIB = 6.0

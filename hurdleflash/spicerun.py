@@ -6,11 +6,15 @@ A command bench (benches/select_run.py, benches/core_run.py) includes $SIGNOFF_H
 `cell` list names) in decks of its own, and must fail when a simulation fails.
 """
 
+import os
 import pathlib
 import re
 import subprocess
 
+from hurdleflash import bins
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # the project's [spice] init (signoff/hurdleflash.toml), one thread a run, and wrdata's numbers
 # to ten digits as in the sign-off's own deck runs
@@ -132,7 +136,9 @@ def check_log(path):
 
 
 def run_deck(folder, name, nice=0):
-    """ngspice on folder/name.sp, at the given niceness; its log is name.log."""
+    """ngspice on folder/name.sp, at the given niceness; its log is name.log. The deck first
+    takes the kit's FET models pruned to its devices' bins (hurdleflash/bins.py)."""
+    bins.prune_deck(pathlib.Path(folder), name, PDK_ROOT)
     command = ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"]
     if nice:
         command = ["nice", "-n", str(nice)] + command

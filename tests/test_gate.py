@@ -20,37 +20,36 @@ def entry(name, kind, state="wait", asked=0.0, started=0.0):
             "started": started}
 
 
-def test_two_whole_core_runs_then_calerr_then_the_rest():
-    entries = ([entry(f"core{i}", "core", asked=i) for i in range(4)]
+def test_whole_core_runs_then_draws_then_calerr_then_tile_decks():
+    entries = ([entry(f"tile{i}", "tile", asked=i) for i in range(2)]
                + [entry(f"calerr{i}", "calerr", asked=10 + i) for i in range(3)]
-               + [entry(f"tile{i}", "tile", asked=20 + i) for i in range(2)])
-    # 2 x 5.1 + 3 x 2.3 = 17.1 GiB of 17.5: no room left for a third core or a tile deck
-    assert gate.granted(entries, 17.5, 8, NOW) == ["core0", "core1", "calerr0", "calerr1", "calerr2"]
-    # with more memory the third core comes after calerr, and the tile decks last
-    assert gate.granted(entries, 28.0, 8, NOW) == ["core0", "core1", "calerr0", "calerr1", "calerr2",
-                                              "core2", "core3", "tile0"]
+               + [entry(f"load{i}", "load", asked=20 + i) for i in range(2)]
+               + [entry(f"core{i}", "core", asked=30 + i) for i in range(4)])
+    # eight cores: the four whole-core runs, the two draws and two calerr windows, whatever the
+    # order they asked in
+    assert gate.granted(entries, 17.5, 8, NOW) == ["core0", "core1", "core2", "core3", "load0",
+                                                   "load1", "calerr0", "calerr1"]
+    # twelve cores: all of them, the tile decks last
+    assert gate.granted(entries, 17.5, 12, NOW) == ["core0", "core1", "core2", "core3", "load0",
+                                                    "load1", "calerr0", "calerr1", "calerr2",
+                                                    "tile0", "tile1"]
 
 
-def test_the_draw_runs_go_before_every_large_run():
-    # the draw runs asked last and still start first; 4 GiB holds them and nothing more
-    entries = [entry("core0", "core", asked=0.0), entry("calerr0", "calerr", asked=1.0),
-               entry("load0", "load", asked=2.0), entry("load1", "load", asked=3.0)]
-    assert gate.granted(entries, 4.0, 8, NOW) == ["load0", "load1"]
-    # 9 GiB: then the whole-core run, and calerr's 2.3 GiB no longer fit
-    assert gate.granted(entries, 9.0, 8, NOW) == ["load0", "load1", "core0"]
-
-
-def test_calerr_is_served_before_a_third_whole_core_run():
-    running = [entry("a", "core", "run"), entry("b", "core", "run")]
-    waiting = [entry("core", "core", asked=1.0), entry("calerr", "calerr", asked=2.0)]
-    assert gate.granted(running + waiting, 13.0, 8, NOW) == ["calerr"]
-    assert gate.granted(running + waiting, 18.0, 8, NOW) == ["calerr", "core"]
+def test_the_memory_bounds_the_runs_in_order():
+    entries = [entry("tile0", "tile", asked=0.0), entry("calerr0", "calerr", asked=1.0),
+               entry("load0", "load", asked=2.0), entry("core0", "core", asked=3.0),
+               entry("core1", "core", asked=4.0)]
+    # 3 GiB: two whole-core runs (2.6) and a draw (0.3); calerr's 0.65 no longer fits, and the
+    # tile deck's 0.15 neither
+    assert gate.granted(entries, 3.0, 8, NOW) == ["core0", "core1", "load0"]
+    # 3.6 GiB: calerr fits, then the tile deck does not (3.55 + 0.15)
+    assert gate.granted(entries, 3.6, 8, NOW) == ["core0", "core1", "load0", "calerr0"]
 
 
 def test_earlier_request_of_a_kind_goes_first_whatever_the_listing():
     early, late = entry("early", "core", asked=1.0), entry("late", "core", asked=2.0)
-    assert gate.granted([late, early], 6.0, 8, NOW) == ["early"]
-    assert gate.granted([early, late], 6.0, 8, NOW) == ["early"]
+    assert gate.granted([late, early], 2.0, 8, NOW) == ["early"]
+    assert gate.granted([early, late], 2.0, 8, NOW) == ["early"]
 
 
 def test_cores_bound_the_runs():
@@ -60,8 +59,8 @@ def test_cores_bound_the_runs():
 
 
 def test_a_run_larger_than_the_budget_still_runs_alone():
-    assert gate.granted([entry("big", "core")], 4.0, 2, NOW) == ["big"]
-    assert gate.granted([entry("a", "tile", "run"), entry("big", "core")], 4.0, 2, NOW) == []
+    assert gate.granted([entry("big", "core")], 1.0, 2, NOW) == ["big"]
+    assert gate.granted([entry("a", "tile", "run"), entry("big", "core")], 1.0, 2, NOW) == []
 
 
 def test_total_from_meminfo_and_garbled_lines(tmp_path):
@@ -87,7 +86,7 @@ def test_second_run_waits_for_the_memory_of_the_first(tmp_path):
     order = []
 
     def run(label):
-        with gate.share("core", folder=tmp_path, budget=6.0, cores=4, poll=0.01, settle=0):
+        with gate.share("core", folder=tmp_path, budget=2.0, cores=4, poll=0.01, settle=0):
             order.append(f"{label} start")
             time.sleep(0.3)
             order.append(f"{label} end")
@@ -107,46 +106,44 @@ def test_an_ended_process_holds_nothing(tmp_path):
     ended = subprocess.Popen(["true"])
     ended.wait()
     (tmp_path / "stale.json").write_text(json.dumps(
-        {"name": "stale", "pid": ended.pid, "kind": "core", "gib": 5.1, "asked": 0.0, "state": "run"}))
-    with gate.share("core", folder=tmp_path, budget=6.0, cores=4, poll=0.01, settle=0) as waited:
+        {"name": "stale", "pid": ended.pid, "kind": "core", "gib": 1.3, "asked": 0.0, "state": "run"}))
+    with gate.share("core", folder=tmp_path, budget=2.0, cores=4, poll=0.01, settle=0) as waited:
         assert waited < 1.0
     assert not (tmp_path / "stale.json").exists()
 
 
 def test_nothing_starts_before_the_late_askers_are_in():
-    # whole-core runs asked first; calerr 2.5 s later
-    entries = ([entry(f"core{i}", "core", asked=0.0) for i in range(3)]
-               + [entry(f"calerr{i}", "calerr", asked=2.5) for i in range(3)])
-    assert gate.granted(entries, 17.5, 8, now=10.0, settle=20) == []
-    assert gate.granted(entries, 17.5, 8, now=20.0, settle=20) == ["core0", "core1", "calerr0",
-                                                                   "calerr1", "calerr2"]
+    # calerr windows asked first; whole-core runs 2.5 s later, and still go first
+    entries = ([entry(f"calerr{i}", "calerr", asked=0.0) for i in range(3)]
+               + [entry(f"core{i}", "core", asked=2.5) for i in range(3)])
+    assert gate.granted(entries, 17.5, 4, now=10.0, settle=20) == []
+    assert gate.granted(entries, 17.5, 4, now=20.0, settle=20) == ["core0", "core1", "core2",
+                                                                   "calerr0"]
 
 
 def test_the_machine_keeps_its_floor_available():
-    waiting = ([entry(f"core{i}", "core", asked=i) for i in range(2)]
-               + [entry(f"calerr{i}", "calerr", asked=10 + i) for i in range(3)])
-    # 20.4 GiB available while the small decks run: 20.4 - 5 of floor leaves room for two
-    # whole-core runs and two calerr runs, not the third
-    assert gate.granted(waiting, 17.5, 8, NOW, available=20.4) == ["core0", "core1", "calerr0",
-                                                                   "calerr1"]
-    # and no tile deck slips into the memory that the third calerr waits for
-    tiles = [entry("tile0", "tile", asked=20)]
-    assert gate.granted(waiting + tiles, 17.5, 8, NOW, available=20.4) == ["core0", "core1",
-                                                                           "calerr0", "calerr1"]
+    waiting = ([entry(f"core{i}", "core", asked=i) for i in range(3)]
+               + [entry(f"tile{i}", "tile", asked=10 + i) for i in range(2)])
+    # 8 GiB available while the small decks run: 8 - 5 of floor leaves room for two whole-core
+    # runs (2.6), not the third
+    assert gate.granted(waiting, 17.5, 8, NOW, available=8.0) == ["core0", "core1"]
+    # and no tile deck slips into the memory that the third whole-core run waits for: the same
+    # with the tiles listed first
+    assert gate.granted(waiting[3:] + waiting[:3], 17.5, 8, NOW, available=8.0) == ["core0", "core1"]
     # a tile deck still fills memory that only the budget keeps from a waiting whole-core run
     running = [entry(f"run{i}", "core", "run", started=NOW - 300) for i in range(3)]
-    assert gate.granted(running + [entry("core3", "core"), entry("tile1", "tile")], 17.5, 8, NOW,
-                        available=8.0) == ["tile1"]
-    # the same machine with 25 GiB available takes all five, the budget being the bound
-    assert gate.granted(waiting, 17.5, 8, NOW, available=25.0) == ["core0", "core1", "calerr0",
-                                                                   "calerr1", "calerr2"]
+    assert gate.granted(running + [entry("core3", "core"), entry("tile1", "tile")], 4.1, 8, NOW,
+                        available=20.0) == ["tile1"]
+    # with 25 GiB available all five start, the cores and the budget being the bounds
+    assert gate.granted(waiting, 17.5, 8, NOW, available=25.0) == ["core0", "core1", "core2",
+                                                                   "tile0", "tile1"]
 
 
 def test_runs_started_lately_count_at_their_full_size():
     waiting = [entry("calerr", "calerr", asked=1.0)]
-    # 10 GiB available; a whole-core run started 30 s ago has not grown yet, so 5.1 GiB of the
-    # 10 are taken already and 7.3 (2.3 and the floor) are not left
+    # 6.5 GiB available; a whole-core run started 30 s ago has not grown yet, so 1.3 GiB of the
+    # 6.5 are taken already and 5.65 (0.65 and the floor) are not left
     young = entry("young", "core", "run", started=NOW - 30)
-    assert gate.granted([young] + waiting, 17.5, 8, NOW, available=10.0) == []
+    assert gate.granted([young] + waiting, 17.5, 8, NOW, available=6.5) == []
     old = entry("old", "core", "run", started=NOW - 300)
-    assert gate.granted([old] + waiting, 17.5, 8, NOW, available=10.0) == ["calerr"]
+    assert gate.granted([old] + waiting, 17.5, 8, NOW, available=6.5) == ["calerr"]
