@@ -96,8 +96,9 @@ def split_analyses(text):
     return decks
 
 
-def loaded_exponential(folder, header, netlist, supplied, vdd):
-    """Runs the draw decks (one a VCAL level, in parallel, each through the gate as a load run)
+def loaded_exponential(folder, header, netlist, supplied, vdd, kind="load"):
+    """Runs the draw decks (one a VCAL level, in parallel, each through the gate under kind: load
+    for the whole-core and calerr runs that wait for the curve, tileload for the tile benches')
     and then the network deck in folder; returns the curve and its report lines."""
     text, _ = core_deck(ROOT / "benches" / "vcal_draw.sp", header, netlist, supplied)
     (folder / "vcal_draw.sp").write_text(text)
@@ -106,7 +107,7 @@ def loaded_exponential(folder, header, netlist, supplied, vdd):
         (folder / f"{name}.sp").write_text(deck)
 
     def draw(name):
-        with gate.share("load"):
+        with gate.share(kind):
             run_deck(folder, name)
 
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:

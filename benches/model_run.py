@@ -353,7 +353,7 @@ def main():
 
     # block runs that need no threshold: the loaded exponential, noise, decision delay
     def exponential():
-        return loaded_exponential(folder, header_path, netlist, supplied, vdd)
+        return loaded_exponential(folder, header_path, netlist, supplied, vdd, kind="tileload")
 
     # noise and decision delay of the slice without mismatch: a sample's offset latches the
     # noise deck's frozen StrongARM and moves the decision deck's overdrive

@@ -111,8 +111,10 @@ CQ3 q3 0 17f
 * the first two decisions of each run are not used, so the latches need no initial state
 @IC@
 
-* Gear and reltol 3e-4, as the select bench's tile decks
-.options klu method=gear reltol=3e-4
+* Gear and reltol 3e-4: under the trapezoidal rule one decision of level 15's H staircase (mismatch
+* sample 1, tt) moved a step. bypass=1 skips the evaluation of devices whose terminals have not
+* moved: the same decisions in that staircase in 112 s against 142 s
+.options klu method=gear reltol=3e-4 bypass=1
 
 .control
 set num_threads=1

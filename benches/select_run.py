@@ -305,7 +305,7 @@ def main():
         return read_run(folder / f"{name}.txt", vdd, k)
 
     with ThreadPoolExecutor(max_workers=JOBS + 1) as pool:
-        curve_job = pool.submit(loaded_exponential, folder, header_path, netlist, supplied, vdd)
+        curve_job = pool.submit(loaded_exponential, folder, header_path, netlist, supplied, vdd, "tileload")
         jobs = {k: pool.submit(run_level, k) for k in levels}
         results = {k: job.result() for k, job in jobs.items()}
         curve, report = curve_job.result()

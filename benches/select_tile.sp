@@ -172,8 +172,9 @@ CIMEAN imean 0 50f
 
 * trapezoidal integration: level 8's deck of sample 1 (tt) gave the same eight search intervals as
 * with gear, in 126 s against 163 s (41,884 time points against 54,115); reltol 3e-4, as at 1e-3
-* a search moved 1.6 mV
-.options klu reltol=3e-4
+* a search moved 1.6 mV. bypass=1 skips the evaluation of devices whose terminals have not moved:
+* levels 1 and 15 of sample 1 gave the same intervals to 1 uV in 10 and 13 % less time
+.options klu reltol=3e-4 bypass=1
 
 .control
 set num_threads=1

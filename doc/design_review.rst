@@ -316,4 +316,4 @@ items are listed in ``signoff/pending``.
      - serious
      - The sampling gates open before the tail, with matched plate coupling; a four times
        stiffer ladder.
-     - chipsel (chip_threshold_error, three samples).
+     - select, on the drawn tile ranked by flip counts (threshold_error, three samples).

@@ -4,11 +4,11 @@ The sign-off starts every bench at once, and each large ngspice run first asks t
 memory and one core under its kind. With the kit's FET models pruned to the bins that a deck
 uses (hurdleflash/bins.py) a whole-core run holds about 1.1 GiB, so the cores, not the memory,
 decide how many run together. The kinds are served in the order of ORDER, each up to its count:
-the whole-core runs first, since each is one long run and the longest take about half an hour;
-then the small draw runs that work out a bench's loaded exponential (each whole-core and calerr
-run that needs one waits for its own); then calerr's windows, a deck each; then the tile decks
-of select and the model bench, the shortest, which fill the cores to the end. Within a kind the
-runs go in the order they asked.
+the draw runs that work out the loaded exponential of the whole-core and calerr runs first (each
+of those waits for its own), so that the long whole-core runs, each about half an hour, start
+within minutes; then the whole-core runs; then calerr's windows, a deck each; then the draw runs
+of the tile benches (select and the model bench) and last their tile decks, the shortest runs,
+which fill the cores to the end. Within a kind the runs go in the order they asked.
 
 The budget counts only the runs at the gate. The small decks and the flow outside it take memory
 too, mostly in the first minutes, so a run also starts only while the machine keeps FLOOR_GIB
@@ -39,9 +39,10 @@ FOLDER = pathlib.Path(tempfile.gettempdir()) / "hurdleflash_gate"
 # with the logic 1.12 GiB (5.09 GiB with every bin), a calerr deck 0.54 GiB (2.42), a select tile
 # deck 0.10 GiB (0.36), a loaded-exponential draw run (benches/vcal_draw.sp at one level, three
 # extracted tiles) 0.22 GiB (0.99); each counted with some room to grow
-GIB = {"core": 1.3, "load": 0.3, "calerr": 0.65, "tile": 0.15}
-# the long whole-core runs first, the short tile decks last
-ORDER = (("core", None), ("load", None), ("calerr", None), ("tile", None))
+GIB = {"load": 0.3, "core": 1.3, "calerr": 0.65, "tileload": 0.3, "tile": 0.15}
+# the draws of the whole-core and calerr runs first, then the long whole-core runs; the tile
+# benches' draws and their tile decks last
+ORDER = (("load", None), ("core", None), ("calerr", None), ("tileload", None), ("tile", None))
 # kept free for the benches outside the gate (the flow, noise, decision, the sign-off itself)
 # and the system
 RESERVE_GIB = 6.0

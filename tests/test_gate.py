@@ -20,30 +20,31 @@ def entry(name, kind, state="wait", asked=0.0, started=0.0):
             "started": started}
 
 
-def test_whole_core_runs_then_draws_then_calerr_then_tile_decks():
+def test_draws_then_whole_core_runs_then_calerr_then_the_tile_benches():
     entries = ([entry(f"tile{i}", "tile", asked=i) for i in range(2)]
+               + [entry(f"tileload{i}", "tileload", asked=5 + i) for i in range(2)]
                + [entry(f"calerr{i}", "calerr", asked=10 + i) for i in range(3)]
-               + [entry(f"load{i}", "load", asked=20 + i) for i in range(2)]
-               + [entry(f"core{i}", "core", asked=30 + i) for i in range(4)])
-    # eight cores: the four whole-core runs, the two draws and two calerr windows, whatever the
-    # order they asked in
-    assert gate.granted(entries, 17.5, 8, NOW) == ["core0", "core1", "core2", "core3", "load0",
-                                                   "load1", "calerr0", "calerr1"]
-    # twelve cores: all of them, the tile decks last
-    assert gate.granted(entries, 17.5, 12, NOW) == ["core0", "core1", "core2", "core3", "load0",
-                                                    "load1", "calerr0", "calerr1", "calerr2",
-                                                    "tile0", "tile1"]
+               + [entry(f"core{i}", "core", asked=20 + i) for i in range(3)]
+               + [entry(f"load{i}", "load", asked=30 + i) for i in range(2)])
+    # eight cores: the two draws, the three whole-core runs and three calerr windows, whatever
+    # the order they asked in
+    assert gate.granted(entries, 17.5, 8, NOW) == ["load0", "load1", "core0", "core1", "core2",
+                                                   "calerr0", "calerr1", "calerr2"]
+    # twelve cores: all of them, the tile benches' draws and then their decks last
+    assert gate.granted(entries, 17.5, 12, NOW) == ["load0", "load1", "core0", "core1", "core2",
+                                                    "calerr0", "calerr1", "calerr2", "tileload0",
+                                                    "tileload1", "tile0", "tile1"]
 
 
 def test_the_memory_bounds_the_runs_in_order():
     entries = [entry("tile0", "tile", asked=0.0), entry("calerr0", "calerr", asked=1.0),
                entry("load0", "load", asked=2.0), entry("core0", "core", asked=3.0),
                entry("core1", "core", asked=4.0)]
-    # 3 GiB: two whole-core runs (2.6) and a draw (0.3); calerr's 0.65 no longer fits, and the
+    # 3 GiB: a draw (0.3) and two whole-core runs (2.6); calerr's 0.65 no longer fits, and the
     # tile deck's 0.15 neither
-    assert gate.granted(entries, 3.0, 8, NOW) == ["core0", "core1", "load0"]
+    assert gate.granted(entries, 3.0, 8, NOW) == ["load0", "core0", "core1"]
     # 3.6 GiB: calerr fits, then the tile deck does not (3.55 + 0.15)
-    assert gate.granted(entries, 3.6, 8, NOW) == ["core0", "core1", "load0", "calerr0"]
+    assert gate.granted(entries, 3.6, 8, NOW) == ["load0", "core0", "core1", "calerr0"]
 
 
 def test_earlier_request_of_a_kind_goes_first_whatever_the_listing():

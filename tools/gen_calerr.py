@@ -192,7 +192,9 @@ def main():
     lines += ["", "* wire loads: VIN and VCAL run about 750 um along the 15 tiles",
               "CWVIN vin 0 100f", "CWVCAL vcal 0 100f", ""]
 
-    lines += [".options klu", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    # bypass=1 skips the evaluation of devices whose terminals have not moved: l1's window at tt
+    # gave the same flip count, its VCAL samples within 0.04 mV, in 14 % less time
+    lines += [".options klu bypass=1", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     saved = "clk vin vin_src vcal chg q0 q1 q57 q59"
 
     # ramp runs: the four slices on VIN, VCAL discharged

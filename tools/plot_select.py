@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Draws doc/select_thresholds.png: each slice's threshold error against its level's ideal
-threshold, before selection (every slice) and after (the picks), for each mismatch sample.
+"""Draws doc/select_thresholds.png: each slice's conversion threshold error against its level's
+ideal threshold, every slice and the picks, for each mismatch sample.
 
     python3 tools/plot_select.py SAMPLE_FOLDER [SAMPLE_FOLDER ...] [--out doc/select_thresholds.png]
 
-Each SAMPLE_FOLDER is a select bench run folder (its select_slices.txt, benches/select_run.py).
+Each SAMPLE_FOLDER is a select bench run folder: its command.log holds a line a slice,
+"LEVEL CANDIDATE conv LOW HIGH (...) ... [picked]" (benches/select_run.py).
 """
 
 import argparse
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -18,19 +20,21 @@ sys.path.insert(0, str(ROOT))
 
 from hurdleflash import params  # noqa: E402
 
+SLICE = re.compile(r"^\s*(\d+) ([LABH]) conv (\S+) (\S+) \(.*?( picked)?\s*$")
+
 
 def read_slices(path):
-    """(level, threshold midpoint, picked) of the 60 slices."""
+    """(level, threshold midpoint, picked) of the 60 slices, in the log's order."""
     rows = []
     for line in pathlib.Path(path).read_text().splitlines():
-        if line.startswith("#") or not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 10:
-            raise ValueError(f"{path}: cannot read '{line}'")
-        rows.append((int(words[1]), (float(words[4]) + float(words[5])) / 2, words[9] == "*"))
+        match = SLICE.match(line)
+        if match:
+            rows.append((int(match.group(1)), (float(match.group(3)) + float(match.group(4))) / 2,
+                         match.group(5) is not None))
     if len(rows) != 4 * params.LEVELS:
         raise ValueError(f"{path}: {len(rows)} slices, {4 * params.LEVELS} expected")
+    if sum(r[2] for r in rows) != params.LEVELS:
+        raise ValueError(f"{path}: {sum(r[2] for r in rows)} picks, {params.LEVELS} expected")
     return rows
 
 
@@ -46,7 +50,7 @@ def main():
     figure, axes = plt.subplots(len(args.samples), 1, figsize=(6.4, 1.9 * len(args.samples) + 0.6),
                                 sharex=True, squeeze=False)
     for axis, folder in zip(axes[:, 0], args.samples):
-        rows = read_slices(folder / "select_slices.txt")
+        rows = read_slices(folder / "command.log")
         level = np.array([r[0] for r in rows])
         error = np.array([(r[1] - params.level_voltage(r[0])) / params.LSB for r in rows])
         picked = np.array([r[2] for r in rows])

@@ -75,8 +75,8 @@ this at every swap, with the make-before-break order of each substitution and re
 ## Selection as the chip makes it
 
 The chip ranks each level's four slices by their flip counts on VCAL, with the converter's other
-levels converting and loading VIN and the ladder. benches/chipsel_run.py (bench "chipsel") does
-the same on the drawn tile, one deck a level (benches/chipsel_tile.sp):
+levels converting and loading VIN and the ladder. The select bench (benches/select_run.py) does
+the same on the drawn tile, one deck a level (benches/select_tile.sp):
 
 - the level's extracted tile on the whole ladder, with the clock buffer and the calibration
   network's pads and bond wires;
@@ -97,10 +97,10 @@ off its tap (that draw times the ladder's transfer resistance, and the tap resis
 share a tap input); the bench prints each correction (up to about 1 mV). Each calibration
 threshold becomes the flip count at which the run's own loaded exponential first reaches it at a
 sampling instant, the logic's rule (hurdleflash/rule.py) ranks the four counts in the first
-pass's order, and the figures are taken on the picks' conversion thresholds as select takes
-them. The project's rows chip_threshold_error and chip_missing_codes hold them on the three
-mismatch samples at tt; its corner runs measure nothing. select keeps the specification's
-threshold_error on the schematic tile, ranked by VIN thresholds.
+pass's order, and the figures are taken on the picks' conversion thresholds
+(hurdleflash/selection.py). The specification's threshold_error, select_missing_codes and
+threshold_error_before hold them on the three mismatch samples at tt; the corner runs measure
+nothing.
 
 ## The real-number model
 
@@ -160,7 +160,7 @@ The measured bias is calerr's path offset at tt on the extracted tiles (signoff 
 each level's two slices, straight between levels 1 and 15; a slice reads that much below its
 conversion threshold, so its picks lie about that far above their ideal). Without bias the
 figures agree with the selection budget's estimate (2.0 % and 5.1 %). The path offset moves over
-the corners (signoff/pending, cal_error and path_offset); chipsel measures the selection itself.
+the corners (signoff/pending, cal_error and path_offset); select measures the selection itself.
 
 ## Layout
 
@@ -170,10 +170,10 @@ gates as mirror images, the StrongARM's input pair split ABBA with dummies, a 20
 on each of the tile's three tap inputs, the ladder's two 40 um wide resistors between dummies,
 13,137 um^2 a segment) and runs the sign-off's DRC (Magic and KLayout), netgen LVS and C-only
 extraction through signoff/hf_tile.toml. The benches then simulate the extracted tile and ladder
-segment (chipsel among them), except convert, select and the model bench, which use the schematic tile with the
-extracted ladder segment: convert's whole-core ramp at three corners (typ converts on the extracted tile at tt),
-select's 15 tile decks a sample (its rows are transistor rows) and the model bench's tile decks. Nothing drawn or extracted
-is committed; CI draws it from the script.
+segment, except convert and the model bench, which use the schematic tile with the extracted
+ladder segment: convert's whole-core ramp at three corners (typ converts on the extracted tile at
+tt) and the model bench's tile decks. Nothing drawn or extracted is committed; CI draws it from
+the script.
 
 ![tile layout](doc/tile_layout.png)
 
@@ -263,7 +263,7 @@ before its sampling gates opened ahead of the StrongARM's tail, doc/failures.md)
 offsets, with 15 drawn gates on VIN, are in signoff/pending (path_offset). The gates open 0.67
 (VCAL) and 0.72 ns (VIN) after the CLK pin at tt, 0.19 ns before the tail turns on, and 0.87
 and 0.94 ns at ss_1v7_m40, 0.26 ns before it (path_lone's slice A at level 15, extracted).
-chipsel prints the taps with the converter's loading: within about 7 mV of their ideal, 2.8 mV
+select prints the taps with the converter's loading: within about 7 mV of their ideal, 2.8 mV
 of it the end pieces' shift (cells/hf_ladder_bot.spice gives its reason).
 
 ## Use
@@ -305,7 +305,7 @@ say what it plants) and expects each to fail its row:
 | logic_substitute_self | the substitute is the measured slice itself | logic_bench |
 | logic_restore_break | the restore gates the old pick in the cycle that it enables the best | logic_bench |
 | layout_input_pair_crossed | the StrongARM's input pair crossed in the drawn tile | make layout (LVS) |
-| circuit_ladder_top_narrow | the ladder's top end piece at its first cut's 10 um width, where it is 47.4 um | threshold_error (select) |
+| circuit_ladder_top_narrow | the ladder's top end piece at its first cut's 10 um width, where it is 47.4 um | ladder_taps |
 
 The ladder slip also moves the model bench's offsets, which read their thresholds on that ladder;
 with the first cut's ladder (118 uA, a 5.73 um top end piece, a patched copy, signoff sim at tt)
@@ -322,27 +322,31 @@ signoff/pending, the one list of what is not met or not built yet.
 
 ## Simulation cost
 
-A whole-core run holds about 5 GB before its first time step. The kit's combined device models
-keep 40 to 48 binned model cards inside each device's subcircuit, with parameters that follow
-the instance, so ngspice copies every card for every instance (about 0.8 MB an instance). Memory,
-not the cores, therefore decides how many large runs can go together. `make test` starts every
-run of the sign-off at once, and the large ones wait at hurdleflash/gate.py, which shares the
-machine's memory (its total less 6 GiB, 17.5 GiB here) and its cores among them, while it
-keeps 5 GiB of the machine available for the benches outside it:
+The kit's combined device models keep 40 to 48 binned model cards inside each FET's subcircuit,
+with parameters that follow the instance, and ngspice builds every card for every instance
+(about 0.8 MB an instance, so a whole-core run held about 5 GB). ngspice picks for each instance
+the one card whose length and width ranges hold it, and evaluates no other. Before each command
+bench's deck runs, hurdleflash/bins.py writes beside it a copy of the kit's FET model file cut to
+the cards that the deck's own devices fall in, and points a copy of the deck's header at it: the
+same devices, equations and parameters, in about a fifth of the memory (typ's whole core for
+30 ns: 1.18 GB against 5.33 GB and 118 s against 170 s, every saved value equal; a select tile
+deck: every search interval equal). A size that no card holds stops the run.
+
+`make test` starts every run of the sign-off at once, and the large ones wait at
+hurdleflash/gate.py, which shares the machine's memory (its total less 6 GiB, 17.5 GiB here) and
+its cores among them, while it keeps 5 GiB of the machine available for the benches outside it:
 
 | kind | runs | memory held | served |
 |---|---|---|---|
-| load | the draw runs that work out the loaded exponential of typ, convert, calerr and the model bench (benches/vcal_draw.sp, three tiles) | 1.05 GiB | first: each large run waits for its own |
-| core | typ, convert and caldist, through benches/core_run.py | 5.1 GiB | two at once first |
-| calerr | calerr, through benches/core_run.py | 2.3 GiB | next, the three corners beside the two whole-core runs |
-| core | the same | 5.1 GiB | a third one as memory frees |
-| tile | select's, chipsel's and the model bench's tile decks | 0.45 GiB | in what is left, at nice 5 |
+| load | the draw runs that work out the loaded exponential of typ, convert and calerr (benches/vcal_draw.sp, three tiles), one a VCAL level | 0.3 GiB | first: each of those runs waits for its own |
+| core | typ, convert and caldist, through benches/core_run.py | 1.3 GiB | next: each is one long run |
+| calerr | calerr's two ramps and four exponentials, a deck each, through benches/core_run.py --split | 0.65 GiB | next |
+| tileload | the draw runs of select and the model bench | 0.3 GiB | next |
+| tile | select's and the model bench's tile decks | 0.15 GiB | last, at nice 5, to the end of the run |
 
 The gate starts nothing until 20 s after the first request, by which time the sign-off has asked
-for every run, so the order follows the kinds and not which run asked first. A run that is short
-only of the 5 GiB floor holds back the runs after it, so the tile decks cannot take the memory
-that the third calerr run waits for while noise, decision and the flow finish. The flow runs beside
-them at nice 5, and noise, decision and the logic bench start at once. The benches are windowed
+for every run, so the order follows the kinds and not which run asked first. The flow runs beside
+them at nice 5, and noise, decision, ladder_taps and the logic bench start at once. The benches are windowed
 as follows:
 
 | bench | circuit | window | runs |
@@ -350,12 +354,12 @@ as follows:
 | typ | hf_core (extracted tile) and hf_ctrl, preloaded 12 counts before level 1's flip | 44 cycles: the 1 MHz sine from its minimum to 158 degrees, where code 15 has shown; the flip, its ranking and the pick's move back end by about 280 ns | tt |
 | convert | the same on the schematic tile, at reltol 3e-4 | 45 cycles: a 0.4 us ramp over the full scale through the flip and the pick's move back | 3 corners |
 | caldist | hf_core (extracted tile), bench inputs | four runs of 5 cycles, 3 read (VIN at 0.7 V and 1.1 V, converting and gated), from one parse of the core | 3 corners |
-| calerr | extracted tiles of levels 1 and 15, ladder, calsw, 11 converting fronts cut out of the extracted tile (hurdleflash/cut.py), 41 schematic muxes | two VIN ramps of 2 mV a cycle over the taps +- 20 mV, each from its own operating point; one window a slice over +- 16 mV of its crossing, started on the corner's loaded exponential | 3 corners |
+| calerr | extracted tiles of levels 1 and 15, ladder, calsw, 11 converting fronts cut out of the extracted tile (hurdleflash/cut.py), 41 schematic muxes | two VIN ramps of 2 mV a cycle over the taps +- 20 mV, each from its own operating point; one window a slice over +- 16 mV of its crossing, started on the corner's loaded exponential; the six runs side by side | 3 corners |
 | path_lone | one extracted tile, slice A alone on VIN and then on VCAL | 10 cycles a run, four runs (levels 1 and 15) | 3 corners by `signoff sim`; the full sign-off leaves it out, as no row takes its figures |
-| select | 15 tile decks a sample, each tile with the whole ladder, at reltol 3e-4 | a VIN staircase of 1.95 mV a cycle over V_2k +- 45 mV | 3 mismatch samples |
-| chipsel | the extracted tile of each level with the whole ladder, the clock buffer and the calibration pads; the other levels' converting gates as mirrored loads | 40 cycles: four phases of two warm-up cycles (five in the first) and seven decisions | 3 mismatch samples; the corner runs measure nothing |
+| select | the extracted tile of each level with the whole ladder, the clock buffer and the calibration pads; the other levels' converting gates as mirrored loads; reltol 3e-4, trapezoidal | 40 cycles: four phases of two warm-up cycles (five in the first) and seven decisions | 3 mismatch samples; the corner runs measure nothing |
 | model | the schematic tiles of levels 1, 8 and 15 with the whole ladder and the calibration network; the loaded exponential; noise and decision decks | a 49-cycle VIN staircase and four 43-cycle VCAL staircases a tile, then a window of 8 to 15 cycles a slice on the loaded exponential; the model in Icarus (about 35,000 cycles of the logic) | 3 mismatch samples; the corner runs measure nothing |
 | noise, decision | the level-1 tile (extracted); with ladder and clock buffer | .noise and a short transient | 3 corners; ss |
+| ladder_taps | the whole string (extracted segments) with the 10 Ohm reference sources | an operating point | 3 corners |
 | logic | Icarus, hf_ctrl around the model | about 63,600 cycles, under a minute | one |
 | flow | ORFS, sky130hd | slow and fast corners | one |
 

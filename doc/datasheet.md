@@ -84,7 +84,7 @@ A measurement of level 1 takes about 390 cycles and one of level 15 about 650. N
 from the pins (hurdleflash/pins.py, rtl/hf_pins_pkg.sv): V_C = 1.46062 V (1 - exp(-t / 4.000 us)),
 the drawn chip's exponential with the slice under calibration clocked on VCAL.
 
-The selection itself is measured on the drawn tile as the chip makes it (chipsel, x, tt, three
+The selection itself is measured on the drawn tile as the chip makes it (select, x, tt, three
 samples): each level's tile in the converter's loading, its four slices ranked by their flip
 counts, 0.372, 0.240 and 0.412 LSB after selection with no missing code. Each slice's conversion
 threshold there lies about 3 mV above its calibration threshold at tt (path_offset), so the picks
@@ -164,7 +164,7 @@ doc/model_transfer.png: the model's transfer function after its own selection (n
 
 ![select thresholds](select_thresholds.png)
 
-doc/select_thresholds.png: every slice's threshold against its level's ideal, before selection and after (the picks), for select's three mismatch samples in the full run; `python3 tools/plot_select.py SAMPLE_FOLDER ...` (s).
+doc/select_thresholds.png: every slice's conversion threshold against its level's ideal, and the picks that the logic's rule makes on the flip counts, for select's three mismatch samples in the full run; `python3 tools/plot_select.py SAMPLE_FOLDER ...` (x).
 
 ![make cal](cal_flips.png)
 
@@ -215,5 +215,5 @@ Each item is on signoff/pending with its reason, and its attempts are in doc/fai
 
 With calerr's measured calibration bias at tt (about -3 mV at levels 1 and 15), 8.0 and 13.8 % of
 banks would miss 0.5 LSB after selection at an offset sigma of 7 and 8 mV, against 2.1 and 5.4 %
-without it (hurdleflash/pickstats.py, the model's equations over 20,000 seeded banks); chipsel's
+without it (hurdleflash/pickstats.py, the model's equations over 20,000 seeded banks); select's
 three samples on the drawn tile pass.
