@@ -112,9 +112,9 @@ CQ3 q3 0 17f
 @IC@
 
 * Gear and reltol 3e-4: under the trapezoidal rule one decision of level 15's H staircase (mismatch
-* sample 1, tt) moved a step. bypass=1 skips the evaluation of devices whose terminals have not
-* moved: the same decisions in that staircase in 112 s against 142 s
-.options klu method=gear reltol=3e-4 bypass=1
+* sample 1, tt) moved a step. No bypass: its flip runs ride the slowly rising VCAL, where bypass
+* moved calerr's flips (model_agreement read 0.63 to 1.11 mV with it, 0.00 to 0.84 without)
+.options klu method=gear reltol=3e-4
 
 .control
 set num_threads=1

@@ -192,9 +192,10 @@ def main():
     lines += ["", "* wire loads: VIN and VCAL run about 750 um along the 15 tiles",
               "CWVIN vin 0 100f", "CWVCAL vcal 0 100f", ""]
 
-    # bypass=1 skips the evaluation of devices whose terminals have not moved: l1's window at tt
-    # gave the same flip count, its VCAL samples within 0.04 mV, in 14 % less time
-    lines += [".options klu bypass=1", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    # no bypass: with .options bypass=1 (devices whose terminals have not moved left unevaluated)
+    # h15's flip at tt came 3 counts early on the slowly rising VCAL (540 against 543, CI run of
+    # f2aca66), though l1's count stayed
+    lines += [".options klu", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     saved = "clk vin vin_src vcal chg q0 q1 q57 q59"
 
     # ramp runs: the four slices on VIN, VCAL discharged

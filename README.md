@@ -186,7 +186,7 @@ extracted ladder segment), "m" of the real-number model. "full" is the full sign
 clean clone of commit 8ff832b (`.ci/run` with an empty HOME, ngspice 45, sky130A, 47.5 minutes),
 which had the sampling gates' small drivers and the 118 uA string; "sim" marks `signoff sim` runs
 of the work tree of 5e6d308, which has this tile and ladder, of the benches that its changes
-touch (typ, calerr at three corners, select, chipsel, convert at ss_1v7_m40, decision at
+touch (typ, calerr at three corners, select, convert at ss_1v7_m40, decision at
 ss_1v7_m40, path_lone, and signoff run of hf_tile.toml and hf_crossed.toml). Rows that are not met, and parts not
 built, are listed in signoff/pending.
 
@@ -200,11 +200,10 @@ built, are listed in signoff/pending.
 | cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.017 mV (x, full) | 0.0049 mV (x, full) | 0.020 mV (x, full) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x, full) | 0.267 mV (x, full) | 0.481 mV (x, full) | met |
 | decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.30 ns (x, CI run of 5e6d308); 4.10 ns (x, sim, before the ladder's last change) | | open after three attempts |
-| threshold_error after selection, 3 mismatch samples | <= 0.5 LSB | 0.390, 0.468, 0.468 LSB (s, sim: the schematic tile ranked by its VIN thresholds) | | | met |
-| select_missing_codes | 0 | 0, 0, 0 (s, sim, sim) | | | met |
-| chip_threshold_error (the project's own): after selection on the drawn tile, ranked by flip counts as the chip ranks, in the converter's loading, 3 mismatch samples | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, sim; the best of each level's four: 0.372, 0.176, 0.412) | | | met |
-| chip_missing_codes (the project's own) | 0 | 0, 0, 0 (x, sim) | | | met |
-| threshold_error_before (reported) | none | 1.092, 0.624, 0.546 LSB (s, sim, sim) | | | reported |
+| threshold_error after selection, 3 mismatch samples: the drawn tile in the converter's loading, ranked by flip counts as the chip ranks | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, CI run of f2aca66) | | | met |
+| select_missing_codes, 3 samples | 0 | 0, 0, 0 (x, CI run of f2aca66) | | | met |
+| ladder_taps (the project's own): the taps with no load against their design values | <= 1 mV | 0.006 mV (sim) | 0.45 mV (sim) | 0.62 mV (sim) | met |
+| threshold_error_before, 3 samples (reported) | none | 0.382 to 0.619 LSB (x, CI run of f2aca66) | | | reported |
 | logic_bench, logic_reset (Icarus, hf_ctrl around the model) | 0, 0 | 0, 0 (full) | | | met |
 | flow: setup and hold slack, violations (slow and fast Liberty) | >= 0, >= 0, 0 | 0.309 ns, 0.126 ns, 0 (full, with EN, SEL, CHG and DIS due 1 ns before the CLK pin's rise: 0.339 ns at slow); 0.410 ns, 0.122 ns, 0 in the full run of 82cba40, before that constraint | | | met |
 | model_agreement: the model's thresholds and picks against the transistors', 3 mismatch samples | <= 1.5 mV | 0.842, 0.000, 0.373 mV (m against s, full) | | | met |

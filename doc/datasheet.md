@@ -107,11 +107,10 @@ fixed-seed samples at tt.
 | cal_disturbance: VIN at 0.7 and 1.1 V | <= 2.5 mV | 0.017 mV (x) | 0.0049 mV (x) | 0.020 mV (x) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x) | 0.267 mV (x) | 0.481 mV (x) | met |
 | decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.30 ns (x, CI run of 5e6d308) | | not met |
-| threshold_error after selection, 3 samples | <= 0.5 LSB | 0.390, 0.468, 0.468 LSB (s, sim, ranked by VIN thresholds) | | | met |
-| select_missing_codes, 3 samples | 0 | 0, 0, 0 (s, sim, sim) | | | met |
-| chip_threshold_error (project): after selection on the drawn tile, ranked by flip counts as the chip ranks, in the converter's loading, 3 samples | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, sim) | | | met |
-| chip_missing_codes (project), 3 samples | 0 | 0, 0, 0 (x, sim) | | | met |
-| threshold_error_before, 3 samples (reported) | none | 1.092, 0.624, 0.546 LSB (s, sim, sim) | | | reported |
+| threshold_error after selection, 3 mismatch samples: the drawn tile in the converter's loading, ranked by flip counts as the chip ranks | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, CI run of f2aca66) | | | met |
+| select_missing_codes, 3 samples | 0 | 0, 0, 0 (x, CI run of f2aca66) | | | met |
+| ladder_taps (the project's own): the taps with no load against their design values | <= 1 mV | 0.006 mV (sim) | 0.45 mV (sim) | 0.62 mV (sim) | met |
+| threshold_error_before, 3 samples (reported) | none | 0.382 to 0.619 LSB (x, CI run of f2aca66) | | | reported |
 | power: VDD and references, converting with calibration running | <= 2 mW | 2.498 mW (x, sim) | | | not met |
 | model_agreement, 3 samples | <= 1.5 mV | 0.842, 0.000, 0.373 mV (m against s) | | | met |
 | model_enob (stretch) | >= 3.8 bits | 3.780, 3.829, 3.782 bits on the samples (m); not measured at the corners | | | reported |
@@ -164,7 +163,7 @@ doc/model_transfer.png: the model's transfer function after its own selection (n
 
 ![select thresholds](select_thresholds.png)
 
-doc/select_thresholds.png: every slice's conversion threshold against its level's ideal, and the picks that the logic's rule makes on the flip counts, for select's three mismatch samples in the full run; `python3 tools/plot_select.py SAMPLE_FOLDER ...` (x).
+doc/select_thresholds.png: every slice's conversion threshold against its level's ideal, and the picks that the logic's rule makes on the flip counts, for select's three mismatch samples in the CI run of f2aca66; `python3 tools/plot_select.py SAMPLE_FOLDER ...` (x).
 
 ![make cal](cal_flips.png)
 
@@ -211,7 +210,7 @@ Each item is on signoff/pending with its reason, and its attempts are in doc/fai
 | path_offset, calerr_vin, vin_injection, sampling_gate_stress, ladder_power (budget lines) | see signoff/pending | |
 | model_enob, model_sndr_shift | measured on the three samples only | stretch |
 | planted circuit faults | 1 of 2 built | 2 |
-| CI run time | 47.5 minutes and 229 CPU-minutes | 30 minutes, 150 CPU-minutes |
+| CI run time | 73.8 minutes and about 500 CPU-minutes (CI run of f2aca66, with bypass in calerr and the model bench, since taken out) | 30 minutes, 150 CPU-minutes |
 
 With calerr's measured calibration bias at tt (about -3 mV at levels 1 and 15), 8.0 and 13.8 % of
 banks would miss 0.5 LSB after selection at an offset sigma of 7 and 8 mV, against 2.1 and 5.4 %
