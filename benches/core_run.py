@@ -96,6 +96,18 @@ def split_analyses(text):
     return decks
 
 
+def run_side_by_side(folder, names, kind):
+    """Runs folder/NAME.sp for each name at once, each through the gate under kind; returns the
+    longest wait at the gate in s."""
+    def run(name):
+        with gate.share(kind) as waited:
+            run_deck(folder, name)
+        return waited
+
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
+        return max(job.result() for job in [pool.submit(run, name) for name in names])
+
+
 def loaded_exponential(folder, header, netlist, supplied, vdd, kind="load"):
     """Runs the draw decks (one a VCAL level, in parallel, each through the gate under kind: load
     for the whole-core and calerr runs that wait for the curve, tileload for the tile benches')
@@ -105,14 +117,7 @@ def loaded_exponential(folder, header, netlist, supplied, vdd, kind="load"):
     decks = draw_decks(text)
     for name, deck in decks.items():
         (folder / f"{name}.sp").write_text(deck)
-
-    def draw(name):
-        with gate.share(kind):
-            run_deck(folder, name)
-
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        for job in [pool.submit(draw, name) for name in decks]:
-            job.result()
+    run_side_by_side(folder, list(decks), kind)
     table = loaded.load_table(folder, vdd)
     lines, _ = inline_includes(ROOT / "benches" / "vcal_net.sp", supplied)
     body = [lines[0], f".include {header}", f".include {netlist}", loaded.load_source(table)] + lines[1:]
@@ -165,17 +170,7 @@ def main(arguments):
         parts = split_analyses(text)
         for i, part in enumerate(parts, start=1):
             (folder / f"{name}_{i}.sp").write_text(part)
-        waits = []
-
-        def part_run(i):
-            with gate.share(kind) as part_wait:
-                run_deck(folder, f"{name}_{i}")
-            waits.append(part_wait)
-
-        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-            for job in [pool.submit(part_run, i) for i in range(1, len(parts) + 1)]:
-                job.result()
-        waited = max(waits)
+        waited = run_side_by_side(folder, [f"{name}_{i}" for i in range(1, len(parts) + 1)], kind)
     else:
         with gate.share(kind) as waited:
             run_deck(folder, name)

@@ -16,6 +16,7 @@ device whose size is not a plain number keeps every bin of its kind, and a bin i
 size lies within a part in 10^6 of its ranges, so that no device loses the bin it would take.
 """
 
+import functools
 import pathlib
 import re
 
@@ -109,11 +110,11 @@ def holds(ranges, size):
     return lmin * (1 - EDGE) <= l <= lmax * (1 + EDGE) and wmin * (1 - EDGE) <= w <= wmax * (1 + EDGE)
 
 
-def pruned_models(models_text, sizes):
+def pruned_models(models_text, sizes, kinds=None):
     """The model file's text with each binned subcircuit of sizes cut to the bins that hold one of
     its sizes. A kind with a size that is not a number, or absent from sizes, keeps every bin; a
-    size that no bin holds raises."""
-    kinds = binned_kinds(models_text)
+    size that no bin holds raises. kinds, where given, is binned_kinds(models_text)."""
+    kinds = binned_kinds(models_text) if kinds is None else kinds
     for kind, found in sizes.items():
         if kind in kinds and None not in found:
             for size in found:
@@ -136,6 +137,14 @@ def pruned_models(models_text, sizes):
         if keep:
             out.append(line)
     return "\n".join(out) + "\n"
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_models(path):
+    """The kit's model file and its binned kinds, read and parsed once a process: a bench runs
+    up to fifteen decks against it."""
+    text = path.read_text()
+    return text, binned_kinds(text)
 
 
 def _included(text, base, pdk_root):
@@ -177,15 +186,14 @@ def prune_deck(folder, name, pdk_root):
         queue += _included(text, path.parent, pdk_root)
     if header is None:
         return None
-    models_text = models.read_text()
-    kinds = binned_kinds(models_text)
+    models_text, kinds = _kit_models(models)
     sizes = {}
     for text in texts:
         for kind, found in device_sizes(text, kinds).items():
             sizes.setdefault(kind, set()).update(found)
     pruned = folder / f"{name}_fets.spice"
     pruned.write_text(f"* {models}, each binned FET cut to the bins of {name}.sp's devices "
-                      f"(hurdleflash/bins.py)\n" + pruned_models(models_text, sizes))
+                      f"(hurdleflash/bins.py)\n" + pruned_models(models_text, sizes, kinds))
     header_text = header.read_text()
     new_header = folder / f"{name}_pruned_header.spice"
     new_header.write_text(re.sub(rf"^\.include\s+[\"']?{re.escape(str(models))}[\"']?\s*$",
