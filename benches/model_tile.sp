@@ -113,7 +113,8 @@ CQ3 q3 0 17f
 
 * Gear and reltol 3e-4: under the trapezoidal rule one decision of level 15's H staircase (mismatch
 * sample 1, tt) moved a step. No bypass: its flip runs ride the slowly rising VCAL, where bypass
-* moved calerr's flips (model_agreement read 0.63 to 1.11 mV with it, 0.00 to 0.84 without)
+* moved calerr's flips; model_agreement read 0.630, 1.107 and 0.793 mV with it and without it
+* (CI runs of f2aca66 and 6ce2682)
 .options klu method=gear reltol=3e-4
 
 .control

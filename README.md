@@ -194,19 +194,19 @@ built, are listed in signoff/pending.
 |---|---|---|---|---|---|
 | convert_typ: missing codes, 1 MHz sine with the logic | 0 | 0 (x, full; and x, sim) | | | met |
 | convert_corners: missing codes, full-scale ramp with the logic | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |
-| power: VDD and references, with the logic converting | <= 2 mW | 2.50 mW (x, sim) | | | open after three attempts |
-| cal_error: levels 1 and 15, against the slow ramp on VIN | <= 0.2 LSB | 0.2091 LSB (x, CI run of 5e6d308); 0.1509 LSB (x, sim, before the end pieces lowered the taps 2.8 mV) | 0.1816 LSB (x, sim, before that shift) | 0.3218 LSB (x, CI run of 5e6d308); 0.2883 (x, sim, before that shift) | open after five attempts |
+| power: VDD and references, with the logic converting | <= 2 mW | 2.50 mW (x, CI run of 6ce2682) | | | open after three attempts |
+| cal_error: levels 1 and 15, against the slow ramp on VIN | <= 0.2 LSB | 0.2091 LSB (x, CI run of 6ce2682) | 0.1327 LSB (x, CI run of 6ce2682) | 0.3218 LSB (x, CI run of 6ce2682) | open after five attempts |
 | vcal_residual (the project's own): the corner's loaded exponential against the pins', levels 1 and 15 | <= 1 mV | 0.032 mV (x, sim) | 0.571 mV (x, sim) | 0.770 mV (x, sim) | met |
 | cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.017 mV (x, full) | 0.0049 mV (x, full) | 0.020 mV (x, full) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x, full) | 0.267 mV (x, full) | 0.481 mV (x, full) | met |
-| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.30 ns (x, CI run of 5e6d308); 4.10 ns (x, sim, before the ladder's last change) | | open after three attempts |
-| threshold_error after selection, 3 mismatch samples: the drawn tile in the converter's loading, ranked by flip counts as the chip ranks | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, CI run of f2aca66) | | | met |
-| select_missing_codes, 3 samples | 0 | 0, 0, 0 (x, CI run of f2aca66) | | | met |
+| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.30 ns (x, CI run of 6ce2682) | | open after three attempts |
+| threshold_error after selection, 3 mismatch samples: the drawn tile in the converter's loading, ranked by flip counts as the chip ranks | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, CI run of 6ce2682) | | | met |
+| select_missing_codes, 3 samples | 0 | 0, 0, 0 (x, CI run of 6ce2682) | | | met |
 | ladder_taps (the project's own): the taps with no load against their design values | <= 1 mV | 0.006 mV (sim) | 0.45 mV (sim) | 0.62 mV (sim) | met |
-| threshold_error_before, 3 samples (reported) | none | 0.382 to 0.619 LSB (x, CI run of f2aca66) | | | reported |
+| threshold_error_before, 3 samples (reported) | none | 0.382 to 0.619 LSB (x, CI run of 6ce2682) | | | reported |
 | logic_bench, logic_reset (Icarus, hf_ctrl around the model) | 0, 0 | 0, 0 (full) | | | met |
 | flow: setup and hold slack, violations (slow and fast Liberty) | >= 0, >= 0, 0 | 0.309 ns, 0.126 ns, 0 (full, with EN, SEL, CHG and DIS due 1 ns before the CLK pin's rise: 0.339 ns at slow); 0.410 ns, 0.122 ns, 0 in the full run of 82cba40, before that constraint | | | met |
-| model_agreement: the model's thresholds and picks against the transistors', 3 mismatch samples | <= 1.5 mV | 0.842, 0.000, 0.373 mV (m against s, full) | | | met |
+| model_agreement: the model's thresholds and picks against the transistors', 3 mismatch samples | <= 1.5 mV | 0.630, 1.107, 0.793 mV (m against s, CI run of 6ce2682) | | | met |
 | model_enob, model_sndr_shift (stretch): a 4,096-sample sine after the first pass, calibration held and running | >= 3.8 bits, <= 0.1 dB | 3.780, 3.829, 3.782 bits and 0.009, 0.011, 0.089 dB on the three samples (m, schematic parameters, full); the nominal run measures nothing | not measured | not measured | reported |
 | typ_flip (the project's own): unsaturated results with the pick back on A | >= 1 | 1 (x, sim; level 1's A reads +0.27 LSB) | | | met |
 | convert_order (the project's own): codes stepping back | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |

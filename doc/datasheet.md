@@ -103,16 +103,16 @@ fixed-seed samples at tt.
 |---|---|---|---|---|---|
 | convert_typ: missing codes, 1 MHz sine with the logic | 0 | 0 (x) | | | met |
 | convert_corners: missing codes, full-scale ramp with the logic | 0 | 0 (s) | 0 (s) | 0 (s) | met |
-| cal_error: levels 1 and 15 against the slow ramp | <= 0.2 LSB | 0.2091 LSB (x, CI run of 5e6d308) | 0.1816 LSB (x, sim, before the end pieces' 2.8 mV shift) | 0.3218 LSB (x, CI run of 5e6d308) | not met |
+| cal_error: levels 1 and 15 against the slow ramp | <= 0.2 LSB | 0.2091 LSB (x, CI run of 6ce2682) | 0.1327 LSB (x, CI run of 6ce2682) | 0.3218 LSB (x, CI run of 6ce2682) | not met |
 | cal_disturbance: VIN at 0.7 and 1.1 V | <= 2.5 mV | 0.017 mV (x) | 0.0049 mV (x) | 0.020 mV (x) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x) | 0.267 mV (x) | 0.481 mV (x) | met |
 | decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.30 ns (x, CI run of 5e6d308) | | not met |
-| threshold_error after selection, 3 mismatch samples: the drawn tile in the converter's loading, ranked by flip counts as the chip ranks | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, CI run of f2aca66) | | | met |
-| select_missing_codes, 3 samples | 0 | 0, 0, 0 (x, CI run of f2aca66) | | | met |
+| threshold_error after selection, 3 mismatch samples: the drawn tile in the converter's loading, ranked by flip counts as the chip ranks | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, CI run of 6ce2682) | | | met |
+| select_missing_codes, 3 samples | 0 | 0, 0, 0 (x, CI run of 6ce2682) | | | met |
 | ladder_taps (the project's own): the taps with no load against their design values | <= 1 mV | 0.006 mV (sim) | 0.45 mV (sim) | 0.62 mV (sim) | met |
-| threshold_error_before, 3 samples (reported) | none | 0.382 to 0.619 LSB (x, CI run of f2aca66) | | | reported |
+| threshold_error_before, 3 samples (reported) | none | 0.382 to 0.619 LSB (x, CI run of 6ce2682) | | | reported |
 | power: VDD and references, converting with calibration running | <= 2 mW | 2.498 mW (x, sim) | | | not met |
-| model_agreement, 3 samples | <= 1.5 mV | 0.842, 0.000, 0.373 mV (m against s) | | | met |
+| model_agreement, 3 samples | <= 1.5 mV | 0.630, 1.107, 0.793 mV (m against s, CI run of 6ce2682) | | | met |
 | model_enob (stretch) | >= 3.8 bits | 3.780, 3.829, 3.782 bits on the samples (m); not measured at the corners | | | reported |
 | model_sndr_shift (stretch) | <= 0.1 dB | 0.009, 0.011, 0.089 dB on the samples (m); not measured at the corners | | | reported |
 | logic_bench, logic_reset (Icarus) | 0, 0 | 0, 0 | | | met |
@@ -163,7 +163,7 @@ doc/model_transfer.png: the model's transfer function after its own selection (n
 
 ![select thresholds](select_thresholds.png)
 
-doc/select_thresholds.png: every slice's conversion threshold against its level's ideal, and the picks that the logic's rule makes on the flip counts, for select's three mismatch samples in the CI run of f2aca66; `python3 tools/plot_select.py SAMPLE_FOLDER ...` (x).
+doc/select_thresholds.png: every slice's conversion threshold against its level's ideal, and the picks that the logic's rule makes on the flip counts, for select's three mismatch samples in the CI run of 6ce2682; `python3 tools/plot_select.py SAMPLE_FOLDER ...` (x).
 
 ![make cal](cal_flips.png)
 
@@ -203,14 +203,14 @@ Each item is on signoff/pending with its reason, and its attempts are in doc/fai
 
 | item | figure | limit |
 |---|---|---|
-| cal_error | 0.2091 and 0.3218 LSB at tt and ff (x, CI run of 5e6d308): the conversion threshold lies 4 to 5 mV above the calibration threshold at level 1 and 1 to 7.6 mV at level 15 (path_offset) | 0.2 LSB |
+| cal_error | 0.2091 and 0.3218 LSB at tt and ff (x, CI run of 6ce2682): the conversion threshold lies 4 to 5 mV above the calibration threshold at level 1 and 1 to 7.6 mV at level 15 (path_offset) | 0.2 LSB |
 | decision, tile_decision | 4.30 ns at ss_1v7_m40 (x): the drawn slice's wiring and the tail delay that lets the sampling gates open first | 3.5 ns |
 | power | 2.50 mW analog and 0.868 mW logic at tt | 2 mW |
 | logic_power (budget) | 0.868 mW | 0.6 mW |
 | path_offset, calerr_vin, vin_injection, sampling_gate_stress, ladder_power (budget lines) | see signoff/pending | |
 | model_enob, model_sndr_shift | measured on the three samples only | stretch |
 | planted circuit faults | 1 of 2 built | 2 |
-| CI run time | 73.8 minutes and about 500 CPU-minutes (CI run of f2aca66, with bypass in calerr and the model bench, since taken out) | 30 minutes, 150 CPU-minutes |
+| CI run time | 78.6 minutes and about 540 CPU-minutes, memory peak 9,988 MiB (CI run of 6ce2682) | 30 minutes, 150 CPU-minutes |
 
 With calerr's measured calibration bias at tt (about -3 mV at levels 1 and 15), 8.0 and 13.8 % of
 banks would miss 0.5 LSB after selection at an offset sigma of 7 and 8 mV, against 2.1 and 5.4 %

@@ -204,7 +204,7 @@ Out of reach at 30 minutes after three attempts: the whole-core runs alone come 
 
 *The run of 8ff832b, with the model bench* (`.ci/run` on a clean clone, `free -m` every 20 s): 47.5 minutes (2,847 s), 229 CPU-minutes of benches and a memory peak of 18,302 MiB. The model bench added 45 CPU-minutes of tile decks; yet every deck that both runs share took 30 to 45 % fewer CPU-minutes than in the run of 82cba40 (calerr 25.9 against 47.1 at tt, caldist 8.7 against 14.4, select 7.3 against 15.3 a sample, on the same netlists), and the flow 461 s against 956 s with its activity bench added. Not run down: the two runs had the same machine and the same gate. Still open against the 30-minute aim (signoff/pending, run_time).
 
-**CI did not finish within its two hours, with chipsel** (the project's CI of 5e6d308, stopped at 7,200 s; a clean-clone run here had not finished after 88 minutes, memory peak 19,158 MiB). Causes: chipsel's 45 extracted tile decks (about 180 CPU-minutes) came beside select's 45 schematic decks and the planted ladder fault's rerun of select's three samples; each whole-core run held 5.1 GiB, so the gate ran two or three of them and served every tile deck at the end; and calerr ran its six windows one after another, about an hour a corner. Fixes: (1) hurdleflash/bins.py prunes the kit's binned FET models to the bins of each deck's devices, since ngspice built every bin for every instance (typ's whole core 5.33 GB to 1.18 GB, 170 s to 118 s for 30 ns, every saved value equal); (2) select runs chipsel's decks, chip-ranked on the drawn tile, and chipsel with its two rows is gone; (3) the ladder fault is caught by a new ladder_taps row (an operating point) in place of select's threshold_error; (4) calerr's windows and every loaded exponential's seven draws run side by side; (5) select's decks integrate by the trapezoidal rule and with bypass (the same intervals); (6) the gate serves the whole-core runs' draws first. A clean-clone run of bc0d2ad, stopped by hand after 54 minutes, showed typ starting 18 minutes in behind the converts' draws (fix 6). The run of f2aca66: 73.8 minutes, memory peak 10,005 MiB, every row's figure as before except where bypass acted: bypass in calerr moved h15's flip at tt 3 counts (540 against 543) and model_agreement read 0.63 to 1.11 mV (0.00 to 0.84 without), so calerr and the model bench run without it again (not run whole since). Open against the 30-minute aim (signoff/pending, run_time).
+**CI did not finish within its two hours, with chipsel** (the project's CI of 5e6d308, stopped at 7,200 s; a clean-clone run here had not finished after 88 minutes, memory peak 19,158 MiB). Causes: chipsel's 45 extracted tile decks (about 180 CPU-minutes) came beside select's 45 schematic decks and the planted ladder fault's rerun of select's three samples; each whole-core run held 5.1 GiB, so the gate ran two or three of them and served every tile deck at the end; and calerr ran its six windows one after another, about an hour a corner. Fixes: (1) hurdleflash/bins.py prunes the kit's binned FET models to the bins of each deck's devices, since ngspice built every bin for every instance (typ's whole core 5.33 GB to 1.18 GB, 170 s to 118 s for 30 ns, every saved value equal); (2) select runs chipsel's decks, chip-ranked on the drawn tile, and chipsel with its two rows is gone; (3) the ladder fault is caught by a new ladder_taps row (an operating point) in place of select's threshold_error; (4) calerr's windows and every loaded exponential's seven draws run side by side; (5) select's decks integrate by the trapezoidal rule and with bypass (the same intervals); (6) the gate serves the whole-core runs' draws first. A clean-clone run of bc0d2ad, stopped by hand after 54 minutes, showed typ starting 18 minutes in behind the converts' draws (fix 6). The run of f2aca66: 73.8 minutes, memory peak 10,005 MiB, every row's figure as before except where bypass acted: bypass in calerr moved h15's flip at tt 3 counts (540 against 543) and cal_error at ff to 0.2242 LSB (0.3218 without), so calerr runs without it again; the model bench, whose flip runs ride the same slow VCAL, was taken off it too, though its model_agreement read the same 0.630, 1.107 and 0.793 mV with and without it. The run of 6ce2682, without bypass there: 78.6 minutes (4,714 s), memory peak 9,988 MiB, every planted fault caught, every unmet row on signoff/pending. Open against the 30-minute aim (signoff/pending, run_time).
 
 **Calibration error of 0.29 LSB at ff_1v9_85, attempt 5** (calerr, signoff sim, extracted tiles,
 three corners) against 0.2 LSB: with the sampling gates opening ahead of the tail and the matched
