@@ -4,7 +4,7 @@ Design review
 The plan went through a design review before any circuit was drawn. The review had only the
 requirements and the plan, and worked concrete cases by reading and arithmetic; a second review
 of the plan added cases C1 to C5, a review of the changes after the first circuit added D1 to
-D5, and a review of the drawn tile added E1 to E10; F1 is the selection on the drawn tile. The table keeps each finding that held, its fix, and the test
+D5, and a review of the drawn tile added E1 to E10; F1 is the selection on the drawn tile and F2 its cost in decision time. The table keeps each finding that held, its fix, and the test
 or run that covers it now. "Open" means the run exists and the finding is not closed yet; such
 items are listed in ``signoff/pending``.
 
@@ -241,7 +241,7 @@ items are listed in ``signoff/pending``.
        sign-off leaves it out, as no row takes its figures).
    * - E3
      - The drawn slice's floorplan (108 x 26 um, one device a column, 2,070 wiring capacitors a
-       tile) costs decision time (3.63 ns at ss), power (89 uW a tile) and simulation time.
+       tile) costs decision time (slice L 3.90 ns at ss), power (89 uW a tile) and simulation time.
      - serious
      - Open after three attempts on the routing; a compact floorplan in the slice's next cut.
      - decision; typ's power; the README's cost table.
@@ -317,3 +317,8 @@ items are listed in ``signoff/pending``.
      - The sampling gates open before the tail, with matched plate coupling; a four times
        stiffer ladder.
      - select, on the drawn tile ranked by flip counts (threshold_error, three samples).
+   * - F2
+     - Gates opening ahead of the tail slowed level 1's decision at ss by 0.5 ns.
+     - serious
+     - SR latch inputs 1.68/0.42 um, tail chain l = 0.2: A, B 3.48 ns; L open at 3.90 ns.
+     - decision, per slice (decision_l, _a, _b, _h).

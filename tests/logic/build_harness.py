@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from hurdleflash import pins, rule  # noqa: E402
 
 SOURCES = ["rtl/hf_pins_pkg.sv", "rtl/hf_ctrl_clock_gate.sv", "rtl/hf_ctrl.sv", "rtl/hf_ctrl_cosim.sv"]
-CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1"]
+CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__dfxtp_1"]
 # diffusion length beside a gate for the junction estimate, um
 DIFFUSION = 0.29
 

@@ -75,6 +75,38 @@ by flip counts on the run's loaded exponential. Two causes, each in the drawn ti
   bottom and top): select 0.390 to 0.468 LSB (signoff sim, three samples). The string costs about
   0.14 mW more at tt (0.4 V times 346 uA more, arithmetic) and 13,137 um^2 a segment against 3,681.
 
+**The level-1 decision at ss_1v7_m40 slowed from 3.63 to 4.30 ns when the sampling gates were
+made to open ahead of the tail** (decision, extracted tile). The bench timed the slowest slice
+about its tap, so it did not show that slices A and B, which had met 3.5 ns, now missed it too.
+It now finds each slice's own threshold on a staircase of VIN and times L, A, B and H alone on
+VIN, loaded by a flop's D pin: L 4.25, A 3.75, B 3.75, H 3.37 ns on the tile as it was (signoff
+sim, ss_1v7_m40). Cause, from the slice's nodes (the same tile, slice L's falling decision,
+times from the CLK pin): CLKS at 0.53 ns, the VIN gate's gate node through 1.2 V at 0.84 ns and
+CLKD's mid-swing at 1.07 ns, held back by the tail chain's second stage at l = 0.3; from there
+the pair integrates at a 0.71 V input, the StrongARM's outputs sag together to 1.1 to 1.2 V, and
+the NAND SR latch, with 0.84 um input pfets and nfets, turned only once the falling output was
+far down and the winner had climbed back: OUTP through 0.85 V at 3.04 ns and 0.54 V at 3.6 ns,
+OUTN back to 1.48 V at 4.0 ns, Q at 4.30 ns. Runs marked "resized" are the extracted netlist with the named
+devices' sizes edited, on the bench's earlier form.
+- Attempt 1, the SR latch: input pfets 1.68 um over input nfets 0.42 um, so each NAND turns at
+  its falling input near 0.9 V: L 4.04 and A 3.54 ns (resized). Pfets of 2.0 or 3.0 um, or the
+  feedback devices changed as well, gave 4.00 to 4.10 ns with A's rising decision 3.54 to 3.64 ns.
+- Attempt 2, the tail chain: its second stage at l = 0.2. Drawn with attempt 1: L 3.90, A 3.48,
+  B 3.48, H 3.17 ns (decision, signoff sim, ss_1v7_m40). CLKD's mid-swing now comes 0.14 ns
+  (ss_1v7_m40), 0.10 ns (tt) and 0.07 ns (ff_1v9_85) after slice L's VIN gate node has fallen
+  to 1.0 V (1.2 V at ss), against 0.23, 0.18 and 0.15 ns at l = 0.3 (resized). l = 0.15 gave
+  L 3.89 ns with 0.08, 0.05 and 0.04 ns, too little at ff, and was not kept. The lone slice's path
+  offset is unchanged within 0.1 mV (path_lone, signoff sim: +1.13, +0.98 and +1.23 mV at
+  level 1, +1.83, +1.50 and +1.99 mV at level 15, tt, ss, ff). The threshold found on a rising
+  staircase now stands 0.50 to 0.55 mV above the one found on a falling one, against 0.25 to
+  0.35 mV before (a scratch copy of the deck with 0.05 mV steps, ss_1v7_m40).
+- Attempt 3, the StrongARM and the gates (resized): cross-coupled pfets 2.0 um (4.45 ns) or
+  0.6 um (4.24 ns), cross-coupled nfets 2.0 um (4.37 ns) or l = 0.15 (4.25 ns), reset pfets
+  0.42 um with attempt 1 (4.07 ns), and the bootstraps' gate pull-downs 1.26 um with OFF's pfet
+  3.0 um (the VIN gate 50 ps sooner; 4.00 ns with attempt 1). None brings slice L near 3.5 ns:
+  its input of 0.71 V starves the pair at ss and -40 C, and slice H, 25 mV higher, decides
+  0.7 ns sooner. A, B and H meet the row; L stays open at 3.90 ns, listed in signoff/pending.
+
 ## Logic
 
 **Level select and compare in one cycle** (flow, slow corner): about 15 ns. Fix: the level's rank keys and best pick are registered through a short gated pipeline, compared as a tournament.
