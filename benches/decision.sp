@@ -79,11 +79,11 @@ R6 line5 line6 12.5
 C6 line6 0 10f
 CSLICES6 line6 0 30f
 
-* input through 200 Ohm; both runs write its steps below, moved while the clock is high
+* input through 200 Ohm; each run below writes its steps, moved while the clock is high
 VIN_SOURCE vin_source 0 pwl(0 {tap1} 1n {tap1})
 RIN vin_source vin 200
 
-* enables, one slice at a time; both runs write them below
+* enables, one slice at a time; each run below writes them
 VEN0 en0 0 pwl(0 0 1n 0)
 VEN1 en1 0 pwl(0 0 1n 0)
 VEN2 en2 0 pwl(0 0 1n 0)
@@ -131,7 +131,7 @@ let od = od_v
 let warm = 2
 
 * ---- runs 1 and 2: each slice's own threshold, on a coarse staircase and then on a fine one
-* across the coarse step where it flipped. In each, slice k converts edges first[k] to last[k]:
+* about the coarse step where it flipped. In each, slice k converts edges first[k] to last[k]:
 * its first edge at base[k], which must read low, then steps of the run's step.
 * A run makes a new plot, where the last one's vectors are out of reach, but those made before
 * the first run stay: whatever a later run reads is made here and only has elements assigned

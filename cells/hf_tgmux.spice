@@ -11,8 +11,8 @@ XMNS SELB SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * 15 fF of wire, and with 0.42 um drivers the gates opened 0.1 ns (VCAL) to 0.3 ns (VIN) after the
 * tail at tt, so each held input kept a part of the pair's kick that depended on its own gate's
 * edge (the VCAL path read 4.9 mV above the VIN path at level 1 and 12.6 mV at level 15; path_lone,
-* extracted). CLKS's pull-down at 1.26 and OFF's pull-up at 2.0 open them ahead of the tail that
-* hf_slice's chain delays (its comment gives the margin at each corner).
+* extracted). CLKS's pull-down at 1.26 and OFF's pull-up at 2.0 open them 0.19 ns before the tail
+* at tt and 0.26 ns at ss_1v7_m40 (path_lone's slice A, extracted).
 XMP1 P1 SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP2 ONI CLKS P1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMN1 ONI CLKS VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1

@@ -241,7 +241,7 @@ items are listed in ``signoff/pending``.
        sign-off leaves it out, as no row takes its figures).
    * - E3
      - The drawn slice's floorplan (108 x 26 um, one device a column, 2,070 wiring capacitors a
-       tile) costs decision time (slice L 3.90 ns at ss), power (89 uW a tile) and simulation time.
+       tile) costs decision time (slice L 4.25 ns at ss), power (89 uW a tile) and simulation time.
      - serious
      - Open after three attempts on the routing; a compact floorplan in the slice's next cut.
      - decision; typ's power; the README's cost table.
@@ -320,5 +320,5 @@ items are listed in ``signoff/pending``.
    * - F2
      - Gates opening ahead of the tail slowed level 1's decision at ss by 0.5 ns.
      - serious
-     - SR latch inputs 1.68/0.42 um, tail chain l = 0.2: A, B 3.48 ns; L open at 3.90 ns.
+     - Open: an earlier-turning SR latch failed the selection; L 4.25, A, B 3.75 ns.
      - decision, per slice (decision_l, _a, _b, _h).

@@ -251,14 +251,14 @@ proc inv {tag x wp wn in outn tin tout {flip 0} {gs 0} {l 0.15}} {
 
 newcell hf_tailbuf
 # sizes as in hf_slice.spice; the last inverter in two columns of 3.0/1.5, the second stage's
-# l = 0.2 in a column 1.9 um from its neighbours
+# l = 0.3 in a column 1.9 um from its neighbours
 # Gate drops beside the sources: each stage's input runs beside the next stage's output, in
 # phase, and the last two columns share one C3 drop between their sources; no two tracks of
 # one stage's input and output are adjacent. With each gate beside its own drain and the
 # tracks alternating at 2 and 3, CLKS, C1, C2, C3 and CLKD carried 4.8 fF between
 # complements (tile_power bench, extracted).
 inv 1 1.5 0.84 0.42 CLKS C1 3 1 0 1
-inv 2 3.4 1.26 0.63 C1 C2 1 5 0 1 0.2
+inv 2 3.4 1.26 0.63 C1 C2 1 5 0 1 0.3
 inv 3 5.3 2.0 1.0 C2 C3 5 0 0 1
 inv 4 6.7 3.0 1.5 C3 CLKD 0 3 0 1
 inv 5 8.1 3.0 1.5 C3 CLKD 0 3 1 1
@@ -281,7 +281,7 @@ savecell hf_tailbuf
 newcell hf_srlatch
 set x {1.5 2.9 4.3 5.7 7.1}
 proc col {i} { global x; return [lindex $x $i] }
-foreach {tag i wp wn} {P1 0 1.68 0.42 P2 1 0.42 0.84 P4 2 0.42 0.84 P3 3 1.68 0.42 PO 4 2.0 1.0} {
+foreach {tag i wp wn} {P1 0 0.84 0.84 P2 1 0.42 0.84 P4 2 0.42 0.84 P3 3 0.84 0.84 PO 4 2.0 1.0} {
     mos M$tag pfet_01v8 [col $i] $YP $wp 0.15
     mos MN[string range $tag 1 end] nfet_01v8 [col $i] $YN $wn 0.15
     con M$tag S VDD [expr {$LH-0.3}] 1

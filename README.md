@@ -187,10 +187,10 @@ clean clone of commit 8ff832b (`.ci/run` with an empty HOME, ngspice 45, sky130A
 which had the sampling gates' small drivers and the 118 uA string; "sim" marks `signoff sim` runs
 of the work tree of 5e6d308, which has this tile and ladder, of the benches that its changes
 touch (typ, calerr at three corners, select, convert at ss_1v7_m40, decision at
-ss_1v7_m40, path_lone, and signoff run of hf_tile.toml and hf_crossed.toml). "sim, latch" marks
-`signoff sim` runs of decision at three corners and path_lone, and the signoff run of hf_tile.toml,
-on the tile with the SR latch's input devices at 1.68 and 0.42 um and the tail chain's second
-stage at l = 0.2. Rows that are not met, and parts not built, are listed in signoff/pending.
+ss_1v7_m40, path_lone, and signoff run of hf_tile.toml and hf_crossed.toml). "sim, per slice"
+marks the signoff run of hf_tile.toml on the same tile with the decision bench in its present
+form, each level-1 slice alone about its own threshold. Rows that are not met, and parts not
+built, are listed in signoff/pending.
 
 | row | specification | tt_1v8_27 | ss_1v7_m40 | ff_1v9_85 | state |
 |---|---|---|---|---|---|
@@ -201,8 +201,8 @@ stage at l = 0.2. Rows that are not met, and parts not built, are listed in sign
 | vcal_residual (the project's own): the corner's loaded exponential against the pins', levels 1 and 15 | <= 1 mV | 0.032 mV (x, sim) | 0.571 mV (x, sim) | 0.770 mV (x, sim) | met |
 | cal_disturbance: VIN at 0.7 V and 1.1 V | <= 2.5 mV | 0.017 mV (x, full) | 0.0049 mV (x, full) | 0.020 mV (x, full) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x, full) | 0.267 mV (x, full) | 0.481 mV (x, full) | met |
-| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 3.90 ns, slice L (x, sim, latch) | | open after three attempts |
-| decision_l, decision_a, decision_b, decision_h (the project's own): each level-1 slice alone on VIN at 6 mV about its own threshold | <= 3.5 ns | | 3.90, 3.48, 3.48, 3.17 ns (x, sim, latch) | | L open after three attempts; A, B and H met |
+| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.25 ns, slice L (x, sim, per slice) | | open after three attempts |
+| decision_l, decision_a, decision_b, decision_h (the project's own): each level-1 slice alone on VIN at 6 mV about its own threshold | <= 3.5 ns | | 4.25, 3.75, 3.75, 3.37 ns (x, sim, per slice) | | L, A and B open after three attempts; H met |
 | threshold_error after selection, 3 mismatch samples: the drawn tile in the converter's loading, ranked by flip counts as the chip ranks | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, CI run of 6ce2682) | | | met |
 | select_missing_codes, 3 samples | 0 | 0, 0, 0 (x, CI run of 6ce2682) | | | met |
 | ladder_taps (the project's own): the taps with no load against their design values | <= 1 mV | 0.006 mV (sim) | 0.45 mV (sim) | 0.62 mV (sim) | met |
@@ -213,7 +213,7 @@ stage at l = 0.2. Rows that are not met, and parts not built, are listed in sign
 | model_enob, model_sndr_shift (stretch): a 4,096-sample sine after the first pass, calibration held and running | >= 3.8 bits, <= 0.1 dB | 3.780, 3.829, 3.782 bits and 0.009, 0.011, 0.089 dB on the three samples (m, schematic parameters, full); the nominal run measures nothing | not measured | not measured | reported |
 | typ_flip (the project's own): unsaturated results with the pick back on A | >= 1 | 1 (x, sim; level 1's A reads +0.27 LSB) | | | met |
 | convert_order (the project's own): codes stepping back | 0 | 0 (s, full) | 0 (s, full) | 0 (s, full) | met |
-| tile_decision (hf_tile.toml) | <= 3.5 ns | | 3.90 ns, slice L (x, sim, latch) | | open after three attempts |
+| tile_decision (hf_tile.toml) | <= 3.5 ns | | 4.25 ns, slice L (x, sim, per slice) | | open after three attempts |
 | gate_settling, gate_ron, hold_capacitance (hf_crossed.toml, the project's own) at the six crossed corners | <= 2.5 ns, <= 3 kOhm, >= 100 fF | worst 2.347 ns and 2455 ohm at fs_1v7_85, 104.3 fF at ss_1v7_m40_rclow (s, full) | | | met |
 
 convert reads level 1's A at -0.23 LSB at each corner from its flip count (s, full: the schematic
@@ -259,13 +259,12 @@ Block figures (extracted tile, calerr's loaded exponential, full, each corner): 
 under calibration takes 4.61, 11.37, 17.02, 20.11, 23.07, 25.61 and 27.60 fC a cycle from VCAL
 at 0, 0.35, 0.7, 0.9, 1.1, 1.3 and 1.45 V at tt, and the 59 off gates take under 1 nA at tt. The
 loaded exponential is 1.46062 V and 4.0003 us at tt. A lone drawn slice with no other gate on
-VIN (path_lone.sp, signoff sim, latch) holds its VCAL path 1.13, 0.98 and 1.23 mV above its VIN
-path at level 1 and 1.83, 1.50 and 1.99 mV above at level 15 (tt, ss, ff; 4.92 to 12.72 mV below
+VIN (path_lone.sp, signoff sim) holds its VCAL path 1.13, 0.92 and 1.23 mV above its VIN path
+at level 1 and 1.84, 1.60 and 2.02 mV above at level 15 (tt, ss, ff; 4.92 to 12.72 mV below
 before its sampling gates opened ahead of the StrongARM's tail, doc/failures.md); calerr's path
-offsets, with 15 drawn gates on VIN, are in signoff/pending (path_offset). Slice L's VIN gate
-node falls through 1.0 V 0.74 ns after the CLK pin at tt, and CLKD reaches mid-swing 0.10 ns
-later; 0.07 ns later at ff_1v9_85 and 0.14 ns at ss_1v7_m40 (through 1.2 V there; the decision
-deck with the slice's nodes saved, extracted tile with the devices resized).
+offsets, with 15 drawn gates on VIN, are in signoff/pending (path_offset). The gates open 0.67
+(VCAL) and 0.72 ns (VIN) after the CLK pin at tt, 0.19 ns before the tail turns on, and 0.87
+and 0.94 ns at ss_1v7_m40, 0.26 ns before it (path_lone's slice A at level 15, extracted).
 select prints the taps with the converter's loading: within about 7 mV of their ideal, 2.8 mV
 of it the end pieces' shift (cells/hf_ladder_bot.spice gives its reason).
 
@@ -386,7 +385,7 @@ clone of 8ff832b at the end of the work, which took 47.5 minutes on eight cores 
 | calerr | 25.87, 26.85, 25.77 | 2.6, 1.3, 0.6 | extracted tiles and 11 drawn converting fronts; two ramp runs and four windows |
 | select | 7.25, 7.48, 7.20 a sample | not printed | 15 schematic tile decks a sample, each waiting at the gate |
 | model | 14.72, 15.12, 14.99 a sample | not printed | 27 tile decks, the loaded exponential, noise and decision a sample; the corner runs none |
-| noise, decision | about 1 to 2 | none (not gated) | extracted tile; decision now finds each slice's threshold first, 2.4 minutes at ss_1v7_m40 (signoff run of hf_tile.toml on the tile with the new SR latch inputs) |
+| noise, decision | about 1 to 2 | none (not gated) | extracted tile; decision now finds each slice's threshold first, 2.4 minutes at ss_1v7_m40 (signoff run of hf_tile.toml in the work tree) |
 | flow | 7.7 minutes on the clock (461 s), four threads at nice 5, with the activity bench and the power report | | ORFS, 30 % utilisation |
 | hf_tile, hf_crossed | about 1 minute each on the clock | | |
 

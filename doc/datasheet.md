@@ -55,9 +55,8 @@ part (tau and pins) to 1 mV, and 1 mV at level 15's 1.075 V is 0.093 %.
 
 ## Conversion
 
-A slice samples VIN as its gate opens about 0.7 ns after the CLK pin rises (tt, drawn tile),
-about 0.1 ns before its StrongARM's tail turns on (0.07 to 0.14 ns over the corners; the decision
-deck with slice L's nodes saved, extracted tile with the devices resized), and the StrongARM decides
+A slice samples VIN as its gate opens about 0.7 ns after the CLK pin rises (tt, drawn tile;
+path_lone's slice A), 0.19 ns before its StrongARM's tail turns on, and the StrongARM decides
 while CLK is high. Its NAND latch holds the decision through the low phase. The logic
 captures the 15 picked decisions on the falling edge and counts the ones to D on the next one,
 so D follows the sample by two falling edges. The encoder is a plain ones count, so a bubble
@@ -97,8 +96,8 @@ Every row of the specification (signoff/hurdleflash.limits.toml) and the project
 from the full sign-off run on a clean clone of 8ff832b (47.5 minutes, `.ci/run`), whose tile had
 the sampling gates' small drivers and whose ladder carried 118 uA, except the rows marked "sim",
 which are `signoff sim` runs of the present tile and ladder (the work tree of 5e6d308; the
-decision rows on the tile with the SR latch's input devices at 1.68 and 0.42 um and the tail
-chain's second stage at l = 0.2). The
+decision rows from the signoff run of hf_tile.toml with the decision bench in its present form,
+each level-1 slice alone about its own threshold). The
 specification's figures are held at every corner unless a row names one; mismatch rows use three
 fixed-seed samples at tt.
 
@@ -109,8 +108,8 @@ fixed-seed samples at tt.
 | cal_error: levels 1 and 15 against the slow ramp | <= 0.2 LSB | 0.2091 LSB (x, CI run of 6ce2682) | 0.1327 LSB (x, CI run of 6ce2682) | 0.3218 LSB (x, CI run of 6ce2682) | not met |
 | cal_disturbance: VIN at 0.7 and 1.1 V | <= 2.5 mV | 0.017 mV (x) | 0.0049 mV (x) | 0.020 mV (x) | met |
 | noise: input-referred, .noise estimate | <= 1.5 mV rms | 0.387 mV (x) | 0.267 mV (x) | 0.481 mV (x) | met |
-| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 3.90 ns, slice L (x, sim) | | not met |
-| decision_l, _a, _b, _h (project): each level-1 slice alone at 6 mV about its own threshold | <= 3.5 ns | | 3.90, 3.48, 3.48, 3.17 ns (x, sim) | | L not met; A, B, H met |
+| decision: 6 mV overdrive, level 1, loaded | <= 3.5 ns | | 4.25 ns, slice L (x, sim) | | not met |
+| decision_l, _a, _b, _h (project): each level-1 slice alone at 6 mV about its own threshold | <= 3.5 ns | | 4.25, 3.75, 3.75, 3.37 ns (x, sim) | | L, A, B not met; H met |
 | threshold_error after selection, 3 mismatch samples: the drawn tile in the converter's loading, ranked by flip counts as the chip ranks | <= 0.5 LSB | 0.372, 0.240, 0.412 LSB (x, CI run of 6ce2682) | | | met |
 | select_missing_codes, 3 samples | 0 | 0, 0, 0 (x, CI run of 6ce2682) | | | met |
 | ladder_taps (the project's own): the taps with no load against their design values | <= 1 mV | 0.006 mV (sim) | 0.45 mV (sim) | 0.62 mV (sim) | met |
@@ -124,7 +123,7 @@ fixed-seed samples at tt.
 | convert_order (project): codes stepping back on the ramp | 0 | 0 (s) | 0 (s) | 0 (s) | met |
 | typ_flip (project): unsaturated measurements with the pick back | >= 1 | 1 (x, sim; level 1's A at +0.267 LSB) | | | met |
 | vcal_residual (project): the corner's loaded exponential against the pins | <= 1 mV | 0.032 mV (x, sim) | 0.571 mV (x, sim) | 0.770 mV (x, sim) | met |
-| tile_decision (the drawn tile alone) | <= 3.5 ns | | 3.90 ns, slice L (x, sim) | | not met |
+| tile_decision (the drawn tile alone) | <= 3.5 ns | | 4.25 ns, slice L (x, sim) | | not met |
 | gate_settling, gate_ron, hold_capacitance (project, six crossed corners) | <= 2.5 ns, <= 3 kOhm, >= 100 fF | 2.347 ns, 2455 Ohm, 104.3 fF worst (s) | | | met |
 
 The drawn tile passes DRC (Magic and KLayout), LVS and C-only extraction. The sign-off plants
@@ -208,7 +207,7 @@ Each item is on signoff/pending with its reason, and its attempts are in doc/fai
 | item | figure | limit |
 |---|---|---|
 | cal_error | 0.2091 and 0.3218 LSB at tt and ff (x, CI run of 6ce2682): the conversion threshold lies 4 to 5 mV above the calibration threshold at level 1 and 1 to 7.6 mV at level 15 (path_offset) | 0.2 LSB |
-| decision, decision_l, tile_decision | 3.90 ns at ss_1v7_m40, slice L (x; A 3.48, B 3.48, H 3.17 ns): L's input of 0.71 V starves the input pair at ss and -40 C | 3.5 ns |
+| decision, decision_l, _a, _b, tile_decision | 4.25 ns at ss_1v7_m40, slice L (x; A 3.75, B 3.75, H 3.37 ns): the tail waits for both sampling gates, and the NAND latch for the winning output to climb back from its sag; L's input of 0.71 V starves the input pair at ss and -40 C | 3.5 ns |
 | power | 2.50 mW analog and 0.868 mW logic at tt | 2 mW |
 | logic_power (budget) | 0.868 mW | 0.6 mW |
 | path_offset, calerr_vin, vin_injection, sampling_gate_stress, ladder_power (budget lines) | see signoff/pending | |

@@ -79,8 +79,8 @@ by flip counts on the run's loaded exponential. Two causes, each in the drawn ti
 made to open ahead of the tail** (decision, extracted tile). The bench timed the slowest slice
 about its tap, so it did not show that slices A and B, which had met 3.5 ns, now missed it too.
 It now finds each slice's own threshold on a staircase of VIN and times L, A, B and H alone on
-VIN, loaded by a flop's D pin: L 4.25, A 3.75, B 3.75, H 3.37 ns on the tile as it was (signoff
-sim, ss_1v7_m40). Cause, from the slice's nodes (the same tile, slice L's falling decision,
+VIN, loaded by a flop's D pin: L 4.25, A 3.75, B 3.75, H 3.37 ns on the tile as it is (signoff
+run of hf_tile.toml, ss_1v7_m40). Cause, from the slice's nodes (the same tile, slice L's falling decision,
 times from the CLK pin): CLKS at 0.53 ns, the VIN gate's gate node through 1.2 V at 0.84 ns and
 CLKD's mid-swing at 1.07 ns, held back by the tail chain's second stage at l = 0.3; from there
 the pair integrates at a 0.71 V input, the StrongARM's outputs sag together to 1.1 to 1.2 V, and
@@ -88,24 +88,32 @@ the NAND SR latch, with 0.84 um input pfets and nfets, turned only once the fall
 far down and the winner had climbed back: OUTP through 0.85 V at 3.04 ns and 0.54 V at 3.6 ns,
 OUTN back to 1.48 V at 4.0 ns, Q at 4.30 ns. Runs marked "resized" are the extracted netlist with the named
 devices' sizes edited, on the bench's earlier form.
-- Attempt 1, the SR latch: input pfets 1.68 um over input nfets 0.42 um, so each NAND turns at
-  its falling input near 0.9 V: L 4.04 and A 3.54 ns (resized). Pfets of 2.0 or 3.0 um, or the
+- Attempt 1, the SR latch: input pfets 1.68 um over input nfets 0.42 um, so a NAND turns
+  higher on its falling input: L 4.04 and A 3.54 ns (resized). Pfets of 2.0 or 3.0 um, or the
   feedback devices changed as well, gave 4.00 to 4.10 ns with A's rising decision 3.54 to 3.64 ns.
-- Attempt 2, the tail chain: its second stage at l = 0.2. Drawn with attempt 1: L 3.90, A 3.48,
-  B 3.48, H 3.17 ns (decision, signoff sim, ss_1v7_m40). CLKD's mid-swing now comes 0.14 ns
-  (ss_1v7_m40), 0.10 ns (tt) and 0.07 ns (ff_1v9_85) after slice L's VIN gate node has fallen
-  to 1.0 V (1.2 V at ss), against 0.23, 0.18 and 0.15 ns at l = 0.3 (resized). l = 0.15 gave
-  L 3.89 ns with 0.08, 0.05 and 0.04 ns, too little at ff, and was not kept. The lone slice's path
-  offset is unchanged within 0.1 mV (path_lone, signoff sim: +1.13, +0.98 and +1.23 mV at
-  level 1, +1.83, +1.50 and +1.99 mV at level 15, tt, ss, ff). The threshold found on a rising
-  staircase now stands 0.50 to 0.55 mV above the one found on a falling one, against 0.25 to
-  0.35 mV before (a scratch copy of the deck with 0.05 mV steps, ss_1v7_m40).
+- Attempt 2, with attempt 1, the tail chain's second stage at l = 0.2. CLKD's mid-swing came
+  0.14 ns (ss_1v7_m40), 0.10 ns (tt) and 0.07 ns (ff_1v9_85) after slice L's VIN gate node
+  fell to 1.0 V (1.2 V at ss), against 0.23, 0.18 and 0.15 ns at l = 0.3 (resized); l = 0.15
+  left 0.04 ns at ff. Drawn: L 3.90, A 3.48, B 3.48, H 3.17 ns (signoff run of hf_tile.toml),
+  the lone slice's path offset unchanged within 0.1 mV (path_lone, signoff sim), and cal_error
+  0.1692, 0.1598 and 0.1485 LSB at tt, ss and ff. But the selection failed: threshold_error
+  0.720, 0.542 and 0.409 LSB on the three samples against 0.372, 0.240 and 0.412, before
+  selection 0.617, 1.248 and 0.616 LSB, the slices' raw offsets 8.2 to 8.7 mV rms with means of
+  -1.2 to -3.7 mV, and select's conversion thresholds up to 8.7 mV above its calibration
+  thresholds on some slices (select, full sign-off run on a clean clone of 67e7263). Without
+  mismatch the threshold found on a rising staircase stood 0.50 to 0.55 mV above the one found
+  on a falling one, against 0.25 to 0.35 mV before (a copy of the deck with 0.05 mV steps,
+  ss_1v7_m40). A latch that turns while the StrongARM's outputs still sag together takes part
+  in the decision with its own small input devices, so their mismatch and the previous state
+  reach the threshold; this reading was not run down. Both changes were reverted: the tail
+  chain's alone had not been run through the selection.
 - Attempt 3, the StrongARM and the gates (resized): cross-coupled pfets 2.0 um (4.45 ns) or
   0.6 um (4.24 ns), cross-coupled nfets 2.0 um (4.37 ns) or l = 0.15 (4.25 ns), reset pfets
   0.42 um with attempt 1 (4.07 ns), and the bootstraps' gate pull-downs 1.26 um with OFF's pfet
   3.0 um (the VIN gate 50 ps sooner; 4.00 ns with attempt 1). None brings slice L near 3.5 ns:
   its input of 0.71 V starves the pair at ss and -40 C, and slice H, 25 mV higher, decides
-  0.7 ns sooner. A, B and H meet the row; L stays open at 3.90 ns, listed in signoff/pending.
+  0.7 ns sooner. The rows stay open on the tile as it is: L 4.25, A 3.75, B 3.75 ns; H meets
+  the row at 3.37 ns (listed in signoff/pending).
 
 ## Logic
 
